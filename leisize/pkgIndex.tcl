@@ -1,0 +1,8 @@
+# ---------------------------------------------------------------------------
+# pkgIndex.tcl  package index of leisize
+# ---------------------------------------------------------------------------
+
+package ifneeded leisize::kit     1.0 [list source [file join $dir kit.tcl]]
+package ifneeded leisize::sizing  1.0 [list source [file join $dir sizing.tcl]]
+package ifneeded leisize::netlist 1.0 [list source [file join $dir netlist.tcl]]
+package ifneeded leisize          1.0 [list source [file join $dir main.tcl]]

@@ -1,0 +1,124 @@
+# ---------------------------------------------------------------------------
+# sizing.tcl  sizing-file reader shared by netlist and layout
+# ---------------------------------------------------------------------------
+
+package provide leisize::sizing 1.0
+
+namespace eval ::leisize::sizing {
+    variable roles {
+        miller {pair load tail bias second sink}
+    }
+    variable devicekeys {w l nf}
+    variable topkeys {name kit topology vcm ibias devices cc rz}
+}
+
+# ==== reading ===============================================================
+
+proc ::leisize::sizing::load {path} {
+    variable roles
+    variable devicekeys
+    variable topkeys
+
+    if {![file readable $path]} {
+        error "sizing file $path: cannot be read"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    # The file is evaluated in a safe interpreter, so it can hold comments and nothing else runs.
+    set sandbox [interp create -safe]
+    set failed [catch {$sandbox eval $text} message]
+    if {!$failed} {
+        set failed [catch {$sandbox eval {set design}} design]
+        if {$failed} {
+            set message "it sets no variable 'design'"
+        }
+    }
+    interp delete $sandbox
+    if {$failed} {
+        error "sizing file $path: garbled: $message"
+    }
+    if {[catch {dict size $design}]} {
+        error "sizing file $path: 'design' is not a dict"
+    }
+
+    # required keys
+    foreach key $topkeys {
+        if {![dict exists $design $key]} {
+            error "sizing file $path: missing key '$key'"
+        }
+    }
+    ::leisize::kit::get [dict get $design kit]
+    set topology [dict get $design topology]
+    if {![dict exists $roles $topology]} {
+        error "sizing file $path: unknown topology '$topology'"
+    }
+    foreach role [dict get $roles $topology] {
+        foreach key $devicekeys {
+            if {![dict exists $design devices $role $key]} {
+                error "sizing file $path: missing key 'devices $role $key'"
+            }
+        }
+    }
+    foreach key {w l count} {
+        if {![dict exists $design cc $key]} {
+            error "sizing file $path: missing key 'cc $key'"
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $design rz $key]} {
+            error "sizing file $path: missing key 'rz $key'"
+        }
+    }
+
+    # values
+    foreach key {vcm ibias} {
+        if {![string is double -strict [dict get $design $key]]} {
+            error "sizing file $path: '$key' is not a number"
+        }
+    }
+    dict for {role device} [dict get $design devices] {
+        foreach key {w l nf} {
+            set value [dict get $device $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizing file $path: 'devices $role $key' is not a positive number"
+            }
+        }
+        if {![string is integer -strict [dict get $device nf]]} {
+            error "sizing file $path: 'devices $role nf' is not a whole number"
+        }
+    }
+    foreach part {cc rz} {
+        dict for {key value} [dict get $design $part] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizing file $path: '$part $key' is not a positive number"
+            }
+        }
+    }
+
+    if {![string is integer -strict [dict get $design cc count]]} {
+        error "sizing file $path: 'cc count' is not a whole number"
+    }
+
+    return [snap $design]
+}
+
+# ==== grid ==================================================================
+
+# every length rounded to the kit's layout grid, finger widths included
+proc ::leisize::sizing::snap {design} {
+    set grid [::leisize::kit::get [dict get $design kit] grid]
+    dict for {role device} [dict get $design devices] {
+        set nf [dict get $device nf]
+        set finger [expr {round([dict get $device w] / $nf / $grid) * $grid}]
+        dict set design devices $role w [expr {round($finger * $nf / $grid) * $grid}]
+        dict set design devices $role l [expr {round([dict get $device l] / $grid) * $grid}]
+    }
+    foreach part {cc rz} {
+        foreach key {w l} {
+            dict set design $part $key [expr {round([dict get $design $part $key] / $grid) * $grid}]
+        }
+    }
+    return $design
+}

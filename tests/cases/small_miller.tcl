@@ -1,0 +1,21 @@
+# ---------------------------------------------------------------------------
+# small_miller.tcl  small Miller sizing with off-grid sizes
+# ---------------------------------------------------------------------------
+
+set design {
+    name      small_miller
+    kit       sky130
+    topology  miller
+    vcm       0.9
+    ibias     10e-6
+    devices {
+        pair   {w 20.003 l 1     nf 4}
+        load   {w 4      l 0.5   nf 2}
+        tail   {w 8      l 2     nf 4}
+        bias   {w 2      l 2     nf 1}
+        second {w 10     l 0.5   nf 2}
+        sink   {w 10     l 2     nf 5}
+    }
+    cc  {w 10 l 12.5 count 2}
+    rz  {w 0.69 l 1.5}
+}

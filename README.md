@@ -1,0 +1,58 @@
+# leisize
+
+leisize sizes the op-amps of an active-RC transmit baseband on open PDKs. The baseband is a
+fourth-order Chebyshev I leapfrog filter (0.5 dB ripple, 10 MHz cutoff, a 4-bit trim from
+6 to 15 MHz) followed by a shunt-shunt PGA with 3 dB steps, after the transmitter of
+"A Fully Integrated Low Power Transmitter in an 802.11b Transceiver System" (Journal of
+Semiconductors, 2008, section 3). Every op-amp is sized for, and signed off in, one
+reference integrator with a 10 kohm input resistor, a feedback capacitor of 0.9 pF to
+6.3 pF, and a load of 5 kohm and 1 pF.
+
+The first block is the two-stage Miller op-amp on SKY130 at 1.8 V. Its sizing file
+(designs/miller_sky130.tcl) feeds one reader that both the netlist writer and the Magic
+layout script use, so LVS ties the layout to the sizing. Its datasheet is
+doc/miller_sky130.rst.
+
+## Use
+
+The main job writes the netlist, draws the layout and signs the default design off:
+
+    make
+
+The tests of the tool run with:
+
+    make test
+
+Both need ngspice, Magic, netgen, KLayout and the kits under PDK_ROOT (default /opt/pdk),
+and the sign-off command `signoff`, which the project needs and does not ship. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+is listed in signoff/pending, which CI prints.
+
+Other targets are listed in the following table.
+
+| Target      | Action                                                            |
+|-------------|-------------------------------------------------------------------|
+| netlist     | writes build/cells/KIT/TOPOLOGY.spice from the sizing file        |
+| cells       | copies that netlist over the committed one in cells/              |
+| layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
+| signoff     | `signoff run signoff/DESIGN.toml`                                 |
+| crossings   | the corners that CI does not run (skewed and fast at 85 C)        |
+
+DESIGN selects the design (default miller_sky130).
+
+## Layout of the repository
+
+The folders are listed in the following table.
+
+| Folder         | Contents                                                  |
+|----------------|-----------------------------------------------------------|
+| bin/           | the leisize command                                       |
+| leisize/       | the Tcl package, one file for each step                   |
+| leisize/decks/ | single-device ngspice decks, one set for each kit         |
+| designs/       | sizing files                                              |
+| cells/KIT/     | schematics written by leisize netlist (generated)         |
+| layout/        | Magic Tcl layout generators                               |
+| benches/       | ngspice testbenches                                       |
+| signoff/       | sign-off configurations, the specification, open items    |
+| doc/           | datasheets and the design review                          |
+| tests/         | tcltest files, cases, fixtures and planted faults         |
