@@ -1,0 +1,109 @@
+==============================
+leisize design review findings
+==============================
+
+1 Scope
+=======
+
+The plan of leisize was reviewed against its requirements before design work began, and a
+second set of cases was raised later from the plan and the specification alone. Each
+finding is repeated below with the fix that the project carries and the test, bench or run
+that covers it in this repository. Where the part is not built, the row says so and names
+the issue that builds it, and signoff/pending holds a row for that part.
+
+2 Findings of the first review
+==============================
+
+The findings of the first review are listed in the following table, in order of severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 7 22 23
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Integrator bench has no DC point
+     - 1 mV of offset times a DC gain of 1000 drives the output 1 V off vcm, into a rail at
+       slow_cold
+     - high
+     - 1 GH servo from out to inn, probe at the op-amp output, dc_error_mv printed, a PM with
+       more than 50 mV of error made void
+     - integrator bench (benches/integrator.spice) at every corner; STATUS_1
+   * - 2
+     - Cc rule misses the UGF row
+     - gm1/(2 pi Cc) set to 100 MHz gives 79 to 96 MHz into 1 pF
+     - high
+     - Cc, Rz and gm6 sized together on the full circuit; ugf measured with 1 pF alone
+     - openloop bench ugf row at six corners on the extracted netlist; the comparison in
+       leisize check is not built yet (issue 5)
+   * - 3
+     - PM closes only through the nulling zero
+     - At fast_cold and cf of 6.3 pF, PM is 30 to 47 deg with Rz of 0
+     - high
+     - Rz is a sized variable, with 63 deg aimed at fast_cold
+     - integrator bench at cf of 0.9 pF and 6.3 pF; the half_miller_cap fault
+   * - 4
+     - SG13G2 gain into 5 kohm out of reach for a plain first stage
+     - nmos gm/gds of 25 to 46 at ss and 85 C
+     - high
+     - gain-ceiling check from the tables picks the first stage
+     - not built yet (issues 4 and 5); miller_sg13g2 is pending
+   * - 5
+     - SKY130 common-mode window narrow at cold
+     - At ss, -40 C and 1.62 V the window is about 0.86 V to 0.95 V
+     - high
+     - window held at every corner, sf_cold and fs_cold locked as corners
+     - sf_cold and fs_cold run in CI; STATUS_5
+   * - 6
+     - Filter oscillates on a 100 MHz op-amp
+     - leapfrog with two inverters peaks by 14.5 dB and its step grows
+     - high
+     - excess-phase compensation fitted over the GBW spread
+     - not built yet (leisize filter); pending row leisize:filter
+   * - 7
+     - Planted faults edit a generated file
+     - patches against a generated sizing file stop applying when a number moves
+     - medium
+     - both faults patch the sizing-file reader leisize/sizing.tcl
+     - faults check of signoff run on miller_sky130
+   * - 8
+     - Instance m does not scale SKY130 mismatch
+     - a W 25 m 4 pair gives 1.94 mV against 0.75 mV for W 100 nf 4
+     - medium
+     - matched devices as fingers, never m
+     - tests/netlist.test (netlist-1.3); the Pelgrom fit test comes with leisize sweep
+       (issue 3)
+   * - 9
+     - Resistive-feedback loops have a feedback pole
+     - filter inverter at 42 to 44 deg, PGA at -21 dB at 12 to 34 deg
+     - medium
+     - inverter loops checked in the filter bench, a lead capacitor across Rf
+     - not built yet (filter and PGA); pending rows filter_sky130 and pga_sky130
+   * - 10
+     - Switches at vcm are off at slow_cold
+     - a 10/0.15 um transmission gate has 78 kohm at 0.87 V
+     - medium
+     - thick-oxide or bootstrapped switches, switch resistance printed by leisize
+     - not built yet (trim); pending row filter_sky130
+   * - 11
+     - Sizing with no passing design writes nothing
+     - an unreachable row leaves no netlist
+     - medium
+     - leisize size always writes its best design with its misses
+     - not built yet (issue 4); pending row leisize:size
+   * - 12
+     - SG13G2 release needs its layout
+     - rows with no layout fail and stay pending
+     - medium
+     - release waits for the SG13G2 layout
+     - pending row miller_sg13g2
+
+3 Cases of the second review
+============================
+
+STATUS_CASES
