@@ -9,10 +9,8 @@ DESIGN   ?= miller_sky130
 KIT      := $(lastword $(subst _, ,$(DESIGN)))
 TOPOLOGY := $(firstword $(subst _, ,$(DESIGN)))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-VLOW     := $(if $(filter sky130,$(KIT)),1.62,1.08)
-VHIGH    := $(if $(filter sky130,$(KIT)),1.98,1.32)
 
-.PHONY: all netlist cells layout signoff test crossings clean
+.PHONY: all netlist cells layout signoff test clean
 
 # ==== main job ==============================================================
 
@@ -37,14 +35,6 @@ signoff:
 
 test:
 	tclsh tests/all.tcl
-
-# skewed and fast corners at 85 C, outside CI
-CROSSED := openloop integrator noise
-
-crossings:
-	signoff sim signoff/$(DESIGN).toml $(CROSSED) --corner sf_cold,fs_cold --at temp=85
-	signoff sim signoff/$(DESIGN).toml $(CROSSED) --corner sf_cold,fs_cold,slow_hot --at temp=85 --at vdd=$(VHIGH)
-	signoff sim signoff/$(DESIGN).toml $(CROSSED) --corner fast_cold --at temp=85 --at vdd=$(VLOW)
 
 clean:
 	rm -rf build

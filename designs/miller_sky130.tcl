@@ -6,16 +6,16 @@ set design {
     name      miller_sky130
     kit       sky130
     topology  miller
-    vcm       0.9
+    vcm       0.86
     ibias     10e-6
     devices {
         pair   {w 200  l 1    nf 40}
-        load   {w 16   l 0.5  nf 4}
-        tail   {w 40   l 2    nf 20}
-        bias   {w 2    l 2    nf 1}
-        second {w 100  l 0.5  nf 20}
-        sink   {w 100  l 2    nf 50}
+        load   {w 80   l 0.5  nf 8}
+        tail   {w 110  l 1    nf 22}
+        bias   {w 5    l 1    nf 1}
+        second {w 400  l 0.4  nf 40}
+        sink   {w 275  l 1    nf 55}
     }
-    cc  {w 20 l 20 count 3}
-    rz  {w 0.69 l 2}
+    cc  {w 15.6 l 15.6 count 4}
+    rz  {w 2.85 l 3}
 }

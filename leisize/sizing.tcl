@@ -106,18 +106,20 @@ proc ::leisize::sizing::load {path} {
 
 # ==== grid ==================================================================
 
-# every length rounded to the kit's layout grid, finger widths included
+# Device lengths and finger widths go to twice the layout grid, because the kit's generators
+# centre each device and would move an odd multiple of the grid off it.
 proc ::leisize::sizing::snap {design} {
     set grid [::leisize::kit::get [dict get $design kit] grid]
+    set step [expr {2 * $grid}]
     dict for {role device} [dict get $design devices] {
         set nf [dict get $device nf]
-        set finger [expr {round([dict get $device w] / $nf / $grid) * $grid}]
+        set finger [expr {round(double([dict get $device w]) / $nf / $step) * $step}]
         dict set design devices $role w [expr {round($finger * $nf / $grid) * $grid}]
-        dict set design devices $role l [expr {round([dict get $device l] / $grid) * $grid}]
+        dict set design devices $role l [expr {round(double([dict get $device l]) / $step) * $step}]
     }
     foreach part {cc rz} {
         foreach key {w l} {
-            dict set design $part $key [expr {round([dict get $design $part $key] / $grid) * $grid}]
+            dict set design $part $key [expr {round(double([dict get $design $part $key]) / $grid) * $grid}]
         }
     }
     return $design

@@ -138,3 +138,19 @@ test bench-4.3 {an output just past 50 mV off vcm voids the margin, in both sens
     list [expr {[dict get $above dc_error_mv] > 50}] [expr {[dict get $above pm_deg] < 60}] \
          [expr {[dict get $below dc_error_mv] > 50}] [expr {[dict get $below pm_deg] < 60}]
 } -result {1 1 1 1}
+
+# ==== common mode ===========================================================
+
+test bench-5.1 {every bench holds the common mode of the sizing file} -body {
+    set design [::leisize::sizing::load [file join $::leisize::test::root designs miller_sky130.tcl]]
+    set wrong {}
+    foreach path [lsort [glob [file join $::leisize::test::root benches *.spice]]] {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^\.param\s+vcm\s*=\s*(\S+)} $text -> vcm] || $vcm != [dict get $design vcm]} {
+            lappend wrong [file tail $path]
+        }
+    }
+    set wrong
+} -result {}

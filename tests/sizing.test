@@ -24,6 +24,16 @@ test sizing-1.3 {a loaded length keeps its value} -body {
     list [dict get $design devices load l] [dict get $design cc l]
 } -result {0.5 12.5}
 
+test sizing-1.4 {whole-number widths split into fingers without truncation} -body {
+    set design [dict create kit sky130 cc {w 10 l 10} rz {w 1 l 2} devices {pair {w 100 l 1 nf 30}}]
+    dict get [::leisize::sizing::snap $design] devices pair w
+} -result 99.9
+
+test sizing-1.5 {lengths go to a 10 nm step} -body {
+    set design [dict create kit sky130 cc {w 10 l 10} rz {w 1 l 2} devices {pair {w 10 l 0.505 nf 1}}]
+    dict get [::leisize::sizing::snap $design] devices pair l
+} -result 0.51
+
 # ==== bad files =============================================================
 
 test sizing-2.1 {a missing key stops the reader} -body {

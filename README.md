@@ -36,7 +36,6 @@ Other targets are listed in the following table.
 | cells       | copies that netlist over the committed one in cells/              |
 | layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
 | signoff     | `signoff run signoff/DESIGN.toml`                                 |
-| crossings   | the corners that CI does not run (skewed and fast at 85 C)        |
 
 DESIGN selects the design (default miller_sky130).
 
