@@ -33,7 +33,9 @@ The findings of the first review are listed in the following table, in order of 
      - high
      - 1 GH servo from out to inn, probe at the op-amp output, dc_error_mv printed, a PM with
        more than 50 mV of error made void
-     - integrator bench (benches/integrator.spice) at every corner; STATUS_1
+     - the own dc_error row of signoff/miller_sky130.toml (at most 50 mV) at every corner and
+       both cf values; tests/benches.test (bench-4.2, bench-4.3) on a macromodel 48 mV,
+       51 mV and -52 mV off vcm
    * - 2
      - Cc rule misses the UGF row
      - gm1/(2 pi Cc) set to 100 MHz gives 79 to 96 MHz into 1 pF
@@ -58,7 +60,9 @@ The findings of the first review are listed in the following table, in order of 
      - At ss, -40 C and 1.62 V the window is about 0.86 V to 0.95 V
      - high
      - window held at every corner, sf_cold and fs_cold locked as corners
-     - sf_cold and fs_cold run in CI; STATUS_5
+     - sf_cold and fs_cold run in CI; the window of every corner is in the datasheet of
+       miller_sky130 (0.81 V to 0.92 V in common), from a schematic sweep; the leisize window
+       report comes with leisize size (issue 4)
    * - 6
      - Filter oscillates on a 100 MHz op-amp
      - leapfrog with two inverters peaks by 14.5 dB and its step grows
@@ -106,4 +110,43 @@ The findings of the first review are listed in the following table, in order of 
 3 Cases of the second review
 ============================
 
-STATUS_CASES
+The cases of the second review are listed in the following table. They were raised from
+the plan and the specification without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 42
+
+   * - No.
+     - Case
+     - Outcome
+     - Fix and coverage
+   * - 1
+     - Skewed transistors at 85 C are never simulated
+     - The case does not hold for miller_sky130. Noise is 9.10 nV/rtHz at fs and 85 C with
+       1.62 V, against 9.08 nV/rtHz at slow_hot, and every other row is met there.
+     - sf and fs at 85 C at both supply limits, ff at 85 C and 1.62 V, and each process
+       extreme with the opposite passives are corners of the project's own configuration,
+       so CI runs them on every row.
+   * - 2
+     - A fixed series resistor corrects the filter at one trim code only
+     - not built yet; the trim array does not exist
+     - The pending row filter_sky130 carries the rule: one series resistor for each trim
+       branch, scaled with its capacitance and its switch resistance, and ripple measured at
+       the end codes.
+   * - 3
+     - The inverter's input-resistor capacitor leaves its loop under 40 deg
+     - not built yet; the filter does not exist
+     - The pending row leisize:filter carries the rule: a capacitor across the inverter's
+       feedback resistor too, both fitted together, and each inverter's phase margin held to
+       60 deg at every corner.
+   * - 4
+     - The CI budget covers two configurations where the brief needs four or more
+     - The case does not hold at the measured rate. With the kit's models loaded through
+       signoff's start-up file, one run of the openloop bench on SKY130 takes 2.8 s, model
+       loading included, rather than the 17 s a process of the plan. The
+       whole sign-off of miller_sky130 (13 corners, 30 mismatch samples and two planted
+       faults) took 2 min 31 s on two cores, so four op-amp configurations fit in about
+       10 minutes. The SG13G2 rate is not measured yet.
+     - The budget is held in CI, which runs on two cores. The SG13G2 rate is measured with
+       miller_sg13g2 (issue 5).

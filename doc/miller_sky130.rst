@@ -1,0 +1,177 @@
+====================================
+miller_sky130 two-stage Miller op-amp
+====================================
+
+1 Design
+========
+
+miller_sky130 is a two-stage Miller op-amp on SKY130 at 1.8 V for the integrators of the
+leapfrog filter. An nfet_01v8 input pair drives a pfet_01v8 current-mirror load, and a
+pfet_01v8 common-source stage with an nfet_01v8 sink drives the output. The tail and the
+sink are mirrored from a diode-connected nfet that takes the 10 uA bias reference at the
+ibias pin. Cc is an array of cap_mim_m3_1 units in series with a res_high_po nulling
+resistor Rz, from the first-stage output to the output.
+
+The sizes were set by hand from single-device runs of the decks in leisize/decks/sky130
+and then refined on the schematic with the benches. They are held in
+designs/miller_sky130.tcl, which the netlist writer and the layout script both read.
+
+2 Pins
+======
+
+The pins are listed in the following table, in the order of the subcircuit.
+
+=====  =========  ==================================================
+Pin    Direction  Description
+=====  =========  ==================================================
+vdd    supply     1.8 V
+vss    ground     ground and substrate
+inp    input      non-inverting input
+inn    input      inverting input
+out    output     single-ended output
+ibias  input      10 uA bias reference into a diode-connected nfet
+=====  =========  ==================================================
+
+3 Sizes
+=======
+
+The device sizes are listed in the following table. W is the total width over all fingers,
+and the currents are those of the hand sizing at tt.
+
+========  ========  =========  ========  ====  ========
+Role      Instance  W (um)     L (um)    nf    Current
+========  ========  =========  ========  ====  ========
+pair      xm1 xm2   200        1.0       40    102 uA
+load      xm3 xm4   80         0.5       8     102 uA
+tail      xm5       110        1.0       22    205 uA
+bias      xm8       5          1.0       1     10 uA
+second    xm6       400        0.4       40    557 uA
+sink      xm7       275        1.0       55    557 uA
+========  ========  =========  ========  ====  ========
+
+Cc is four cap_mim_m3_1 units of 15.6 um by 15.6 um (1.98 pF at tt, 2.24 pF with high
+passives). Rz is a res_high_po_2p85 of 3 um length (485 ohm at tt). The common-mode
+reference vcm is 0.86 V.
+
+4 Hand sizing
+=============
+
+Noise set the input pair first. With W*L of 200 um2 a device, the flicker part of the pair
+at 1 MHz (3.6 nV/rtHz a device at slow_hot) is below its thermal part, and the pair and
+load together give 9.0 nV/rtHz at slow_hot against 9.05 nV/rtHz simulated on the
+schematic. The pair runs in weak inversion at a gm/ID of 19.5, so gm1 is 2.0 mS at tt and
+1.8 mS at slow_hot.
+
+Cc was then chosen for the unity-gain frequency. gm1/(2 pi Cc) is 160 MHz at tt and
+128 MHz at slow_hot, where the MIM is 13% above nominal. The second stage carries 557 uA,
+which gives gm6 of 7.0 mS (6.3 mS at slow_hot, 8.3 mS at fast_cold) and a second pole
+near 350 MHz. Rz of 485 ohm against 1/gm6 of 142 ohm places the nulling zero in the left
+half plane near 234 MHz, and its lead sets the phase margin at fast_cold with cf of
+6.3 pF. The zero also flattens the open-loop slope near unity gain, so the unity-gain
+frequency moves more than gm1/(2 pi Cc) between corners.
+
+The gain is gm1/(gds2 + gds4) of 87 times gm6/(1/5 kohm + gds6 + gds7) of 21.4, or
+65.4 dB at tt against 65.5 dB simulated. The load mirror and the second-stage device stay
+at L of 0.5 um or less because their poles sit near the loop crossover. The pfet threshold
+of 1.0 V to 1.15 V limits the headroom, so the load runs at a gm/ID of 12 to 15 and the
+tail in moderate inversion (VDsat near 0.1 V).
+
+The supply current is 205 uA in the tail, 557 uA in the second stage and the 10 uA
+reference, for 0.76 mA to 0.78 mA over the corners.
+
+5 Common-mode window
+====================
+
+The window runs from the vcm at which the tail reaches its VDsat up to the vcm at which
+the open-loop gain falls to 60 dB. It was swept on the schematic up to 1.06 V, so an upper
+edge of 1.06 V means that none was found below it. The windows are listed in the
+following table.
+
+==========  =========  =========
+Corner      Low (V)    High (V)
+==========  =========  =========
+tt          0.77       1.06
+slow_hot    0.78       1.06
+slow_cold   0.80       1.00
+fast_cold   0.76       1.06
+sf_cold     0.75       0.92
+fs_cold     0.81       1.06
+==========  =========  =========
+
+The window common to all corners is 0.81 V to 0.92 V, 110 mV wide, and vcm is placed at
+0.86 V near its centre. The sf_cold corner (fast nfet, slow pfet) sets the upper edge.
+
+6 Performance
+=============
+
+The figures below come from ``signoff run signoff/miller_sky130.toml -j 2`` on the
+extracted layout at commit 5472665, which ended in SIGNOFF PASS in 2 min 31 s on two
+cores. The first six corners are those of the specification. The others are crossings of
+the specification's ranges that the project adds to its own configuration: sf and fs at
+85 C and both supply limits, ff at 85 C and 1.62 V with low passives, and each process
+extreme with the opposite passives. The binding rows are listed in the following table,
+with the phase margin at cf of 0.9 pF and 6.3 pF and the largest DC distance of the
+integrator's output from vcm.
+
+===================  =========  =========  ========  ========  ==========  ========  ========
+Corner               Gain (dB)  UGF (MHz)  PM 0.9p   PM 6.3p   Noise       IDD (mA)  DC (mV)
+===================  =========  =========  ========  ========  ==========  ========  ========
+tt                   65.48      159.8      88.2      72.2      8.10        0.772     0.30
+slow_hot             63.69      131.9      90.5      76.8      9.08        0.773     0.34
+slow_cold            64.95      215.5      93.2      77.0      7.06        0.764     0.20
+fast_cold            66.86      199.9      86.6      68.0      7.11        0.770     0.26
+sf_cold              63.11      204.8      89.5      72.7      6.96        0.772     0.24
+fs_cold              65.62      193.8      89.5      73.1      7.11        0.762     0.24
+sf_hot               62.93      138.0      87.7      71.6      9.00        0.778     0.36
+fs_hot               63.79      132.9      87.5      71.3      9.10        0.771     0.39
+sf_hot_high          64.97      139.6      87.9      72.1      9.05        0.778     0.35
+fs_hot_high          64.97      134.0      87.7      71.7      9.13        0.771     0.41
+fast_hot             63.27      142.4      85.4      65.7      9.03        0.777     0.41
+slow_hot_low_rc      63.69      138.0      84.9      64.5      9.08        0.773     0.34
+fast_cold_high_rc    66.86      244.0      94.4      77.9      7.11        0.770     0.26
+Limit                60 min     100 min    60 min    60 min    12 max      1.0 max   50 max
+===================  =========  =========  ========  ========  ==========  ========  ========
+
+Noise is the input-referred density at 1 MHz in nV/rtHz. The offset is 1.00 mV sigma over
+30 mismatch samples at tt, against a limit of 2.0 mV.
+
+7 Layout
+========
+
+layout/miller.tcl draws the cell in Magic with the kit's device generators from the same
+sizing file. The cell is 94.6 um by 113.2 um (10,720 um2) and carries 820 fF of extracted
+wiring capacitance.
+
+The input pair is placed in two rows in two-dimensional common centroid. The unit is two
+fingers around a shared drain, the lower row runs ABBA and the upper row is its
+complement, and each row ends in a dummy finger whose terminals are all on the tail node.
+The load mirror is one interdigitated ABBA row with dummies tied to vdd. The tail, the
+bias diode and the sink are stacked with the bias diode in the middle, and the tail, the
+sink and the second stage fold into rows no wider than the pair. Every row sits in its own
+tap ring (p+ to vss for the nfets, n+ in the n-well to vdd for the pfets), and only vss taps
+the substrate. x1 and x2, and inn and inp, run on mirrored metal3 spines on either side of
+the pair. The Cc units stand in a column beside the core with their bottom plates joined
+on metal3 to out and their top plates strapped on metal4 to xc, and Rz sits below them in
+its own ring.
+
+8 Planted faults
+================
+
+Both faults patch the sizing-file reader, so the netlist and the layout change together.
+They are listed in the following table with the result of the same sign-off run.
+
+===================  ===============================  ==========  ==============================
+Fault                Change                           Row         Result
+===================  ===============================  ==========  ==============================
+quarter_input_pair   input pair W divided by 4        noise       12.0 to 15.4 nV/rtHz, caught
+half_miller_cap      every Cc unit's length halved    pm          32.0 deg at slow_hot_low_rc
+                                                                  with cf of 6.3 pF, caught
+===================  ===============================  ==========  ==============================
+
+9 Limitations
+=============
+
+Antenna and density rules are not run by the sign-off. Wire resistance is not extracted
+(parasitics "c"). The common-mode window was taken on the schematic, not on the extracted
+netlist. The window, the hand-sizing figures of section 4 and the crossings at 1.98 V for
+ss at 85 C were run once with the benches on the schematic and are not repeated in CI.
