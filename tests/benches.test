@@ -111,6 +111,14 @@ test bench-2.1 {input-referred noise of a lone 5 kohm resistor} -body {
     ::leisize::test::near [dict get $figures vn_nv] $expected 0.05
 } -result 1
 
+test bench-2.2 {noise behind the first pole is read at 1 MHz, not at another point} -body {
+    set figures [::leisize::test::bench noise rising {a0=10 rnoise=1 noisy2=1}]
+    set kt4 [expr {4 * 1.380649e-23 * 300.15}]
+    set behind [expr {sqrt($kt4 * 1000) * sqrt(1 + (1e6 / 100e3) ** 2) / 10}]
+    set expected [expr {sqrt($behind ** 2 + $kt4 * 1) * 1e9}]
+    ::leisize::test::near [dict get $figures vn_nv] $expected 0.05
+} -result 1
+
 # ==== offset ================================================================
 
 test bench-3.1 {offset of a follower, in both senses} -body {
