@@ -332,6 +332,19 @@ proc miller::stack {shapes order {swap {}}} {
     return [list $placed $grouptracks $bars]
 }
 
+# metal1 stubs from a row to its tracks, each with a via1 onto its track
+proc miller::stubs {xs nets group start up y0 extentsname} {
+    upvar 1 $extentsname extents
+    foreach x $xs net $nets {
+        lassign [dict get $group $net] t0 t1
+        set t0 [+ $y0 $t0]
+        set t1 [+ $y0 $t1]
+        rect metal1 [- $x 0.115] $start [+ $x 0.115] [expr {$up ? $t0 : $t1}]
+        via via1 $x [/ [+ $t0 $t1] 2.0] 0.26 [- $t1 $t0 0.1]
+        dict lappend extents $net [list $t0 $t1 $x]
+    }
+}
+
 # rows, stubs, vias and tracks of one block, offset by y0; returns the ring interior
 proc miller::drawblock {shapes grouptracks y0} {
     variable tracks
@@ -351,35 +364,12 @@ proc miller::drawblock {shapes grouptracks y0} {
         set sdgroup [expr {$up ? $lower : $upper}]
         set gategroup [expr {$up ? $upper : $lower}]
 
-        # diffusion stubs
+        # diffusion and gate stubs
         set edge [+ $y [dict get $shape sdy]]
-        foreach x [dict get $shape stripx] net [dict get $shape strips] {
-            lassign [dict get $sdgroup $net] t0 t1
-            set t0 [+ $y0 $t0]
-            set t1 [+ $y0 $t1]
-            if {$up} {
-                rect metal1 [- $x 0.115] [+ $edge 0.1] [+ $x 0.115] $t0
-            } else {
-                rect metal1 [- $x 0.115] [- $edge 0.1] [+ $x 0.115] $t1
-            }
-            via via1 $x [/ [+ $t0 $t1] 2.0] 0.26 [- $t1 $t0 0.1]
-            dict lappend extents $net [list $t0 $t1 $x]
-        }
-
-        # gate stubs
+        set start [expr {$up ? [+ $edge 0.1] : [- $edge 0.1]}]
+        stubs [dict get $shape stripx] [dict get $shape strips] $sdgroup $start $up $y0 extents
         set pad [+ $y [dict get $shape pady]]
-        foreach x [dict get $shape gatex] net [dict get $shape gates] {
-            lassign [dict get $gategroup $net] t0 t1
-            set t0 [+ $y0 $t0]
-            set t1 [+ $y0 $t1]
-            if {$up} {
-                rect metal1 [- $x 0.115] $pad [+ $x 0.115] $t0
-            } else {
-                rect metal1 [- $x 0.115] $pad [+ $x 0.115] $t1
-            }
-            via via1 $x [/ [+ $t0 $t1] 2.0] 0.26 [- $t1 $t0 0.1]
-            dict lappend extents $net [list $t0 $t1 $x]
-        }
+        stubs [dict get $shape gatex] [dict get $shape gates] $gategroup $pad $up $y0 extents
     }
 
     # tracks, one for each net and group

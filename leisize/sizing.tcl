@@ -114,6 +114,9 @@ proc ::leisize::sizing::snap {design} {
     dict for {role device} [dict get $design devices] {
         set nf [dict get $device nf]
         set finger [expr {round(double([dict get $device w]) / $nf / $step) * $step}]
+        if {$finger <= 0} {
+            error "devices $role: a finger of [dict get $device w] um over $nf is below the grid"
+        }
         dict set design devices $role w [expr {round($finger * $nf / $grid) * $grid}]
         dict set design devices $role l [expr {round(double([dict get $device l]) / $step) * $step}]
     }

@@ -34,6 +34,11 @@ test sizing-1.5 {lengths go to a 10 nm step} -body {
     dict get [::leisize::sizing::snap $design] devices pair l
 } -result 0.51
 
+test sizing-1.6 {a finger narrower than the grid step stops the reader} -body {
+    set design [dict create kit sky130 cc {w 10 l 10} rz {w 1 l 2} devices {pair {w 0.04 l 1 nf 10}}]
+    ::leisize::sizing::snap $design
+} -returnCodes error -match glob -result {*below the grid}
+
 # ==== bad files =============================================================
 
 test sizing-2.1 {a missing key stops the reader} -body {
