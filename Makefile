@@ -10,30 +10,55 @@ KIT      := $(lastword $(subst _, ,$(DESIGN)))
 TOPOLOGY := $(firstword $(subst _, ,$(DESIGN)))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist cells layout signoff test clean
+.PHONY: all setup netlist cells layout signoff test clean
 
 # ==== main job ==============================================================
 
 all: netlist layout signoff
 
-netlist:
+# installs the Debian packages that are missing, or names them and stops
+setup:
+	@bin/setup
+
+netlist: setup
 	bin/leisize netlist designs/$(DESIGN).tcl build/cells/$(KIT)/$(TOPOLOGY).spice
 
 # the committed schematic, which sign-off holds equal to the one just built
 cells: netlist
 	cp build/cells/$(KIT)/$(TOPOLOGY).spice cells/$(KIT)/$(TOPOLOGY).spice
 
-layout:
+layout: setup
 	mkdir -p build/gds
 	LEISIZE_DESIGN=designs/$(DESIGN).tcl LEISIZE_GDS=build/gds/$(DESIGN).gds \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(TOPOLOGY).tcl </dev/null
 
-signoff:
+signoff: setup
 	signoff run signoff/$(DESIGN).toml
+
+# ==== wire resistance =======================================================
+
+# One run outside CI with parasitics "rc", at the corners where each row of miller_sky130 is
+# worst with "c". One openloop run takes minutes on the 20,000 resistors, so use make -j.
+RC_CORNERS_openloop   := sf_hot,slow_hot
+RC_CORNERS_integrator := slow_hot_low_rc
+RC_CORNERS_noise      := fs_hot_high
+RC_CORNERS_offset     := fast_hot
+RC_BENCHES            := openloop integrator noise offset
+
+.PHONY: rc
+rc: $(foreach bench,$(RC_BENCHES),build/rc/$(bench).txt)
+
+build/rc/$(DESIGN)_rc.toml: signoff/$(DESIGN).toml
+	mkdir -p build/rc
+	sed -e '/^include /a name = "$(DESIGN)_rc"' -e '/^layout /a parasitics = "rc"' $< > $@
+
+build/rc/%.txt: build/rc/$(DESIGN)_rc.toml netlist layout
+	signoff sim $< $* --corner $(RC_CORNERS_$*) -j 2 --samples 0 --out build/rc/$* > $@.part
+	mv $@.part $@
 
 # ==== tests =================================================================
 
-test:
+test: setup
 	tclsh tests/all.tcl
 
 clean:

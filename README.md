@@ -23,15 +23,20 @@ The tests of the tool run with:
 
     make test
 
-Both need ngspice, Magic, netgen, KLayout and the kits under PDK_ROOT (default /opt/pdk),
-and the sign-off command `signoff`, which the project needs and does not ship. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
-is listed in signoff/pending, which CI prints.
+Both first run bin/setup, which installs the Debian packages that leisize uses (tcl,
+tcllib, make and patch) with apt-get where they are missing. Without root or a package
+source it names the missing packages and the command that installs them, and stops. Both
+also need ngspice, Magic, netgen, KLayout and the kits under PDK_ROOT (default /opt/pdk),
+and the sign-off command `signoff`, which the project needs and does not ship. bin/setup
+stops when one of them is not found. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI
+prints.
 
 Other targets are listed in the following table.
 
 | Target      | Action                                                            |
 |-------------|-------------------------------------------------------------------|
+| setup       | installs missing Debian packages, or names them and stops         |
 | netlist     | writes build/cells/KIT/TOPOLOGY.spice from the sizing file        |
 | cells       | copies that netlist over the committed one in cells/              |
 | layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
