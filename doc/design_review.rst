@@ -150,3 +150,43 @@ the plan and the specification without simulation.
        10 minutes. The SG13G2 rate is not measured yet.
      - The budget is held in CI, which runs on two cores. The SG13G2 rate is measured with
        miller_sg13g2 (issue 5).
+
+4 Cases of the miller_sky130 review
+===================================
+
+The first review of the signed-off miller_sky130 raised the cases listed in the following
+table. Each was run on the design as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 42
+
+   * - No.
+     - Case
+     - Outcome
+     - Fix and coverage
+   * - 1
+     - The README's two commands fail on a machine without Tcl
+     - ``make test`` and ``make`` stopped at the first call of tclsh, because only .ci/run
+       installed the packages.
+     - Every target runs bin/setup first, which holds the package list that .ci/run also
+       installs, installs what is missing with apt-get, and otherwise names the packages
+       and the command that installs them. tests/setup.test (setup-1.2) runs ``make setup``
+       with a PATH that lacks tclsh under the nobody account, and setup-1.5 and setup-1.6
+       take away a flow tool and the kit.
+   * - 2
+     - Wire resistance is never extracted
+     - With parasitics "rc" the extracted cell holds about 20,000 resistors, and one run of
+       the openloop bench takes minutes, so CI extracts capacitance only.
+     - ``make -j4 rc`` runs the rows once with "rc" at the corner where each is worst with
+       "c". No row moved by more than half its margin; the figures are in the datasheet of
+       miller_sky130.
+   * - 3
+     - A systematic offset passes every row
+     - The offset row holds sigma over mismatch samples, and the dc_error row allows 50 mV.
+       With xm4 widened to W 96 um in the schematic, the offset bench (``signoff sim`` on
+       the schematic) gave -8.57 mV at tt and -7.27 mV to -9.79 mV at slow_hot, fast_cold
+       and sf_cold, where every other row was met.
+     - The own sys_offset row holds the follower's offset without mismatch within 1 mV at
+       every corner. The fault uneven_load_mirror gives xm4 one finger more in the netlist
+       and in the layout, and the sign-off catches it.
