@@ -42,8 +42,10 @@ signoff: setup
 RC_CORNERS_openloop   := sf_hot,slow_hot
 RC_CORNERS_integrator := slow_hot_low_rc
 RC_CORNERS_noise      := fs_hot_high
-RC_CORNERS_offset     := fast_hot
+RC_CORNERS_offset     := tt,fast_hot
+RC_SAMPLES_offset     := 30
 RC_BENCHES            := openloop integrator noise offset
+RC_JOBS               ?= 2
 
 .PHONY: rc
 rc: $(foreach bench,$(RC_BENCHES),build/rc/$(bench).txt)
@@ -53,7 +55,8 @@ build/rc/$(DESIGN)_rc.toml: signoff/$(DESIGN).toml
 	sed -e '/^include /a name = "$(DESIGN)_rc"' -e '/^layout /a parasitics = "rc"' $< > $@
 
 build/rc/%.txt: build/rc/$(DESIGN)_rc.toml netlist layout
-	signoff sim $< $* --corner $(RC_CORNERS_$*) -j 2 --samples 0 --out build/rc/$* > $@.part
+	signoff sim $< $* --corner $(RC_CORNERS_$*) -j $(RC_JOBS) --samples $(or $(RC_SAMPLES_$*),0) \
+	    --out build/rc/$* > $@.part
 	mv $@.part $@
 
 # ==== tests =================================================================

@@ -41,6 +41,7 @@ Other targets are listed in the following table.
 | cells       | copies that netlist over the committed one in cells/              |
 | layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
 | signoff     | `signoff run signoff/DESIGN.toml`                                 |
+| rc          | the rows with wire resistance at their worst corners (not in CI)  |
 
 DESIGN selects the design (default miller_sky130).
 
