@@ -6,9 +6,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 # A folder of links to every command on PATH but those that match pattern.
-proc ::leisize::test::without {pattern} {
-    variable root
-    set folder [file join $root build tests without-[string map {* ""} $pattern]]
+proc ::leisize::test::without {folder pattern} {
     file delete -force $folder
     file mkdir $folder
     foreach directory [split $::env(PATH) :] {
@@ -23,16 +21,25 @@ proc ::leisize::test::without {pattern} {
     return $folder
 }
 
-# Root drops to the nobody account, so that the run has no right to install.
-proc ::leisize::test::unprivileged {path command} {
+# The Makefile and bin/setup go to a folder under /tmp that the nobody account can read,
+# because a clone made with mktemp is closed to other users. Root drops to nobody, so that
+# the run has no right to install.
+proc ::leisize::test::unprivileged {pattern goal} {
     variable root
+    set folder [exec mktemp -d /tmp/leisize-setup.XXXXXX]
+    file attributes $folder -permissions 0755
+    file mkdir [file join $folder bin]
+    file copy [file join $root Makefile] $folder
+    file copy [file join $root bin setup] [file join $folder bin]
+    set path [without [file join $folder path] $pattern]
     set prefix {}
     if {[exec id -u] == 0} {
         set prefix {setpriv --reuid=nobody --regid=nogroup --clear-groups}
     }
     set failed [catch {
-        exec {*}$prefix env PATH=$path HOME=/nonexistent {*}$command 2>@1
+        exec {*}$prefix env PATH=$path HOME=/nonexistent make -C $folder $goal 2>@1
     } output]
+    file delete -force $folder
     return [list $failed $output]
 }
 
@@ -44,8 +51,7 @@ test setup-1.1 {the prerequisite passes on this machine} -body {
 } -result {0 {}}
 
 test setup-1.2 {without tclsh and without the right to install, make names the package and stops} -body {
-    set path [::leisize::test::without tclsh*]
-    lassign [::leisize::test::unprivileged $path [list make -C $::leisize::test::root setup]] failed output
+    lassign [::leisize::test::unprivileged tclsh* setup] failed output
     list $failed [string match "*missing Debian packages: tcl *" $output] \
         [string match "*install them with: sudo apt-get install tcl*" $output]
 } -result {1 1 1}
@@ -68,7 +74,7 @@ test setup-1.4 {CI installs the list that the prerequisite checks} -body {
 } -result [list "tcl\ntcllib\nmake\npatch" 1]
 
 test setup-1.5 {a flow tool missing from PATH stops the prerequisite} -body {
-    set path [::leisize::test::without ngspice*]
+    set path [::leisize::test::without [file join $::leisize::test::root build tests without-ngspice] ngspice*]
     set failed [catch {exec env PATH=$path [file join $::leisize::test::root bin setup] 2>@1} output]
     list $failed [string match "*not on PATH: ngspice*" $output]
 } -result {1 1}
