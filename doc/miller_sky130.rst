@@ -144,11 +144,11 @@ because the servoed integrator is a follower at DC. The offset is 1.00 mV sigma 
 
 CI extracts capacitance only (parasitics "c"), because with wire resistance the extracted
 cell holds about 20,000 resistors and one run of the openloop bench takes minutes. The rows
-were therefore run once with parasitics "rc" by ``make -j4 rc`` at commit 9f19dd2, which
-took 4 min 2 s on eight cores. The target copies the sign-off configuration to
-build/rc with parasitics "rc" and runs ``signoff sim`` on each bench at the corner where its
-row is worst with "c". The figures are listed in the following table beside those of the
-run of section 6.
+were therefore run once with parasitics "rc" by ``make -j4 rc`` at commit ed6af95, which
+took 11 min 29 s on eight cores. The target copies the sign-off configuration to build/rc
+with parasitics "rc" and runs ``signoff sim`` on each bench at the corner where its row is
+worst with "c", and the offset bench also at tt with its 30 mismatch samples. The figures
+are listed in the following table beside those of the run of section 6.
 
 ==========  ===========================  ========  ========  ============  ==========
 Row         Corner                       With c    With rc   Change        Margin (c)
@@ -158,13 +158,13 @@ ugf         slow_hot                     131.9     139.4     +7.5 MHz      31.9 
 pm          slow_hot_low_rc, cf 6.3 pF   64.47     64.46     -0.01 deg     4.47 deg
 noise       fs_hot_high                  9.13      9.24      +0.11 nV      2.87 nV
 idd         sf_hot                       0.778     0.770     -0.008 mA     0.222 mA
+offset      tt, sigma of 30 samples      1.004     1.003     -0.001 mV     0.996 mV
+sys_offset  tt                           0.30      0.37      +0.07 mV      0.70 mV
 sys_offset  fast_hot                     0.41      0.49      +0.08 mV      0.59 mV
 ==========  ===========================  ========  ========  ============  ==========
 
-No row moves by more than 14% of its margin, so the layout was left as drawn. The resistance
-of the supply and source wires lowers the supply current by 1% and raises the unity-gain
-frequency by 6%. The offset sigma row was not run with "rc", because its 30 samples would
-take about two hours.
+No row moves by more than 14% of its margin, so the layout was left as drawn. With wire
+resistance the supply current falls by 1% and the unity-gain frequency rises by 6%.
 
 8 Layout
 ========
