@@ -167,9 +167,9 @@ table. Each was run on the design as it stood.
      - Fix and coverage
    * - 1
      - The README's two commands fail on a machine without Tcl
-     - ``make test`` and ``make`` stopped at the first call of tclsh, because only .ci/run
-       installed the packages.
-     - Every target runs bin/setup first, which holds the package list that .ci/run also
+     - At commit f55bc8c, with a PATH that lacks tclsh, ``make test`` and ``make`` stopped
+       at the first call of tclsh, because only .ci/run installed the packages.
+     - The targets netlist, layout, signoff and test run bin/setup first, which holds the package list that .ci/run also
        installs, installs what is missing with apt-get, and otherwise names the packages
        and the command that installs them. tests/setup.test (setup-1.2) runs ``make setup``
        with a PATH that lacks tclsh under the nobody account, and setup-1.5 and setup-1.6
