@@ -10,15 +10,33 @@ KIT      := $(lastword $(subst _, ,$(DESIGN)))
 TOPOLOGY := $(firstword $(subst _, ,$(DESIGN)))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlist cells layout signoff test clean
+KITS     := sky130 sg13g2
+
+.PHONY: all setup tables netlist cells layout signoff test clean
 
 # ==== main job ==============================================================
 
-all: netlist layout signoff
+all: tables netlist layout signoff
 
 # installs the Debian packages that are missing, or names them and stops
 setup:
 	@bin/setup
+
+# ==== tables ================================================================
+
+# gm/ID tables and Pelgrom fits of every kit, built again when the tool, its decks or the
+# limits files change
+TABLE_SOURCES := $(wildcard leisize/*.tcl leisize/decks/*.spice signoff/*.limits.toml)
+
+tables: setup build/tables/stamp
+
+build/tables/stamp: $(TABLE_SOURCES) | setup
+	@start=$$(date +%s); \
+	for kit in $(KITS); do bin/leisize sweep $$kit || exit 1; done; \
+	echo "tables: $(KITS) built in $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+	touch $@
+
+# ==== views =================================================================
 
 netlist: setup
 	bin/leisize netlist designs/$(DESIGN).tcl build/cells/$(KIT)/$(TOPOLOGY).spice
@@ -61,7 +79,7 @@ build/rc/%.txt: build/rc/$(DESIGN)_rc.toml netlist layout
 
 # ==== tests =================================================================
 
-test: setup
+test: setup tables
 	tclsh tests/all.tcl
 
 clean:

@@ -4,37 +4,99 @@
 
 package provide leisize::kit 1.0
 
+# opvalue names a quantity of the operating point of the device xm, and opgate lists the
+# quantities whose sum is the gate's whole capacitance, because both models leave the
+# overlaps out of cgg.
 namespace eval ::leisize::kit {
     variable kits [dict create \
         sky130 {
-            pdk       sky130A
-            nmos      sky130_fd_pr__nfet_01v8
-            pmos      sky130_fd_pr__pfet_01v8
-            mim       sky130_fd_pr__cap_mim_m3_1
-            rpoly     sky130_fd_pr__res_high_po
-            rwidth    named
-            unit      1
-            suffix    ""
-            grid      0.005
-            lmin      0.15
-            vdd       1.8
-            models    {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER}
+            pdk        sky130A
+            signoff    sky130
+            nmos       sky130_fd_pr__nfet_01v8
+            pmos       sky130_fd_pr__pfet_01v8
+            devices    {nfet_01v8 nmos pfet_01v8 pmos}
+            mim        sky130_fd_pr__cap_mim_m3_1
+            rpoly      sky130_fd_pr__res_high_po
+            rwidth     named
+            fingers    nf
+            unit       1
+            suffix     ""
+            grid       0.005
+            lmin       0.15
+            vdd        1.8
             mimdensity 2.0e-15
+            processes  {tt ss ff sf fs}
+            spiceinit  ""
+            environment {}
+            models {
+.param mc_mm_switch=MISMATCH mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_PROCESS.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+            }
+            mismatch   {MISMATCH 1}
+            nominal    {MISMATCH 0}
+            opvalue    {@m.xm.mMODEL[QUANTITY]}
+            opgate     {cgg cgso cgdo}
+            sweep {
+                lengths {0.15 0.25 0.5 1 2 4 8}
+                step    0.025
+                vds     {0.1 0.3 0.6 0.9 1.5}
+                vsb     {0 0.3 0.6}
+                width   10
+                fingers 2
+                delta   0.005
+            }
+            pelgrom {
+                areas   {{w 4 l 0.5 nf 1} {w 10 l 1 nf 2} {w 40 l 2 nf 8}}
+                pairs   200
+                seed    7
+                current {nmos {0.05e-6 10e-6} pmos {0.02e-6 4e-6}}
+            }
         } \
         sg13g2 {
-            pdk       ihp-sg13g2
-            nmos      sg13_lv_nmos
-            pmos      sg13_lv_pmos
-            mim       cap_cmim
-            rpoly     rppd
-            rwidth    sized
-            unit      1e-6
-            suffix    u
-            grid      0.005
-            lmin      0.13
-            vdd       1.2
-            models    {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_CORNER}
+            pdk        ihp-sg13g2
+            signoff    ihp-sg13g2
+            nmos       sg13_lv_nmos
+            pmos       sg13_lv_pmos
+            devices    {sg13_lv_nmos nmos sg13_lv_pmos pmos}
+            mim        cap_cmim
+            rpoly      rppd
+            rwidth     sized
+            fingers    ng
+            unit       1e-6
+            suffix     u
+            grid       0.005
+            lmin       0.13
+            vdd        1.2
             mimdensity 1.5e-15
+            processes  {tt ss ff sf fs}
+            spiceinit  PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+            environment {PDK ihp-sg13g2}
+            models {
+.lib cornerMOSlv.lib mos_PROCESSMISMATCH
+            }
+            mismatch   {MISMATCH _mismatch}
+            nominal    {MISMATCH ""}
+            opvalue    {@n.xm.nMODEL[QUANTITY]}
+            opgate     {cgg cgsol cgdol}
+            sweep {
+                lengths {0.13 0.25 0.5 1 2 4 8}
+                step    0.025
+                vds     {0.1 0.2 0.4 0.6 1.0}
+                vsb     {0 0.2 0.4}
+                width   10
+                fingers 2
+                delta   0.005
+            }
+            pelgrom {
+                areas   {{w 4 l 0.5 nf 1} {w 10 l 1 nf 2} {w 40 l 2 nf 8}}
+                pairs   200
+                seed    7
+                current {nmos {0.05e-6 10e-6} pmos {0.02e-6 4e-6}}
+            }
         }]
 }
 
@@ -45,15 +107,15 @@ proc ::leisize::kit::names {} {
     return [lsort [dict keys $kits]]
 }
 
-proc ::leisize::kit::get {kit {key ""}} {
+proc ::leisize::kit::get {kit args} {
     variable kits
     if {![dict exists $kits $kit]} {
         error "unknown kit '$kit'; known kits: [join [names] {, }]"
     }
-    if {$key eq ""} {
-        return [dict get $kits $kit]
+    if {![dict exists $kits $kit {*}$args]} {
+        error "kit $kit has no entry '[join $args { }]'"
     }
-    return [dict get $kits $kit $key]
+    return [dict get $kits $kit {*}$args]
 }
 
 # a length in um, written in the kit's own unit
@@ -62,4 +124,56 @@ proc ::leisize::kit::length {kit um} {
     set value [format %.4f $um]
     set value [string trimright [string trimright $value 0] .]
     return "$value$suffix"
+}
+
+# the kit's model of a table device (nfet_01v8 gives sky130_fd_pr__nfet_01v8)
+proc ::leisize::kit::model {kit device} {
+    set devices [get $kit devices]
+    if {![dict exists $devices $device]} {
+        error "kit $kit has no device '$device'; its devices: [join [dict keys $devices] {, }]"
+    }
+    return [get $kit [dict get $devices $device]]
+}
+
+proc ::leisize::kit::polarity {kit device} {
+    model $kit $device
+    return [dict get [get $kit devices] $device]
+}
+
+# ==== models ================================================================
+
+proc ::leisize::kit::root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
+
+# the model cards of one process corner, with or without mismatch
+proc ::leisize::kit::models {kit process {variation nominal}} {
+    if {$process ni [get $kit processes]} {
+        error "kit $kit has no process corner '$process'; its corners: [join [get $kit processes] {, }]"
+    }
+    set text [string trim [get $kit models]]
+    set text [string map [get $kit $variation] $text]
+    return [string map [list PDK_ROOT [root] PROCESS $process] $text]
+}
+
+# the kit's .spiceinit, which a run folder needs beside its deck, or ""
+proc ::leisize::kit::spiceinit {kit} {
+    set path [get $kit spiceinit]
+    if {$path eq ""} {
+        return ""
+    }
+    set path [string map [list PDK_ROOT [root]] $path]
+    if {![file readable $path]} {
+        error "kit $kit: $path cannot be read"
+    }
+    return $path
+}
+
+# a device card, sizes in um
+proc ::leisize::kit::card {kit device name drain gate source bulk w l nf} {
+    return [format "%s %s %s %s %s %s w=%s l=%s %s=%d" $name $drain $gate $source $bulk \
+        [model $kit $device] [length $kit $w] [length $kit $l] [get $kit fingers] $nf]
 }

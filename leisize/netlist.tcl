@@ -37,10 +37,11 @@ proc ::leisize::netlist::text {design source} {
     # transistors
     foreach {instance role device drain gate source bulk} [set $topology] {
         set size [dict get $design devices $role]
-        lappend lines [format "%-4s %-6s %-6s %-6s %-6s %s w=%s l=%s nf=%d" \
+        lappend lines [format "%-4s %-6s %-6s %-6s %-6s %s w=%s l=%s %s=%d" \
             $instance $drain $gate $source $bulk [::leisize::kit::get $kit $device] \
             [::leisize::kit::length $kit [dict get $size w]] \
-            [::leisize::kit::length $kit [dict get $size l]] [dict get $size nf]]
+            [::leisize::kit::length $kit [dict get $size l]] [::leisize::kit::get $kit fingers] \
+            [dict get $size nf]]
     }
 
     # compensation

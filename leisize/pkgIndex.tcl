@@ -5,4 +5,8 @@
 package ifneeded leisize::kit     1.0 [list source [file join $dir kit.tcl]]
 package ifneeded leisize::sizing  1.0 [list source [file join $dir sizing.tcl]]
 package ifneeded leisize::netlist 1.0 [list source [file join $dir netlist.tcl]]
+package ifneeded leisize::spice   1.0 [list source [file join $dir spice.tcl]]
+package ifneeded leisize::table   1.0 [list source [file join $dir table.tcl]]
+package ifneeded leisize::pelgrom 1.0 [list source [file join $dir pelgrom.tcl]]
+package ifneeded leisize::sweep   1.0 [list source [file join $dir sweep.tcl]]
 package ifneeded leisize          1.0 [list source [file join $dir main.tcl]]

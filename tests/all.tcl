@@ -18,6 +18,22 @@ namespace eval ::leisize::test {
 }
 set ::leisize::test::root $root
 
+# runs a deck in its own folder under build/tests and returns the folder
+proc ::leisize::test::spicerun {kit name text} {
+    variable root
+    set folder [file join $root build tests $name]
+    ::leisize::spice::folder $kit $folder $text
+    ::leisize::spice::runall [list [dict create folder $folder kit $kit]] 1
+    return $folder
+}
+
+proc ::leisize::test::readfile {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Every file is sourced into this interpreter so that one set of counters covers them all.
 foreach path [lsort [glob -directory $here *.test]] {
     puts "== [file tail $path]"

@@ -40,7 +40,7 @@ test netlist-1.4 {ports in the order of the pin table} -body {
 
 # ==== sg13g2 ================================================================
 
-test netlist-2.1 {SG13G2 sizes are written in metres} -body {
+test netlist-2.1 {SG13G2 sizes are written in metres, fingers as ng} -body {
     set text [::leisize::netlist::text [::leisize::sizing::load [file join $cases small_miller_sg13g2.tcl]] small]
     list [card $text xm1] [card $text xrz] [card $text xcc1]
-} -result {{xm1 x1 inn tail vss sg13_lv_nmos w=20u l=1u nf=4} {xrz x2 xc vss rppd w=0.5u l=2u} {xcc1 xc out cap_cmim w=10u l=10u}}
+} -result {{xm1 x1 inn tail vss sg13_lv_nmos w=20u l=1u ng=4} {xrz x2 xc vss rppd w=0.5u l=2u} {xcc1 xc out cap_cmim w=10u l=10u}}

@@ -15,7 +15,8 @@ doc/miller_sky130.rst.
 
 ## Use
 
-The main job writes the netlist, draws the layout and signs the default design off:
+The main job sweeps the gm/ID tables of both kits, writes the netlist, draws the layout and
+signs the default design off:
 
     make
 
@@ -32,11 +33,17 @@ stops when one of them is not found. Only a run whose last line is SIGNOFF PASS 
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI
 prints.
 
+Both targets sweep the tables first, and sweep them again only when the tool, its decks or
+a limits file has changed, so `make test` after `make` does not repeat the sweep. `make tables` prints its
+wall time. `leisize sweep --help` describes the step, and doc/tables.rst lists the grids,
+the columns and the Pelgrom fits.
+
 Other targets are listed in the following table.
 
 | Target      | Action                                                            |
 |-------------|-------------------------------------------------------------------|
 | setup       | installs missing Debian packages, or names them and stops         |
+| tables      | `leisize sweep` on every kit: gm/ID tables and Pelgrom fits       |
 | netlist     | writes build/cells/KIT/TOPOLOGY.spice from the sizing file        |
 | cells       | copies that netlist over the committed one in cells/              |
 | layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
@@ -53,7 +60,7 @@ The folders are listed in the following table.
 |----------------|-----------------------------------------------------------|
 | bin/           | the leisize command                                       |
 | leisize/       | the Tcl package, one file for each step                   |
-| leisize/decks/ | single-device ngspice decks, one set for each kit         |
+| leisize/decks/ | ngspice decks of the sweep and the Pelgrom fit            |
 | designs/       | sizing files                                              |
 | cells/KIT/     | schematics written by leisize netlist (generated)         |
 | layout/        | Magic Tcl layout generators                               |
