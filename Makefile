@@ -26,7 +26,8 @@ setup:
 
 # gm/ID tables and Pelgrom fits of every kit, built again when the tool, its decks or the
 # limits files change
-TABLE_SOURCES := $(wildcard leisize/*.tcl leisize/decks/*.spice signoff/*.limits.toml)
+TABLE_SOURCES := $(addprefix leisize/,kit.tcl spice.tcl sweep.tcl table.tcl pelgrom.tcl) \
+                 $(wildcard leisize/decks/*.spice signoff/*.limits.toml)
 
 tables: setup build/tables/stamp
 

@@ -54,7 +54,9 @@ The findings of the first review are listed in the following table, in order of 
      - nmos gm/gds of 25 to 46 at ss and 85 C
      - high
      - gain-ceiling check from the tables picks the first stage
-     - not built yet (issues 4 and 5); miller_sg13g2 is pending
+     - the SG13G2 tables give sg13_lv_nmos a gm/gds of 19 to 37 at ss, 85 C and VDS of
+       0.4 V for L of 0.5 um to 4 um; the check itself is not built yet (issues 4 and 5),
+       and miller_sg13g2 is pending
    * - 5
      - SKY130 common-mode window narrow at cold
      - At ss, -40 C and 1.62 V the window is about 0.86 V to 0.95 V
@@ -80,8 +82,9 @@ The findings of the first review are listed in the following table, in order of 
      - a W 25 m 4 pair gives 1.94 mV against 0.75 mV for W 100 nf 4
      - medium
      - matched devices as fingers, never m
-     - tests/netlist.test (netlist-1.3); the Pelgrom fit test comes with leisize sweep
-       (issue 3)
+     - tests/netlist.test (netlist-1.3); the Pelgrom fit builds its areas from W, L and
+       fingers, and tests/pelgrom.test (pelgrom-2.2) gives 0.93 mV for a W 25 um m 4 pair
+       against 0.46 mV for W 100 um nf 4, both at L 1 um
    * - 9
      - Resistive-feedback loops have a feedback pole
      - filter inverter at 42 to 44 deg, PGA at -21 dB at 12 to 34 deg

@@ -12,8 +12,8 @@ sink are mirrored from a diode-connected nfet that takes the 10 uA bias referenc
 ibias pin. Cc is an array of cap_mim_m3_1 units in series with a res_high_po nulling
 resistor Rz, from the first-stage output to the output.
 
-The sizes were set by hand from single-device runs of the decks in leisize/decks/sky130
-and then refined on the schematic with the benches. They are held in
+The sizes were set by hand from single-device ngspice runs, made before leisize sweep
+existed, and then refined on the schematic with the benches. They are held in
 designs/miller_sky130.tcl, which the netlist writer and the layout script both read.
 
 2 Pins

@@ -152,7 +152,8 @@ proc ::leisize::kit::root {} {
 # the model cards of one process corner, with or without mismatch
 proc ::leisize::kit::models {kit process {variation nominal}} {
     if {$process ni [get $kit processes]} {
-        error "kit $kit has no process corner '$process'; its corners: [join [get $kit processes] {, }]"
+        set known [join [get $kit processes] {, }]
+        error "kit $kit has no process corner '$process'; its corners: $known"
     }
     set text [string trim [get $kit models]]
     set text [string map [get $kit $variation] $text]

@@ -158,7 +158,8 @@ proc ::leisize::pelgrom::jobs {kit} {
         foreach geometry [::leisize::kit::get $kit pelgrom areas] {
             incr index
             set folder [folder $kit $device $index]
-            ::leisize::spice::folder $kit $folder [deck $kit $device $geometry [expr {$seed + $index}]]
+            set text [deck $kit $device $geometry [expr {$seed + $index}]]
+            ::leisize::spice::folder $kit $folder $text
             lappend jobs [dict create folder $folder kit $kit]
         }
     }
@@ -181,9 +182,9 @@ proc ::leisize::pelgrom::fit {kit} {
         set abeta [coefficient $geometries [lmap result $results {dict get $result sigma_dbeta}]]
         foreach geometry $geometries result $results {
             dict with geometry {}
-            lappend rows [list $device $w $l $nf [format %g [expr {$w * $l}]] [dict get $result pairs] \
-                [format %.4g [dict get $result sigma_dvt]] [format %.4g [dict get $result sigma_dbeta]] \
-                [format %.4g $avt] [format %.4g $abeta]]
+            lappend rows [list $device $w $l $nf [format %g [expr {$w * $l}]] \
+                [dict get $result pairs] [format %.4g [dict get $result sigma_dvt]] \
+                [format %.4g [dict get $result sigma_dbeta]] [format %.4g $avt] [format %.4g $abeta]]
         }
     }
     set path [file join build tables $kit pelgrom.tsv]

@@ -206,7 +206,8 @@ proc ::leisize::sweep::rows {kit folder} {
                 foreach vgs [dict get $grid vgs] {
                     foreach key {ac noise} {
                         if {![dict exists $found $point [list $key $vgs]]} {
-                            error "run $folder: no $key record at l $l, vgs $vgs, vds $vds, vsb $vsb"
+                            error "run $folder: no $key record at l $l, vgs $vgs,\
+                                vds $vds, vsb $vsb"
                         }
                     }
                     set row [list $l $vgs $vds $vsb]

@@ -10,8 +10,8 @@ reference integrator with a 10 kohm input resistor, a feedback capacitor of 0.9 
 
 The first block is the two-stage Miller op-amp on SKY130 at 1.8 V. Its sizing file
 (designs/miller_sky130.tcl) feeds one reader that both the netlist writer and the Magic
-layout script use, so LVS ties the layout to the sizing. Its datasheet is
-doc/miller_sky130.rst.
+layout script use, so LVS ties the layout to the sizing. Its datasheet, "miller_sky130
+two-stage Miller op-amp", is in doc/.
 
 ## Use
 
@@ -35,8 +35,8 @@ prints.
 
 Both targets sweep the tables first, and sweep them again only when the tool, its decks or
 a limits file has changed, so `make test` after `make` does not repeat the sweep. `make tables` prints its
-wall time. `leisize sweep --help` describes the step, and doc/tables.rst lists the grids,
-the columns and the Pelgrom fits.
+wall time. `leisize sweep --help` describes the step, and the datasheet "leisize gm/ID tables
+and Pelgrom coefficients" lists the grids, the columns and the Pelgrom fits.
 
 Other targets are listed in the following table.
 
