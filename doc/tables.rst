@@ -11,7 +11,8 @@ every column comes from the device's terminals: drain currents of DC sweeps, the
 admittance at 1 MHz and the input-referred spectrum of .noise. No column reads a model's
 operating-point names, so BSIM4 on SKY130 and PSP 103.6 on SG13G2 go through the same
 decks and the same Tcl code. Where the kits differ (model loading, units, the finger
-parameter, the start-up file), the kit dict in leisize/kit.tcl fills the deck.
+parameter, the start-up file), the kit dict in leisize/kit.tcl fills the deck, so one set
+of decks (sweep.spice and pelgrom.spice in leisize/decks) serves both kits.
 
 One ngspice process with one thread covers one device at one corner and temperature,
 looping over the grid in the control language, and the sweep runs as many processes as
@@ -107,24 +108,28 @@ gain-ceiling check of leisize size will meet on SG13G2.
 5 Checks against a second simulation
 ====================================
 
-At one bias of each device at tt, the tests (sweep-5.2 to sweep-5.5 of tests/sweep.test)
-compare the table with the model's own operating point and with a direct .noise run that
-senses the drain current through a noiseless 1 ohm resistor. The model's cgg leaves the
-overlap capacitances out on both kits, so the comparison adds cgso and cgdo on SKY130 and
-cgsol and cgdol on SG13G2. The tolerances are 2% for gm, 10% for gds and cgg, and 5% for
-the noise. The results at commit 999b32c are listed in the following table.
+At one bias of each device at tt, tests sweep-5.2 to sweep-5.5 compare every column of the
+table with the model's own operating point, and the noise with a direct .noise run that
+senses the drain current through a noiseless 1 ohm resistor. Both models leave the overlap
+capacitances out of their cgg, so the comparison adds them, and it adds the drain junction
+to cdd. The expressions are held in the kit dict. The tolerances are 2% for id, gm and gmb,
+10% for gds and the capacitances, and 5% for the noise. The deviations of the table at
+commit 999b32c are listed in the following table, with all four noise frequencies in the
+last column.
 
-=============  ====================  =========  =========  =========  ===========
-Device         L, VGS, VDS, VSB      gm         gds        cgg        Noise 1 MHz
-=============  ====================  =========  =========  =========  ===========
-nfet_01v8      1, 0.8, 0.9, 0        -0.44%     -0.44%     -0.29%     0.00%
-pfet_01v8      0.5, 1.0, 0.6, 0.3    +0.06%     -0.05%     -0.03%     0.00%
-sg13_lv_nmos   1, 0.6, 0.6, 0        0.00%      -0.03%     0.00%      0.00%
-sg13_lv_pmos   0.5, 0.7, 0.4, 0.2    0.00%      -0.01%     +0.04%     0.00%
-=============  ====================  =========  =========  =========  ===========
+=============  ==================  ======  ======  ======  ======  ======  ======  ======  ==========
+Device         L, VGS, VDS, VSB    id      gm      gmb     gds     cgg     cgd     cdd     Noise
+=============  ==================  ======  ======  ======  ======  ======  ======  ======  ==========
+nfet_01v8      1, 0.8, 0.9, 0      0.00%   -0.44%  -0.44%  -0.44%  -0.29%  +0.04%  +0.07%  0.00%
+pfet_01v8      0.5, 1.0, 0.6, 0.3  0.00%   +0.06%  -0.04%  -0.05%  -0.03%  +0.01%  0.00%   0.00%
+sg13_lv_nmos   1, 0.6, 0.6, 0      0.00%   0.00%   0.00%   -0.03%  0.00%   -0.01%  +0.11%  0.00%
+sg13_lv_pmos   0.5, 0.7, 0.4, 0.2  0.00%   0.00%   0.00%   -0.01%  +0.04%  -0.01%  0.00%   0.00%
+=============  ==================  ======  ======  ======  ======  ======  ======  ======  ==========
 
-Without the overlaps, the model's cgg sits 8.6% below the table on nfet_01v8 and 14% below
-on sg13_lv_nmos.
+The nfet_01v8 conductances sit 0.44% low together because the table sees the terminals
+and the model's operating point sees the intrinsic device inside the source resistance of
+the card (nrs times rsh, about 6.5 ohm). Without the overlaps, the model's cgg sits 8.6%
+below the table on nfet_01v8 and 14% below on sg13_lv_nmos.
 
 6 Pelgrom coefficients
 ======================
@@ -179,5 +184,3 @@ folder in 93 s, with the sweep held to six cores of this machine by taskset.
 - The SKY130 tables hold no junction capacitance in cdd (section 3).
 - The lookup interpolates linearly between grid points, so a figure between lengths of
   4 um and 8 um, or between VDS points, carries the error of that interpolation.
-- The decks are one set for both kits. The kit dict fills in the device cards, the model
-  files and the units, so a second set would only repeat the first.

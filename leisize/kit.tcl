@@ -4,9 +4,9 @@
 
 package provide leisize::kit 1.0
 
-# opvalue names a quantity of the operating point of the device xm, and opgate lists the
-# quantities whose sum is the gate's whole capacitance, because both models leave the
-# overlaps out of cgg.
+# op gives each table column as an expression of the operating point of the device xm, in
+# which [name] is one of the model's own quantities. Both models leave the overlaps out of
+# cgg, BSIM4 gives cgd as dQg/dVd, and PSP gives it as -dQg/dVd.
 namespace eval ::leisize::kit {
     variable kits [dict create \
         sky130 {
@@ -39,7 +39,15 @@ namespace eval ::leisize::kit {
             mismatch   {MISMATCH 1}
             nominal    {MISMATCH 0}
             opvalue    {@m.xm.mMODEL[QUANTITY]}
-            opgate     {cgg cgso cgdo}
+            op {
+                id  {[id]}
+                gm  {[gm]}
+                gds {[gds]}
+                gmb {[gmbs]}
+                cgg {[cgg] + [cgso] + [cgdo]}
+                cgd {[cgdo] - [cgd]}
+                cdd {[cdd] + [cgdo] + [capbd]}
+            }
             sweep {
                 lengths {0.15 0.25 0.5 1 2 4 8}
                 step    0.025
@@ -81,7 +89,15 @@ namespace eval ::leisize::kit {
             mismatch   {MISMATCH _mismatch}
             nominal    {MISMATCH ""}
             opvalue    {@n.xm.nMODEL[QUANTITY]}
-            opgate     {cgg cgsol cgdol}
+            op {
+                id  {[ids]}
+                gm  {[gm]}
+                gds {[gds]}
+                gmb {[gmb]}
+                cgg {[cgg] + [cgsol] + [cgdol]}
+                cgd {[cgd] + [cgdol]}
+                cdd {[cdd] + [cgdol] + [cjd]}
+            }
             sweep {
                 lengths {0.13 0.25 0.5 1 2 4 8}
                 step    0.025

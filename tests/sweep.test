@@ -24,23 +24,20 @@ proc ::leisize::test::editedlog {name command} {
 }
 
 # One device at one bias, measured by the model's own operating point and by a direct
-# .noise with a noiseless 1 ohm sense resistor in the drain. The noise runs at two
-# frequencies, because a one-point run leaves no spectrum plot.
+# .noise with a noiseless 1 ohm sense resistor in the drain.
 proc ::leisize::test::direct {kit device l vgs vds vsb} {
     set sign [expr {[::leisize::kit::polarity $kit $device] eq "pmos" ? -1 : 1}]
     set width [dict get [::leisize::kit::get $kit sweep] width]
     set fingers [dict get [::leisize::kit::get $kit sweep] fingers]
-    set model [::leisize::kit::model $kit $device]
-    set values {}
-    foreach quantity {gm gds} {
-        lappend values [string map [list MODEL $model QUANTITY $quantity] [::leisize::kit::get $kit opvalue]]
+    set value [string map [list MODEL [::leisize::kit::model $kit $device]] \
+        [::leisize::kit::get $kit opvalue]]
+    set lets {}
+    set columns [dict keys [::leisize::kit::get $kit op]]
+    dict for {column expression} [::leisize::kit::get $kit op] {
+        regsub -all {\[(\w+)\]} $expression [string map {QUANTITY \\1} $value] expression
+        lappend lets "let $column = abs($expression)"
     }
-    lassign $values gm gds
-    set terms {}
-    foreach quantity [::leisize::kit::get $kit opgate] {
-        lappend terms [string map [list MODEL $model QUANTITY $quantity] [::leisize::kit::get $kit opvalue]]
-    }
-    set cgg [join $terms " + "]
+    set echo "echo op [join [lmap column $columns {string cat {$&} $column}] { }]"
     set text "* direct.spice  one device at one bias
 [::leisize::kit::models $kit tt]
 .temp 27
@@ -51,11 +48,9 @@ vb     b      0      [expr {-$sign * $vsb}]
 [::leisize::kit::card $kit $device xm d g 0 b $width $l $fingers]
 .control
 op
-let gm = $gm
-let gds = $gds
-let cgg = $cgg
-echo op \$&gm \$&gds \$&cgg
-noise v(dd,d) vg lin 2 1meg 2meg
+[join $lets \n]
+$echo
+noise v(dd,d) vg dec 1 10k 10meg
 setplot previous
 echo noise \$&inoise_spectrum
 echo done
@@ -67,15 +62,24 @@ echo done
     foreach record [::leisize::spice::records $folder {op noise}] {
         dict set found [lindex $record 0] [lrange $record 1 end]
     }
-    lassign [dict get $found op] gm gds cgg
-    return [dict create gm $gm gds $gds cgg $cgg vn1meg [lindex [dict get $found noise] 0]]
+    set result {}
+    foreach column $columns figure [dict get $found op] {
+        dict set result $column $figure
+    }
+    foreach column {vn10k vn100k vn1meg vn10meg} figure [dict get $found noise] {
+        dict set result $column $figure
+    }
+    return $result
 }
 
+# Every column within its tolerance: 2% for currents and conductances, 10% for
+# capacitances and gds, 5% for noise.
 proc ::leisize::test::compare {kit device l vgs vds vsb} {
     set table [::leisize::table::load [::leisize::table::path $kit $device tt 27]]
     set direct [direct $kit $device $l $vgs $vds $vsb]
     set errors {}
-    foreach {column tolerance} {gm 0.02 gds 0.10 cgg 0.10 vn1meg 0.05} {
+    foreach {column tolerance} {id 0.02 gm 0.02 gmb 0.02 gds 0.10 cgg 0.10 cgd 0.10 cdd 0.10
+            vn10k 0.05 vn100k 0.05 vn1meg 0.05 vn10meg 0.05} {
         set value [::leisize::table::at $table $column $l $vgs $vds $vsb]
         set error [expr {$value / [dict get $direct $column] - 1}]
         if {abs($error) > $tolerance} {
