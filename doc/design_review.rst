@@ -193,3 +193,36 @@ table. Each was run on the design as it stood.
      - The own sys_offset row holds the follower's offset without mismatch within 1 mV at
        every corner. The fault uneven_load_mirror gives xm4 one finger more in the netlist
        and in the layout, and the sign-off catches it.
+
+5 Changes to the plan in leisize sweep
+======================================
+
+The sweep departs from the plan where the following table says. Each change is described
+in the datasheet "leisize gm/ID tables and Pelgrom coefficients".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 34 34
+
+   * - No.
+     - Plan
+     - Change
+     - Reason and coverage
+   * - 1
+     - one set of hand-written decks for each kit
+     - one sweep deck and one Pelgrom deck serve both kits, and the kit dict fills in the
+       device cards, the finger parameter, the units, the model files and the start-up file
+     - the kits differ only in what the kit dict holds, so a second set would repeat the
+       first; tests/sweep.test (sweep-3.1 to sweep-3.3) reads the decks of both kits
+   * - 2
+     - the Pelgrom fit against 1/sqrt(WL)
+     - the fit runs through the origin on the relative error, so each of the three areas
+       counts alike
+     - an absolute fit is set by the smallest area, where the SKY130 threshold term grows
+       with narrow width; tests/pelgrom.test (pelgrom-1.1, pelgrom-1.2)
+   * - 3
+     - the table against the model's own operating point
+     - every column is compared, with the overlaps added to cgg and cgd and the drain
+       junction to cdd, as the kit dict gives them
+     - both models leave the overlaps out of their cgg, which alone sits 8.6% (BSIM4) and
+       14% (PSP) below the terminal figure; tests/sweep.test (sweep-5.2 to sweep-5.5)
