@@ -113,9 +113,9 @@ table with the model's own operating point, and the noise with a direct .noise r
 senses the drain current through a noiseless 1 ohm resistor. Both models leave the overlap
 capacitances out of their cgg, so the comparison adds them, and it adds the drain junction
 to cdd. The expressions are held in the kit dict. The tolerances are 2% for id, gm and gmb,
-10% for gds and the capacitances, and 5% for the noise. The deviations of the table at
-commit 999b32c are listed in the following table, with all four noise frequencies in the
-last column.
+10% for gds and the capacitances, and 5% for the noise. The deviations of the table, as
+the comparison of tests/sweep.test printed them at commit f43fcea, are listed in the
+following table, with all four noise frequencies in the last column.
 
 =============  ==================  ======  ======  ======  ======  ======  ======  ======  ==========
 Device         L, VGS, VDS, VSB    id      gm      gmb     gds     cgg     cgd     cdd     Noise
