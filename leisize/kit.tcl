@@ -156,6 +156,11 @@ proc ::leisize::kit::polarity {kit device} {
     return [dict get [get $kit devices] $device]
 }
 
+# -1 for a pmos, whose gate, drain and bulk sit below its source, 1 for an nmos
+proc ::leisize::kit::sign {kit device} {
+    return [expr {[polarity $kit $device] eq "pmos" ? -1 : 1}]
+}
+
 # ==== models ================================================================
 
 proc ::leisize::kit::root {} {

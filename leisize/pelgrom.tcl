@@ -35,7 +35,7 @@ proc ::leisize::pelgrom::deck {kit device geometry seed} {
     variable process
     variable temp
     set pairs [::leisize::kit::get $kit pelgrom pairs]
-    set pmos [expr {[::leisize::kit::polarity $kit $device] eq "pmos"}]
+    set pmos [expr {[::leisize::kit::sign $kit $device] < 0}]
     dict with geometry {}
     set gain [format %.6g [expr {double($w) / $l}]]
     set lines {}
@@ -72,7 +72,7 @@ proc ::leisize::pelgrom::deck {kit device geometry seed} {
 # levels of different ID/gm give both terms. ID/gm comes from the steps either side.
 proc ::leisize::pelgrom::sigma {kit device folder} {
     variable steps
-    set sign [expr {[::leisize::kit::polarity $kit $device] eq "pmos" ? -1 : 1}]
+    set sign [::leisize::kit::sign $kit $device]
     set currents [currents $kit $device]
     set pairs [::leisize::kit::get $kit pelgrom pairs]
     set found [dict create]

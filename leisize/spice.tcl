@@ -58,6 +58,9 @@ proc ::leisize::spice::folder {kit path text} {
 
 # Looked up on each call, because auto_execok keeps what it found before
 proc ::leisize::spice::onpath {program} {
+    if {![info exists ::env(PATH)]} {
+        return 0
+    }
     foreach folder [split $::env(PATH) :] {
         if {$folder ne "" && [file executable [file join $folder $program]]} {
             return 1
@@ -122,26 +125,33 @@ proc ::leisize::spice::start {job} {
     fileevent $pipe readable [list ::leisize::spice::collect $pipe $log $job]
 }
 
+# A failure while reading ends the job with its message, so that runall never waits on it.
 proc ::leisize::spice::collect {pipe log job} {
     variable active
     variable outcome
 
-    while {[gets $pipe line] >= 0} {
-        puts $log $line
-        if {[dict exists $job line]} {
-            {*}[dict get $job line] $line
+    set failed [catch {
+        while {[gets $pipe line] >= 0} {
+            puts $log $line
+            if {[dict exists $job line]} {
+                {*}[dict get $job line] $line
+            }
         }
-    }
-    if {![eof $pipe]} {
+    } message]
+    if {!$failed && ![eof $pipe]} {
         return
     }
+    fileevent $pipe readable {}
     close $log
     fconfigure $pipe -blocking 1
     set folder [dict get $job folder]
-    if {[catch {close $pipe} message]} {
-        set outcome($folder) "ngspice failed: [string trim $message]"
+    if {[catch {close $pipe} closing]} {
+        set outcome($folder) "ngspice failed: [string trim $closing]"
     } else {
         set outcome($folder) ""
+    }
+    if {$failed} {
+        set outcome($folder) "reading the run failed: $message"
     }
     incr active -1
 }

@@ -113,7 +113,7 @@ proc ::leisize::sweep::grid {kit} {
 proc ::leisize::sweep::deck {kit device process temp} {
     set sweep [::leisize::kit::get $kit sweep]
     set grid [grid $kit]
-    set sign [expr {[::leisize::kit::polarity $kit $device] eq "pmos" ? -1 : 1}]
+    set sign [::leisize::kit::sign $kit $device]
     set step [dict get $sweep step]
     set delta [dict get $sweep delta]
     set top [lindex [dict get $grid vgs] end]

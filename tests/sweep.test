@@ -26,7 +26,7 @@ proc ::leisize::test::editedlog {name command} {
 # One device at one bias, measured by the model's own operating point and by a direct
 # .noise with a noiseless 1 ohm sense resistor in the drain.
 proc ::leisize::test::direct {kit device l vgs vds vsb} {
-    set sign [expr {[::leisize::kit::polarity $kit $device] eq "pmos" ? -1 : 1}]
+    set sign [::leisize::kit::sign $kit $device]
     set width [dict get [::leisize::kit::get $kit sweep] width]
     set fingers [dict get [::leisize::kit::get $kit sweep] fingers]
     set value [string map [list MODEL [::leisize::kit::model $kit $device]] \
@@ -199,6 +199,14 @@ test sweep-4.7 {no ngspice on PATH fails} -body {
     set ::env(PATH) $path
     list $failed $message
 } -result {1 {ngspice is not on PATH}}
+
+test sweep-4.8 {a failure while reading a run ends the job with its message} -body {
+    set folder [file join $::leisize::test::root build tests failed_reader]
+    ::leisize::spice::folder sky130 $folder \
+        [::leisize::test::readfile [file join $cases unfinished.spice]]
+    set job [dict create folder $folder kit sky130 line {apply {line {error "no progress"}}}]
+    dict get [::leisize::spice::runall [list $job] 1] $folder
+} -result {reading the run failed: no progress}
 
 # ==== tables ================================================================
 
