@@ -12,11 +12,11 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 KITS     := sky130 sg13g2
 
-.PHONY: all setup tables netlist cells layout signoff test clean
+.PHONY: all setup tables size designs netlist cells layout signoff test clean
 
 # ==== main job ==============================================================
 
-all: tables netlist layout signoff
+all: tables size netlist layout signoff
 
 # installs the Debian packages that are missing, or names them and stops
 setup:
@@ -27,7 +27,7 @@ setup:
 # gm/ID tables and Pelgrom fits of every kit, built again when the tool, its decks or the
 # limits files change
 TABLE_SOURCES := $(addprefix leisize/,kit.tcl spice.tcl sweep.tcl table.tcl pelgrom.tcl) \
-                 $(wildcard leisize/decks/*.spice signoff/*.limits.toml)
+                 $(wildcard leisize/decks/*.spice signoff/*.toml)
 
 tables: setup build/tables/stamp
 
@@ -36,6 +36,24 @@ build/tables/stamp: $(TABLE_SOURCES) | setup
 	for kit in $(KITS); do bin/leisize sweep $$kit || exit 1; done; \
 	echo "tables: $(KITS) built in $$(( $$(date +%s) - start )) s on $$(nproc) cores"
 	touch $@
+
+# ==== sizing ================================================================
+
+# The sizing of every kit, written to build/designs; sign-off holds the committed files in
+# designs/ equal to these.
+SIZED := $(foreach kit,$(KITS),build/designs/miller_$(kit).tcl)
+
+size: setup tables $(SIZED)
+
+build/designs/miller_%.tcl: build/tables/stamp designs/integrator.tcl $(wildcard leisize/*.tcl) \
+		$(wildcard signoff/*.toml)
+	@start=$$(date +%s); \
+	bin/leisize size $* miller -o $@ || exit 1; \
+	echo "size: miller_$* in $$(( $$(date +%s) - start )) s"
+
+# the committed sizing files, copied from the ones just written
+designs: size
+	cp $(SIZED) designs/
 
 # ==== views =================================================================
 
@@ -80,7 +98,7 @@ build/rc/%.txt: build/rc/$(DESIGN)_rc.toml netlist layout
 
 # ==== tests =================================================================
 
-test: setup tables
+test: setup tables size
 	tclsh tests/all.tcl
 
 clean:

@@ -1,7 +1,7 @@
 * integrator.spice  loop-gain phase margin in the reference integrator
 * ---------------------------------------------------------------------------
 
-.param vcm  = 0.86
+.param vcm  = 0.905
 .param vdd  = 1.8
 .param cf   = 0.9p
 

@@ -41,30 +41,39 @@ The findings of the first review are listed in the following table, in order of 
      - gm1/(2 pi Cc) set to 100 MHz gives 79 to 96 MHz into 1 pF
      - high
      - Cc, Rz and gm6 sized together on the full circuit; ugf measured with 1 pF alone
-     - openloop bench ugf row at six corners on the extracted netlist; the comparison in
-       leisize check is not built yet (issue 5)
+     - leisize size sets Cc at every point of its search to the largest that holds a gain
+       of 1.1 at 100 MHz at slow_hot and slow_cold on the full small-signal model, and
+       predicts the ugf at every corner; tests/size.test (size-1.7) holds the model's ugf
+       with a second pole to the hand calculation; the openloop bench ugf row at every
+       corner on the extracted netlist; the comparison in leisize check is not built yet
+       (issue 5)
    * - 3
      - PM closes only through the nulling zero
      - At fast_cold and cf of 6.3 pF, PM is 30 to 47 deg with Rz of 0
      - high
      - Rz is a sized variable, with 63 deg aimed at fast_cold
-     - integrator bench at cf of 0.9 pF and 6.3 pF; the half_miller_cap fault
+     - leisize size picks Rz from four multiples of 1/gm6 for the best phase margin at
+       fast_cold with cf of 6.3 pF, with the nulling zero held above twice the ugf row, and
+       predicts the margin at every corner and both cf values with the bench's loop probe;
+       integrator bench at cf of 0.9 pF and 6.3 pF; the half_miller_cap fault
    * - 4
      - SG13G2 gain into 5 kohm out of reach for a plain first stage
      - nmos gm/gds of 25 to 46 at ss and 85 C
      - high
      - gain-ceiling check from the tables picks the first stage
-     - the SG13G2 tables give sg13_lv_nmos a gm/gds of 19 to 37 at ss, 85 C and VDS of
-       0.4 V for L of 0.5 um to 4 um; the check itself is not built yet (issues 4 and 5),
-       and miller_sg13g2 is pending
+     - tests/size.test (size-6.1) finds the plain first stage's ceiling below 60 dB at
+       slow_hot on the SG13G2 tables and the folded cascode picked; size-6.2 finds the plain
+       stage picked on SKY130; size-6.3 holds the SKY130 ceiling above every gain the
+       sign-off measured; miller_sg13g2 is pending (issue 5)
    * - 5
      - SKY130 common-mode window narrow at cold
      - At ss, -40 C and 1.62 V the window is about 0.86 V to 0.95 V
      - high
      - window held at every corner, sf_cold and fs_cold locked as corners
-     - sf_cold and fs_cold run in CI; the window of every corner is in the datasheet of
-       miller_sky130 (0.81 V to 0.92 V in common), from a schematic sweep; the leisize window
-       report comes with leisize size (issue 4)
+     - leisize size computes the window of every corner from the tables, places vcm at the
+       centre of the common window, prints its width and holds it to 60 mV; the windows are
+       written into the sizing file and the datasheet of miller_sky130; sf_cold and fs_cold
+       run in CI
    * - 6
      - Filter oscillates on a 100 MHz op-amp
      - leapfrog with two inverters peaks by 14.5 dB and its step grows
@@ -102,7 +111,9 @@ The findings of the first review are listed in the following table, in order of 
      - an unreachable row leaves no netlist
      - medium
      - leisize size always writes its best design with its misses
-     - not built yet (issue 4); pending row leisize:size
+     - tests/size.test (size-7.4) sizes for an integrator with a supply limit of 0.1 mA
+       (tests/cases/integrator_low_supply.tcl) and gets a sizing file with the idd miss
+       listed
    * - 12
      - SG13G2 release needs its layout
      - rows with no layout fail and stay pending
@@ -226,3 +237,58 @@ in the datasheet "leisize gm/ID tables and Pelgrom coefficients".
        junction to cdd, as the kit dict gives them
      - both models leave the overlaps out of their cgg, which alone sits 8.6% (BSIM4) and
        14% (PSP) below the terminal figure; tests/sweep.test (sweep-5.2 to sweep-5.5)
+
+6 Changes to the plan in leisize size
+=====================================
+
+The sizing departs from the plan where the following table says. Each change is described
+in the datasheet "leisize sizing of the two-stage Miller op-amp".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 34 34
+
+   * - No.
+     - Plan
+     - Change
+     - Reason and coverage
+   * - 1
+     - table columns id, gm, gds, gmb, cgg, cgd, cdd and noise
+     - a column cdg holds the drain's transcapacitance from the gate, and the small-signal
+       model adds jw(cgd - cdg) vgs to every drain current
+     - without it the model put the phase margin of the hand-sized miller_sky130 9 deg to
+       10 deg above its schematic at tt and fast_cold; tests/sweep.test (sweep-5.2 to
+       sweep-5.5) holds cdg to the model's operating point
+   * - 2
+     - VDS grid of five points
+     - nine points, 50 mV apart up to 0.3 V
+     - with 0.1 V and 0.3 V alone the tail current at 0.2 V came out 10% low and the gain at
+       sf_cold 3.5 dB low against the schematic
+   * - 3
+     - every check at every corner of the specification
+     - the sweep and the sizing also take the corners that the project's sign-off
+       configuration adds, 13 in all on SKY130
+     - a design sized at the six locked corners met its phase margin there and came to
+       61.4 deg at slow_hot_low_rc in the sign-off; tests/sweep.test (sweep-2.1, sweep-2.6)
+   * - 4
+     - Cc, Rz and gm6 solved on the full small-signal model
+     - the model carries a wiring estimate (0.3 fF per um of device width on each node, 5% of
+       Cc across Cc) fitted to the extracted hand layout, and Rz keeps the nulling zero above
+       twice the ugf row
+     - the extracted unity-gain frequency sat 12% below the schematic's; with Rz of 4.5/gm6
+       the zero fell below the crossover, the phase margin passed 90 deg and the gain ran
+       flat through 0 dB; tests/size.test (size-8.1) holds the model of the hand sizing to
+       its extracted figures
+   * - 5
+     - the sizing steps repeated over a small grid
+     - the first stages are screened on the locked corners with one second stage, the four
+       best are searched at every corner, and the best design is refined a knob at a time
+     - a full search of every point at every corner takes about 15 minutes on SKY130; the
+       screening carries the compensation's phase margin so that a first stage with no
+       margin is not kept
+   * - 6
+     - the folded first stage of the schematic study
+     - its bias network is kept with fixed sizes, the triode device of the nmos cascode bias
+       drawn at L of 8 um rather than 12 um
+     - the tables end at L of 8 um; the network takes no knob of the grid, so its operating
+       point is solved once for each corner

@@ -12,9 +12,11 @@ sink are mirrored from a diode-connected nfet that takes the 10 uA bias referenc
 ibias pin. Cc is an array of cap_mim_m3_1 units in series with a res_high_po nulling
 resistor Rz, from the first-stage output to the output.
 
-The sizes were set by hand from single-device ngspice runs, made before leisize sweep
-existed, and then refined on the schematic with the benches. They are held in
-designs/miller_sky130.tcl, which the netlist writer and the layout script both read.
+``leisize size sky130 miller`` writes the sizes into designs/miller_sky130.tcl, which the
+netlist writer and the layout script both read, and CI writes them again and holds the
+committed file equal to them. The sizing is described in the datasheet "leisize sizing of
+the two-stage Miller op-amp". Its gain-ceiling check keeps the plain first stage, whose
+best gain into 5 kohm on the SKY130 tables is 69.2 dB to 71.2 dB over the corners.
 
 2 Pins
 ======
@@ -35,71 +37,61 @@ ibias  input      10 uA bias reference into a diode-connected nfet
 3 Sizes
 =======
 
-The device sizes are listed in the following table. W is the total width over all fingers,
-and the currents are those of the hand sizing at tt.
+The device sizes are listed in the following table. W is the total width over all fingers.
+The currents and gm/ID are those that leisize predicts at tt with the inputs at vcm.
 
-========  ========  =========  ========  ====  ========
-Role      Instance  W (um)     L (um)    nf    Current
-========  ========  =========  ========  ====  ========
-pair      xm1 xm2   200        1.0       40    102 uA
-load      xm3 xm4   80         0.5       8     102 uA
-tail      xm5       110        1.0       22    205 uA
-bias      xm8       5          1.0       1     10 uA
-second    xm6       400        0.4       40    557 uA
-sink      xm7       275        1.0       55    557 uA
-========  ========  =========  ========  ====  ========
+========  ========  =========  ========  ====  ========  =====
+Role      Instance  W (um)     L (um)    nf    Current   gm/ID
+========  ========  =========  ========  ====  ========  =====
+pair      xm1 xm2   150        1.0       30    122 uA    17.8
+load      xm3 xm4   180        0.5       18    122 uA    14.3
+tail      xm5       130        1.0       26    244 uA    14.0
+bias      xm8       5          1.0       1     10 uA     14.1
+second    xm6       800        0.5       80    610 uA    14.0
+sink      xm7       300        1.0       60    610 uA    14.0
+========  ========  =========  ========  ====  ========  =====
 
-Cc is four cap_mim_m3_1 units of 15.6 um by 15.6 um (1.98 pF at tt, 2.24 pF with high
-passives). Rz is a res_high_po_2p85 of 3 um length (485 ohm at tt). The common-mode
-reference vcm is 0.86 V.
+Cc is four cap_mim_m3_1 units of 17.545 um by 17.545 um (2.50 pF at tt, 2.82 pF with high
+passives). Rz is a res_high_po_2p85 of 2.355 um length (411 ohm at tt, 347 ohm to 476 ohm
+over the corners). The common-mode reference vcm is 0.905 V.
 
-4 Hand sizing
-=============
+4 Sizing
+========
 
-Noise set the input pair first. With W*L of 200 um2 a device, the flicker part of the pair
-at 1 MHz (3.6 nV/rtHz a device at slow_hot) is below its thermal part, and the pair and
-load together give 9.0 nV/rtHz at slow_hot against 9.05 nV/rtHz simulated on the
-schematic. The pair runs in weak inversion at a gm/ID of 19.5, so gm1 is 2.0 mS at tt and
-1.8 mS at slow_hot.
+The grid point that leisize chose is a pair at a gm/ID of 17 and L of 1 um sized at tt, a
+load at a gm/ID of 14 and L of 0.5 um, a tail of 26 bias units (260 uA nominal), and a
+second stage at L of 0.5 um with a sink of 60 units. The second stage is drawn at the
+load's current density, so x2 sits where x1 does and the systematic offset stays near zero.
+For each Rz on the grid, Cc was made as large as holds an open-loop gain of 1.1 at 100 MHz
+at slow_hot and slow_cold, and the Rz of 2.5/gm6 gave the best phase margin at fast_cold
+with cf of 6.3 pF while its nulling zero stays above 200 MHz.
 
-Cc was then chosen for the unity-gain frequency. gm1/(2 pi Cc) is 160 MHz at tt and
-128 MHz at slow_hot, where the MIM is 13% above nominal. The second stage carries 557 uA,
-which gives gm6 of 7.0 mS (6.3 mS at slow_hot, 8.3 mS at fast_cold) and a second pole
-near 350 MHz. Rz of 485 ohm against 1/gm6 of 142 ohm places the nulling zero in the left
-half plane near 234 MHz, and its lead sets the phase margin at fast_cold with cf of
-6.3 pF. The zero also flattens the open-loop slope near unity gain, so the unity-gain
-frequency moves more than gm1/(2 pi Cc) between corners.
-
-The gain is gm1/(gds2 + gds4) of 87 times gm6/(1/5 kohm + gds6 + gds7) of 21.4, or
-65.4 dB at tt against 65.5 dB simulated. The load mirror and the second-stage device stay
-at L of 0.5 um or less because their poles sit near the loop crossover. The pfet threshold
-of 1.0 V to 1.15 V limits the headroom, so the load runs at a gm/ID of 12 to 15 and the
-tail in moderate inversion (VDsat near 0.1 V).
-
-The supply current is 205 uA in the tail, 557 uA in the second stage and the 10 uA
-reference, for 0.76 mA to 0.78 mA over the corners.
+The design has the largest least margin of those the search reached. Its smallest margins
+in the prediction are the gain at sf_cold (64.2 dB, 7%) and the phase margin at
+slow_hot_low_rc with cf of 6.3 pF (64.6 deg, 8%). The predictions of every corner are
+written into the sizing file and held against the sign-off in section 6.
 
 5 Common-mode window
 ====================
 
-The window runs from the vcm at which the tail reaches its VDsat up to the vcm at which
-the open-loop gain falls to 60 dB. It was swept on the schematic up to 1.06 V, so an upper
-edge of 1.06 V means that none was found below it. The windows are listed in the
-following table.
+The window runs from the vcm at which the tail reaches its saturation voltage (2 ID/gm from
+the tables) up to the vcm at which the predicted gain into 5 kohm falls to 60 dB. The
+windows of the locked corners, from the sizing file, are listed in the following table.
 
 ==========  =========  =========
 Corner      Low (V)    High (V)
 ==========  =========  =========
-tt          0.77       1.06
-slow_hot    0.78       1.06
-slow_cold   0.80       1.00
-fast_cold   0.76       1.06
-sf_cold     0.75       0.92
-fs_cold     0.81       1.06
+tt          0.821      1.319
+slow_hot    0.831      1.150
+slow_cold   0.829      1.057
+fast_cold   0.799      1.470
+sf_cold     0.792      0.971
+fs_cold     0.830      1.138
 ==========  =========  =========
 
-The window common to all corners is 0.81 V to 0.92 V, 110 mV wide, and vcm is placed at
-0.86 V near its centre. The sf_cold corner (fast nfet, slow pfet) sets the upper edge.
+Over all 13 corners of the sign-off the common window is 0.840 V to 0.971 V, 131 mV wide,
+and vcm is placed at its centre, 0.905 V. The sf_cold corner (fast nfet, slow pfet) sets the
+upper edge, and fs_hot (fast pfet, slow nfet at 85 C) the lower.
 
 6 Performance
 =============

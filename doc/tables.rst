@@ -17,8 +17,9 @@ of decks (sweep.spice and pelgrom.spice in leisize/decks) serves both kits.
 One ngspice process with one thread covers one device at one corner and temperature,
 looping over the grid in the control language, and the sweep runs as many processes as
 the machine has cores, each in its own folder under build/runs. The corners and
-temperatures are those of the kit's limits files in signoff/: tt at 27 C, ss at 85 C and
--40 C, and ff, sf and fs at -40 C. A table is written to
+temperatures are those of the kit's limits files in signoff/ (tt at 27 C, ss at 85 C and
+-40 C, and ff, sf and fs at -40 C), and those that a sign-off configuration of the kit adds
+to them (sf, fs and ff at 85 C in that of miller_sky130). A table is written to
 build/tables/KIT/DEVICE_PROCESS_TEMP.tsv (m40 stands for -40 C), and its header names the
 kit, the device, its model, the model files, the corner, the temperature, the width and
 the grid.
@@ -33,13 +34,17 @@ and bulk below the source, so the tables hold magnitudes for both types.
 =======  ================================  ==============  ======================  ===============
 Kit      L (um)                            VGS             VDS (V)                 VSB (V)
 =======  ================================  ==============  ======================  ===============
-SKY130   0.15, 0.25, 0.5, 1, 2, 4, 8       0 to 1.8 V by   0.1, 0.3, 0.6, 0.9,     0, 0.3, 0.6
-                                           25 mV           1.5
-SG13G2   0.13, 0.25, 0.5, 1, 2, 4, 8       0 to 1.2 V by   0.1, 0.2, 0.4, 0.6,     0, 0.2, 0.4
-                                           25 mV           1.0
+SKY130   0.15, 0.25, 0.5, 1, 2, 4, 8       0 to 1.8 V by   0.1, 0.15, 0.2, 0.25,   0, 0.3, 0.6
+                                           25 mV           0.3, 0.4, 0.6, 0.9,
+                                                           1.5
+SG13G2   0.13, 0.25, 0.5, 1, 2, 4, 8       0 to 1.2 V by   0.1, 0.15, 0.2, 0.25,   0, 0.2, 0.4
+                                           25 mV           0.3, 0.4, 0.6, 0.8,
+                                                           1.0
 =======  ================================  ==============  ======================  ===============
 
-A SKY130 table has 7665 points and an SG13G2 table 5145.
+A SKY130 table has 13797 points and an SG13G2 table 9261. VDS is stepped by 50 mV up to
+0.3 V because gds falls by a decade or more between 0.1 V and 0.3 V, where a tail or a
+pair near the edge of its window sits.
 
 3 Columns
 =========
@@ -57,6 +62,8 @@ gmb                 central difference of id over VBS, 5 mV either side
 cgg                 -Im(Ig)/omega at 1 MHz with 1 V on the gate
 cgd                 Im(Ig)/omega at 1 MHz with 1 V on the drain of a twin device
 cdd                 -Im(Id)/omega at 1 MHz with 1 V on the drain of the twin
+cdg                 Im(Id)/omega at 1 MHz with 1 V on the gate, the drain's
+                    transcapacitance with the gate-drain overlap
 vn10k to vn10meg    gate-referred noise density of .noise at 10 kHz, 100 kHz, 1 MHz and
                     10 MHz, in V/rtHz
 ==================  ===================================================================
@@ -70,7 +77,10 @@ areas from the fingers, so its cdd does.
 
 ``::leisize::table::at`` interpolates a column linearly in VGS, VDS and VSB, and in 1/L
 between the two nearest lengths, because the drain current follows 1/L far more closely
-than L. A point outside the grid fails rather than extrapolating. ``::leisize::table::vgs``
+than L. ``::leisize::table::point``, which the sizing uses, gives every column at once and
+interpolates a positive current, conductance or noise on a log scale instead, because in
+weak inversion ID doubles within one VGS step. ``::leisize::table::gate`` finds the VGS of
+a current on the same scale. A point outside the grid fails rather than extrapolating. ``::leisize::table::vgs``
 inverts to a target gm/ID at a given L, VDS and VSB. The SKY130 pfet_01v8 curve rises,
 falls and flattens again before it falls in strong inversion, so the inversion takes the
 falling crossing at the greatest VGS, and fails when the strong-inversion side does not
@@ -114,22 +124,24 @@ senses the drain current through a noiseless 1 ohm resistor. Both models leave t
 capacitances out of their cgg, so the comparison adds them, and it adds the drain junction
 to cdd. The expressions are held in the kit dict. The tolerances are 2% for id, gm and gmb,
 10% for gds and the capacitances, and 5% for the noise. The deviations of the table, as
-the comparison of tests/sweep.test printed them at commit f43fcea, are listed in the
-following table, with all four noise frequencies in the last column.
+the comparison of tests/sweep.test gave them on the tables of commit COMMIT_CDG, are listed
+in the following table, with all four noise frequencies in the last column.
 
-=============  ==================  ======  ======  ======  ======  ======  ======  ======  ==========
-Device         L, VGS, VDS, VSB    id      gm      gmb     gds     cgg     cgd     cdd     Noise
-=============  ==================  ======  ======  ======  ======  ======  ======  ======  ==========
-nfet_01v8      1, 0.8, 0.9, 0      0.00%   -0.44%  -0.44%  -0.44%  -0.29%  +0.04%  +0.07%  0.00%
-pfet_01v8      0.5, 1.0, 0.6, 0.3  0.00%   +0.06%  -0.04%  -0.05%  -0.03%  +0.01%  0.00%   0.00%
-sg13_lv_nmos   1, 0.6, 0.6, 0      0.00%   0.00%   0.00%   -0.03%  0.00%   -0.01%  +0.11%  0.00%
-sg13_lv_pmos   0.5, 0.7, 0.4, 0.2  0.00%   0.00%   0.00%   -0.01%  +0.04%  -0.01%  0.00%   0.00%
-=============  ==================  ======  ======  ======  ======  ======  ======  ======  ==========
+=============  ==================  ======  ======  ======  ======  ======  ======  ======  ======  ==========
+Device         L, VGS, VDS, VSB    id      gm      gmb     gds     cgg     cgd     cdd     cdg     Noise
+=============  ==================  ======  ======  ======  ======  ======  ======  ======  ======  ==========
+nfet_01v8      1, 0.8, 0.9, 0      0.00%   -0.44%  -0.44%  -0.44%  -0.29%  +0.04%  +0.07%  +0.16%  0.00%
+pfet_01v8      0.5, 1.0, 0.6, 0.3  0.00%   +0.06%  -0.04%  -0.05%  -0.03%  +0.01%  0.00%   +0.03%  0.00%
+sg13_lv_nmos   1, 0.6, 0.6, 0      0.00%   0.00%   0.00%   -0.03%  0.00%   -0.01%  +0.11%  +0.40%  0.00%
+sg13_lv_pmos   0.5, 0.7, 0.4, 0.2  0.00%   0.00%   0.00%   -0.01%  +0.04%  -0.01%  0.00%   +0.02%  0.00%
+=============  ==================  ======  ======  ======  ======  ======  ======  ======  ======  ==========
 
 The nfet_01v8 conductances sit 0.44% low together because the table sees the terminals
 and the model's operating point sees the intrinsic device inside the source resistance of
 the card (nrs times rsh, about 6.5 ohm). Without the overlaps, the model's cgg sits 8.6%
-below the table on nfet_01v8 and 14% below on sg13_lv_nmos.
+below the table on nfet_01v8 and 14% below on sg13_lv_nmos. BSIM4 gives the drain's
+transcapacitance as dQd/dVg and PSP as its negative, and both leave the overlap out, so the
+kit dict adds it to cdg as well.
 
 6 Pelgrom coefficients
 ======================
@@ -182,5 +194,5 @@ folder in 93 s, with the sweep held to six cores of this machine by taskset.
   and wide-width effects at other finger widths are not in the tables.
 - The Pelgrom fit runs at tt and 27 C only.
 - The SKY130 tables hold no junction capacitance in cdd (section 3).
-- The lookup interpolates linearly between grid points, so a figure between lengths of
-  4 um and 8 um, or between VDS points, carries the error of that interpolation.
+- The lookup interpolates between grid points, so a figure between lengths of 4 um and
+  8 um, or between VDS points, carries the error of that interpolation.

@@ -6,6 +6,7 @@ set root [pwd]
 lappend auto_path [file join $root leisize]
 package require leisize::kit
 package require leisize::sizing
+package require leisize::netlist
 
 namespace eval miller {
     namespace path {::tcl::mathop ::tcl::mathfunc}
@@ -457,7 +458,7 @@ proc miller::build {designpath gdspath} {
     variable rightspines
 
     set design [::leisize::sizing::load $designpath]
-    if {[dict get $design topology] ne "miller" || [dict get $design kit] ne "sky130"} {
+    if {[::leisize::netlist::variant $design] ne "miller" || [dict get $design kit] ne "sky130"} {
         error "$designpath is not a SKY130 Miller op-amp"
     }
     foreach role {pair load tail bias second sink} {

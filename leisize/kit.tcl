@@ -6,7 +6,7 @@ package provide leisize::kit 1.0
 
 # op gives each table column as an expression of the operating point of the device xm, in
 # which [name] is one of the model's own quantities. Both models leave the overlaps out of
-# cgg, BSIM4 gives cgd as dQg/dVd, and PSP gives it as -dQg/dVd.
+# cgg, BSIM4 gives cgd as dQg/dVd and cdg as dQd/dVg, and PSP gives both with the other sign.
 namespace eval ::leisize::kit {
     variable kits [dict create \
         sky130 {
@@ -25,6 +25,7 @@ namespace eval ::leisize::kit {
             lmin       0.15
             vdd        1.8
             mimdensity 2.0e-15
+            wiring     {width 0.3e-15 plate 0.05}
             processes  {tt ss ff sf fs}
             spiceinit  ""
             environment {}
@@ -47,11 +48,12 @@ namespace eval ::leisize::kit {
                 cgg {[cgg] + [cgso] + [cgdo]}
                 cgd {[cgdo] - [cgd]}
                 cdd {[cdd] + [cgdo] + [capbd]}
+                cdg {[cgdo] - [cdg]}
             }
             sweep {
                 lengths {0.15 0.25 0.5 1 2 4 8}
                 step    0.025
-                vds     {0.1 0.3 0.6 0.9 1.5}
+                vds     {0.1 0.15 0.2 0.25 0.3 0.4 0.6 0.9 1.5}
                 vsb     {0 0.3 0.6}
                 width   10
                 fingers 2
@@ -62,6 +64,26 @@ namespace eval ::leisize::kit {
                 pairs   200
                 seed    7
                 current {nmos {0.05e-6 10e-6} pmos {0.02e-6 4e-6}}
+            }
+            passives {
+                models {
+.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_PROCESS.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_RESPARAM.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_CAPPARAM.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/rescap/res_RESFILE__cap_CAPFILE.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/rescap/res_RESFILE__cap_CAPFILE__lin.spice
+                }
+                res    {"" {RESPARAM nom RESFILE typical} high {RESPARAM high RESFILE high}
+                        low {RESPARAM low RESFILE low}}
+                cap    {"" {CAPPARAM nom CAPFILE typical} high {CAPPARAM high CAPFILE high}
+                        low {CAPPARAM low CAPFILE low}}
+                rz     2.85
+                rin    {w 1.41 l 42.25}
+                lmin   0.5
             }
         } \
         sg13g2 {
@@ -80,6 +102,7 @@ namespace eval ::leisize::kit {
             lmin       0.13
             vdd        1.2
             mimdensity 1.5e-15
+            wiring     {width 0.3e-15 plate 0.05}
             processes  {tt ss ff sf fs}
             spiceinit  PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
             environment {PDK ihp-sg13g2}
@@ -97,11 +120,12 @@ namespace eval ::leisize::kit {
                 cgg {[cgg] + [cgsol] + [cgdol]}
                 cgd {[cgd] + [cgdol]}
                 cdd {[cdd] + [cgdol] + [cjd]}
+                cdg {[cdg] + [cgdol]}
             }
             sweep {
                 lengths {0.13 0.25 0.5 1 2 4 8}
                 step    0.025
-                vds     {0.1 0.2 0.4 0.6 1.0}
+                vds     {0.1 0.15 0.2 0.25 0.3 0.4 0.6 0.8 1.0}
                 vsb     {0 0.2 0.4}
                 width   10
                 fingers 2
@@ -112,6 +136,17 @@ namespace eval ::leisize::kit {
                 pairs   200
                 seed    7
                 current {nmos {0.05e-6 10e-6} pmos {0.02e-6 4e-6}}
+            }
+            passives {
+                models {
+.lib cornerRES.lib res_RESNAME
+.lib cornerCAP.lib cap_CAPNAME
+                }
+                res    {"" {RESNAME typ} wcs {RESNAME wcs} bcs {RESNAME bcs}}
+                cap    {"" {CAPNAME typ} wcs {CAPNAME wcs} bcs {CAPNAME bcs}}
+                rz     1.0
+                rin    {w 1.0 l 36}
+                lmin   0.5
             }
         }]
 }
@@ -198,4 +233,39 @@ proc ::leisize::kit::spiceinit {kit} {
 proc ::leisize::kit::card {kit device name drain gate source bulk w l nf} {
     return [format "%s %s %s %s %s %s w=%s l=%s %s=%d" $name $drain $gate $source $bulk \
         [model $kit $device] [length $kit $w] [length $kit $l] [get $kit fingers] $nf]
+}
+
+# a resistor card of the kit's poly resistor, sizes in um
+proc ::leisize::kit::resistor {kit name a b bulk w l} {
+    set model [get $kit rpoly]
+    if {[get $kit rwidth] eq "named"} {
+        # the kit's fixed widths are named like 2p85
+        set model ${model}_[string map {. p} [format %.2f $w]]
+        return [format "%s %s %s %s %s l=%s" $name $a $b $bulk $model [length $kit $l]]
+    }
+    return [format "%s %s %s %s %s w=%s l=%s" $name $a $b $bulk $model \
+        [length $kit $w] [length $kit $l]]
+}
+
+proc ::leisize::kit::capacitor {kit name a b w l} {
+    return [format "%s %s %s %s w=%s l=%s" $name $a $b [get $kit mim] \
+        [length $kit $w] [length $kit $l]]
+}
+
+# the model cards of the passives at a corner's process and its res and cap settings
+proc ::leisize::kit::passives {kit process res cap} {
+    if {$process ni [get $kit processes]} {
+        error "kit $kit has no process corner '$process'"
+    }
+    set map {}
+    foreach part {res cap} setting [list $res $cap] {
+        set settings [get $kit passives $part]
+        if {![dict exists $settings $setting]} {
+            set known [lmap key [dict keys $settings] {expr {$key eq "" ? "(none)" : $key}}]
+            error "kit $kit has no $part setting '$setting'; its settings: [join $known {, }]"
+        }
+        lappend map {*}[dict get $settings $setting]
+    }
+    set text [string map $map [string trim [get $kit passives models]]]
+    return [string map [list PDK_ROOT [root] PROCESS $process] $text]
 }

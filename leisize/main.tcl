@@ -6,17 +6,21 @@ package require leisize::kit
 package require leisize::sizing
 package require leisize::netlist
 package require leisize::sweep
+package require leisize::size
 package provide leisize 1.0
 
 namespace eval ::leisize {
     variable usage {usage: leisize COMMAND ARGS
 
   sweep KIT [-j N]       gm/ID tables and the Pelgrom fit of a kit's devices
+  size KIT TOPOLOGY [-o OUT] [-i INTEGRATOR]
+                         size an op-amp in the reference integrator
+                         (default OUT: designs/TOPOLOGY_KIT.tcl)
   netlist DESIGN [OUT]   write the op-amp subcircuit of a sizing file
                          (default OUT: cells/KIT/TOPOLOGY.spice)
   kits                   list the known kits
 
-Not built yet: size, check, filter.}
+Not built yet: check, filter.}
 
     variable sweepusage {usage: leisize sweep KIT [-j N]
 
@@ -27,6 +31,19 @@ leisize/decks/pelgrom.spice on pairs at three areas at tt, 27 C, and writes the 
 Pelgrom coefficients to build/tables/KIT/pelgrom.tsv. Run folders are under build/runs.
 
   -j N   ngspice processes at a time (default: the number of cores)}
+
+    variable sizeusage {usage: leisize size KIT TOPOLOGY [-o OUT] [-i INTEGRATOR]
+
+Sizes the op-amp for the reference integrator (default designs/integrator.tcl) from the
+tables of leisize sweep, at every corner of signoff/TOPOLOGY_KIT.limits.toml, and writes
+the sizing file with its predicted figures and misses (default designs/TOPOLOGY_KIT.tcl).
+A gain-ceiling check from the tables picks the first stage. The best design found is
+always written, ranked by the rows in the order of the limits table, and each missed check
+is printed with its margin. Only a tool fault (an unknown kit, a missing or garbled table,
+an ngspice error) ends it with an error.
+
+  -o OUT          sizing file to write
+  -i INTEGRATOR   reference integrator and sizing targets}
 }
 
 proc ::leisize::main {argv} {
@@ -53,7 +70,10 @@ proc ::leisize::main {argv} {
         sweep {
             sweepcommand {*}$args
         }
-        size - check - filter {
+        size {
+            sizecommand {*}$args
+        }
+        check - filter {
             error "leisize $command is not built yet"
         }
         help - --help - -h - "" {
@@ -63,6 +83,51 @@ proc ::leisize::main {argv} {
             error "unknown command '$command'\n$usage"
         }
     }
+}
+
+proc ::leisize::sizecommand {args} {
+    variable sizeusage
+    set words {}
+    set out ""
+    set integrator designs/integrator.tcl
+    while {[llength $args] > 0} {
+        set args [lassign $args word]
+        switch -- $word {
+            --help - -h {
+                puts $sizeusage
+                return
+            }
+            -o {
+                set args [lassign $args out]
+            }
+            -i {
+                set args [lassign $args integrator]
+            }
+            default {
+                if {[string match -* $word]} {
+                    error "unexpected argument '$word'\n$sizeusage"
+                }
+                lappend words $word
+            }
+        }
+    }
+    if {[llength $words] != 2 || $out eq "-" || $integrator eq ""} {
+        error $sizeusage
+    }
+    lassign $words kit topology
+    if {$out eq ""} {
+        set out [file join designs ${topology}_$kit.tcl]
+    }
+    lassign [::leisize::size::run $kit $topology $out $integrator ::leisize::progress] context evaluation
+    puts ""
+    puts [::leisize::size::report $context $evaluation]
+    puts "leisize: wrote $out"
+}
+
+# a progress line that rewrites itself
+proc ::leisize::progress {text} {
+    puts -nonewline "\rsize: $text   "
+    flush stdout
 }
 
 proc ::leisize::sweepcommand {args} {

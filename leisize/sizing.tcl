@@ -6,7 +6,9 @@ package provide leisize::sizing 1.0
 
 namespace eval ::leisize::sizing {
     variable roles {
-        miller {pair load tail bias second sink}
+        miller        {pair load tail bias second sink}
+        miller_folded {pair tail sink ncas load pcas second sink2 bias pbias pdiode ncbias
+                       ncstack ncdrop pcbias pcdrop pcstack}
     }
     variable devicekeys {w l nf}
     variable topkeys {name kit topology vcm ibias devices cc rz}
@@ -14,34 +16,38 @@ namespace eval ::leisize::sizing {
 
 # ==== reading ===============================================================
 
-proc ::leisize::sizing::load {path} {
-    variable roles
-    variable devicekeys
-    variable topkeys
-
+# The dict that a Tcl file sets in one variable. The file is evaluated in a safe
+# interpreter, so it can hold comments and nothing else runs.
+proc ::leisize::sizing::readdict {path name what} {
     if {![file readable $path]} {
-        error "sizing file $path: cannot be read"
+        error "$what $path: cannot be read"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
 
-    # The file is evaluated in a safe interpreter, so it can hold comments and nothing else runs.
     set sandbox [interp create -safe]
     set failed [catch {$sandbox eval $text} message]
-    if {!$failed} {
-        set failed [catch {$sandbox eval {set design}} design]
-        if {$failed} {
-            set message "it sets no variable 'design'"
-        }
+    if {!$failed && [catch {$sandbox eval [list set $name]} value]} {
+        set failed 1
+        set message "it sets no variable '$name'"
     }
     interp delete $sandbox
     if {$failed} {
-        error "sizing file $path: garbled: $message"
+        error "$what $path: garbled: $message"
     }
-    if {[catch {dict size $design}]} {
-        error "sizing file $path: 'design' is not a dict"
+    if {[catch {dict size $value}]} {
+        error "$what $path: '$name' is not a dict"
     }
+    return $value
+}
+
+proc ::leisize::sizing::load {path} {
+    variable roles
+    variable devicekeys
+    variable topkeys
+
+    set design [readdict $path design "sizing file"]
 
     # required keys
     foreach key $topkeys {
@@ -51,8 +57,17 @@ proc ::leisize::sizing::load {path} {
     }
     ::leisize::kit::get [dict get $design kit]
     set topology [dict get $design topology]
+    if {[dict exists $design first]} {
+        set first [dict get $design first]
+        if {$first ni {plain folded}} {
+            error "sizing file $path: first stage '$first' is neither plain nor folded"
+        }
+        if {$first eq "folded"} {
+            set topology ${topology}_folded
+        }
+    }
     if {![dict exists $roles $topology]} {
-        error "sizing file $path: unknown topology '$topology'"
+        error "sizing file $path: unknown topology '[dict get $design topology]'"
     }
     foreach role [dict get $roles $topology] {
         foreach key $devicekeys {

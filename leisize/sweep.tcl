@@ -15,7 +15,8 @@ namespace eval ::leisize::sweep {
 
 # ==== corners ===============================================================
 
-# The process and temperature pairs of the corners in the limits files of a kit
+# The process and temperature pairs of the corners in the limits files of a kit, and of the
+# corners that its sign-off configurations add
 proc ::leisize::sweep::corners {kit {folder signoff}} {
     set name [::leisize::kit::get $kit signoff]
     set files [lsort [glob -nocomplain -directory $folder *.limits.toml]]
@@ -38,12 +39,43 @@ proc ::leisize::sweep::corners {kit {folder signoff}} {
     if {[llength $pairs] == 0} {
         error "no limits file in $folder is for kit $name"
     }
+
+    # the corners that a sign-off configuration of the kit adds to its limits
+    foreach path [configurations $kit $folder] {
+        foreach corner [dict get [limits $path 0] corners] {
+            set pair [list [dict get $corner process] [dict get $corner temp]]
+            if {$pair ni $pairs} {
+                lappend pairs $pair
+            }
+        }
+    }
     return $pairs
 }
 
-# The kit and the corners of a limits file. Only the keys that the sweep needs are read,
-# and a line that is not a table header, a key or a comment stops it.
-proc ::leisize::sweep::limits {path} {
+# The sign-off configurations in a folder that include a limits file of the kit
+proc ::leisize::sweep::configurations {kit folder} {
+    set name [::leisize::kit::get $kit signoff]
+    set result {}
+    foreach path [lsort [glob -nocomplain -directory $folder *.toml]] {
+        if {[string match *.limits.toml $path]} {
+            continue
+        }
+        set include [dict get [limits $path 0] include]
+        if {$include eq ""} {
+            continue
+        }
+        set included [file join $folder [file tail $include]]
+        if {[dict get [limits $included] kit] eq $name} {
+            lappend result $path
+        }
+    }
+    return $result
+}
+
+# The kit, the included file, the corners and the rows of a limits file or of a sign-off
+# configuration (needkit 0). Only the keys that leisize needs are read, and a line that is
+# not a table header, a key or a comment stops it.
+proc ::leisize::sweep::limits {path {needkit 1}} {
     if {![file readable $path]} {
         error "limits file $path cannot be read"
     }
@@ -52,7 +84,9 @@ proc ::leisize::sweep::limits {path} {
     close $handle
 
     set kit ""
+    set include ""
     set corners {}
+    set specs {}
     set section ""
     set number 0
     foreach line $lines {
@@ -64,6 +98,8 @@ proc ::leisize::sweep::limits {path} {
         if {[regexp {^\[\[?\s*([A-Za-z_.]+)\s*\]\]?$} $line -> section]} {
             if {$section eq "corner"} {
                 lappend corners {}
+            } elseif {$section eq "spec"} {
+                lappend specs {}
             }
             continue
         }
@@ -76,14 +112,21 @@ proc ::leisize::sweep::limits {path} {
         }
         if {$section eq "" && $key eq "kit"} {
             set kit $value
-        } elseif {$section eq "corner" && $key in {process temp}} {
-            if {$key eq "temp" && ![string is double -strict $value]} {
-                error "limits file $path line $number: temp '$value' is not a number"
+        } elseif {$section eq "" && $key eq "include"} {
+            set include $value
+        } elseif {$section eq "corner" && $key in {name process vdd temp res cap}} {
+            if {$key in {vdd temp} && ![string is double -strict $value]} {
+                error "limits file $path line $number: $key '$value' is not a number"
             }
             lset corners end [dict merge [lindex $corners end] [list $key $value]]
+        } elseif {$section eq "spec" && $key in {name figure min max unit stretch samples}} {
+            if {$key in {min max samples} && ![string is double -strict $value]} {
+                error "limits file $path line $number: $key '$value' is not a number"
+            }
+            lset specs end [dict merge [lindex $specs end] [list $key $value]]
         }
     }
-    if {$kit eq ""} {
+    if {$kit eq "" && $needkit} {
         error "limits file $path names no kit"
     }
     foreach corner $corners {
@@ -93,7 +136,12 @@ proc ::leisize::sweep::limits {path} {
             }
         }
     }
-    return [dict create kit $kit corners $corners]
+    foreach spec $specs {
+        if {![dict exists $spec name] || ![dict exists $spec figure]} {
+            error "limits file $path: a spec has no name or figure"
+        }
+    }
+    return [dict create kit $kit include $include corners $corners specs $specs]
 }
 
 # ==== decks =================================================================
@@ -173,8 +221,8 @@ proc ::leisize::sweep::rows {kit folder} {
             }
             ac {
                 set values [lrange $record 5 end]
-                if {[llength $values] != 3} {
-                    error "$where: [llength $values] capacitances, 3 expected"
+                if {[llength $values] != 4} {
+                    error "$where: [llength $values] capacitances, 4 expected"
                 }
                 set key [list ac [lindex $record 4]]
             }

@@ -3,11 +3,10 @@
 # ---------------------------------------------------------------------------
 
 package provide leisize::table 1.0
-package require csv
 
 namespace eval ::leisize::table {
     variable axes    {l vgs vds vsb}
-    variable columns {l vgs vds vsb id gm gds gmb cgg cgd cdd vn10k vn100k vn1meg vn10meg}
+    variable columns {l vgs vds vsb id gm gds gmb cgg cgd cdd cdg vn10k vn100k vn1meg vn10meg}
     variable fields  {kit device model corner temp width fingers models
                       {grid l} {grid vgs} {grid vds} {grid vsb}}
 }
@@ -83,7 +82,7 @@ proc ::leisize::table::load {path} {
     }
 
     # column line
-    set names [csv::split [lindex $lines $number-1] \t]
+    set names [split [lindex $lines $number-1] \t]
     foreach name $columns {
         if {$name ni $names} {
             error "table $path: missing column '$name'"
@@ -103,38 +102,44 @@ proc ::leisize::table::load {path} {
     set count [llength $columns]
     set data [dict create]
     set seen [dict create]
+    set known [dict create]
     foreach line [lrange $lines $number end] {
         incr number
         if {[string trim $line] eq ""} {
             continue
         }
-        set values [csv::split $line \t]
+        set values [split $line \t]
         if {[llength $values] != $count} {
             error "table $path line $number: [llength $values] fields, $count expected"
         }
         set row {}
         foreach name $columns index $order {
             set value [lindex $values $index]
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            # string is double takes nan and inf, and no finite number holds an n
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 error "table $path line $number: '$value' in column $name is not a number"
             }
-            dict set row $name $value
+            lappend row $value
         }
         set point {}
-        foreach axis $axes {
-            set index [nearest [dict get $grid $axis] [dict get $row $axis]]
-            if {$index < 0} {
-                error "table $path line $number: $axis [dict get $row $axis] is not on the grid"
+        foreach axis $axes value [lrange $row 0 3] {
+            if {[dict exists $known $axis $value]} {
+                set index [dict get $known $axis $value]
+            } else {
+                set index [nearest [dict get $grid $axis] $value]
+                if {$index < 0} {
+                    error "table $path line $number: $axis $value is not on the grid"
+                }
+                dict set known $axis $value $index
             }
             lappend point $index
         }
         if {[dict exists $seen $point]} {
-            error "table $path line $number: the point [dict get $row l] [dict get $row vgs]\
-                [dict get $row vds] [dict get $row vsb] is given twice"
+            error "table $path line $number: the point [join [lrange $row 0 3] { }] is given twice"
         }
         dict set seen $point 1
         lassign $point il ig id ib
-        dict set data [list $il $id $ib] $ig [dict remove $row {*}$axes]
+        dict set data [list $il $id $ib] $ig [lrange $row 4 end]
     }
 
     set expected 1
@@ -147,13 +152,16 @@ proc ::leisize::table::load {path} {
 
     # per column lists over vgs
     set curves [dict create]
+    set steps [llength [dict get $grid vgs]]
     dict for {key points} $data {
+        set index 0
         foreach name [lrange $columns 4 end] {
             set curve {}
-            for {set ig 0} {$ig < [llength [dict get $grid vgs]]} {incr ig} {
-                lappend curve [dict get $points $ig $name]
+            for {set ig 0} {$ig < $steps} {incr ig} {
+                lappend curve [lindex [dict get $points $ig] $index]
             }
             dict set curves $key $name $curve
+            incr index
         }
     }
     return [dict create path $path header $header grid $grid curves $curves]
@@ -205,29 +213,121 @@ proc ::leisize::table::at {table column l vgs vds vsb} {
     if {$column ni [lrange $columns 4 end]} {
         error "unknown table column '$column'"
     }
+    lassign [bracket $table vgs $vgs] low high weight
+    set sum 0.0
+    foreach corner [around $table $l $vds $vsb] {
+        lassign $corner key factor
+        set curve [dict get $table curves $key $column]
+        set value [expr {(1.0 - $weight) * [lindex $curve $low] + $weight * [lindex $curve $high]}]
+        set sum [expr {$sum + $factor * $value}]
+    }
+    return $sum
+}
+
+# The weighted curves of the grid around a length, vds and vsb, as {key factor} pairs
+proc ::leisize::table::around {table l vds vsb} {
     set corners {{{} 1.0}}
     foreach axis {l vds vsb} value [list $l $vds $vsb] {
         lassign [bracket $table $axis $value] low high weight
         set next {}
         foreach corner $corners {
             lassign $corner key factor
-            lappend next [list [concat $key $low] [expr {$factor * (1.0 - $weight)}]]
-            lappend next [list [concat $key $high] [expr {$factor * $weight}]]
+            if {$weight < 1.0} {
+                lappend next [list [concat $key $low] [expr {$factor * (1.0 - $weight)}]]
+            }
+            if {$weight > 0.0} {
+                lappend next [list [concat $key $high] [expr {$factor * $weight}]]
+            }
         }
         set corners $next
     }
+    return $corners
+}
+
+# Every column at one point. A positive current, conductance or noise is interpolated on a
+# log scale, because in weak inversion ID doubles within one 25 mV step and gds falls by
+# decades between the first two VDS steps.
+proc ::leisize::table::point {table l vgs vds vsb} {
+    variable columns
+    set corners [around $table $l $vds $vsb]
     lassign [bracket $table vgs $vgs] low high weight
-    set sum 0.0
+    set result {}
+    foreach name [lrange $columns 4 end] {
+        set logscale [expr {$name ni {cgg cgd cdd cdg}}]
+        set sum 0.0
+        set logsum 0.0
+        foreach corner $corners {
+            lassign $corner key factor
+            set curve [dict get $table curves $key $name]
+            set a [lindex $curve $low]
+            set b [lindex $curve $high]
+            if {$logscale && $a > 0 && $b > 0} {
+                set value [expr {exp((1.0 - $weight) * log($a) + $weight * log($b))}]
+                set logsum [expr {$logsum + $factor * log($value)}]
+            } else {
+                set value [expr {(1.0 - $weight) * $a + $weight * $b}]
+                set logscale 0
+            }
+            set sum [expr {$sum + $factor * $value}]
+        }
+        dict set result $name [expr {$logscale ? exp($logsum) : $sum}]
+    }
+    return $result
+}
+
+# The VGS at which the table's device carries id, found on the log of the current by
+# bisection over the VGS steps, as the current rises with VGS
+proc ::leisize::table::gate {table id l vds vsb} {
+    set grid [dict get $table grid vgs]
+    set corners [around $table $l $vds $vsb]
+    set curves {}
     foreach corner $corners {
         lassign $corner key factor
-        if {$factor == 0.0} {
-            continue
-        }
-        set curve [dict get $table curves $key $column]
-        set value [expr {(1.0 - $weight) * [lindex $curve $low] + $weight * [lindex $curve $high]}]
-        set sum [expr {$sum + $factor * $value}]
+        lappend curves [dict get $table curves $key id] $factor
     }
-    return $sum
+    set top [expr {[llength $grid] - 1}]
+    set high [current $curves $top]
+    if {$id <= 0 || $id > $high} {
+        error "a current of [format %.4g $id] A is beyond the grid of [dict get $table path]\
+            at l $l, vds $vds, vsb $vsb (up to [format %.4g $high] A)"
+    }
+    set lower 0
+    set upper $top
+    while {$upper - $lower > 1} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[current $curves $middle] < $id} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    set a [current $curves $lower]
+    set b [current $curves $upper]
+    if {$a <= 0 || $a >= $id} {
+        set fraction [expr {max(0.0, ($id - $a) / ($b - $a))}]
+    } else {
+        set fraction [expr {log($id / $a) / log($b / $a)}]
+    }
+    set v0 [lindex $grid $lower]
+    set v1 [lindex $grid $upper]
+    return [expr {$v0 + $fraction * ($v1 - $v0)}]
+}
+
+# the current at one VGS step, combined over the weighted curves on a log scale as point does
+proc ::leisize::table::current {curves index} {
+    set sum 0.0
+    set logsum 0.0
+    set positive 1
+    foreach {curve factor} $curves {
+        set value [lindex $curve $index]
+        set sum [expr {$sum + $factor * $value}]
+        if {$value > 0} {
+            set logsum [expr {$logsum + $factor * log($value)}]
+        } else {
+            set positive 0
+        }
+    }
+    return [expr {$positive ? exp($logsum) : $sum}]
 }
 
 # ==== gm/ID inversion =======================================================

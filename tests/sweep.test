@@ -78,7 +78,7 @@ proc ::leisize::test::compare {kit device l vgs vds vsb} {
     set table [::leisize::table::load [::leisize::table::path $kit $device tt 27]]
     set direct [direct $kit $device $l $vgs $vds $vsb]
     set errors {}
-    foreach {column tolerance} {id 0.02 gm 0.02 gmb 0.02 gds 0.10 cgg 0.10 cgd 0.10 cdd 0.10
+    foreach {column tolerance} {id 0.02 gm 0.02 gmb 0.02 gds 0.10 cgg 0.10 cgd 0.10 cdd 0.10 cdg 0.10
             vn10k 0.05 vn100k 0.05 vn1meg 0.05 vn10meg 0.05} {
         set value [::leisize::table::at $table $column $l $vgs $vds $vsb]
         set error [expr {$value / [dict get $direct $column] - 1}]
@@ -105,11 +105,11 @@ test sweep-1.3 {a worker count that is not a number fails} -body {
 
 # ==== corners ===============================================================
 
-test sweep-2.1 {the corners of the SKY130 limits files} -body {
+test sweep-2.1 {the corners of the SKY130 limits files and of its sign-off configuration} -body {
     ::leisize::sweep::corners sky130 [file join $::leisize::test::root signoff]
-} -result {{tt 27} {ss 85} {ss -40} {ff -40} {sf -40} {fs -40}}
+} -result {{tt 27} {ss 85} {ss -40} {ff -40} {sf -40} {fs -40} {sf 85} {fs 85} {ff 85}}
 
-test sweep-2.2 {the corners of the SG13G2 limits files} -body {
+test sweep-2.2 {the corners of the SG13G2 limits file, which no configuration adds to} -body {
     ::leisize::sweep::corners sg13g2 [file join $::leisize::test::root signoff]
 } -result {{tt 27} {ss 85} {ss -40} {ff -40} {sf -40} {fs -40}}
 
@@ -124,6 +124,10 @@ test sweep-2.4 {a corner without a temperature fails} -body {
 test sweep-2.5 {limits files of another kit give no corners} -body {
     ::leisize::sweep::corners sg13g2 [file join $cases limits_sky130]
 } -returnCodes error -match glob -result {no limits file in * is for kit ihp-sg13g2}
+
+test sweep-2.6 {a configuration adds its own corners to those of its limits file} -body {
+    ::leisize::sweep::corners sky130 [file join $cases limits_configuration]
+} -result {{tt 27} {ss 85} {ff -40}}
 
 # ==== decks =================================================================
 

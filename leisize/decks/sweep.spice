@@ -90,7 +90,8 @@ foreach length @LENGTHS@
         let cgg = -1 * imag(i(vg)) / (2 * pi * 1e6)
         let cgd = imag(i(vg2)) / (2 * pi * 1e6)
         let cdd = -1 * imag(i(vd2)) / (2 * pi * 1e6)
-        echo ac $length $vds $vsb $vgs $&cgg $&cgd $&cdd
+        let cdg = imag(i(vd)) / (2 * pi * 1e6)
+        echo ac $length $vds $vsb $vgs $&cgg $&cgd $&cdd $&cdg
         noise v(sense) vg dec 1 10k 10meg
         setplot previous
         echo noise $length $vds $vsb $vgs $&inoise_spectrum

@@ -33,7 +33,7 @@ foreach l [dict get $grid l] {
                 set gmb [expr {0.2 * $gm}]
                 set cgg [expr {1e-14 * $l * (1 + $vgs)}]
                 lappend rows [list $l $vgs $vds $vsb $id $gm $gds $gmb $cgg [expr {$cgg / 10}] \
-                    [expr {$cgg / 5}] 1e-7 3e-8 1e-8 8e-9]
+                    [expr {$cgg / 5}] [expr {$cgg / 4}] 1e-7 3e-8 1e-8 8e-9]
             }
         }
     }
@@ -53,7 +53,7 @@ foreach l [dict get $grid l] {
             foreach vgs [dict get $grid vgs] ratio $ratios {
                 set id [expr {1e-6 * (1 + $vgs)}]
                 lappend rows [list $l $vgs $vds $vsb $id [expr {$ratio * $id}] 1e-7 1e-6 \
-                    1e-14 1e-15 2e-15 1e-7 3e-8 1e-8 8e-9]
+                    1e-14 1e-15 2e-15 3e-15 1e-7 3e-8 1e-8 8e-9]
             }
         }
     }

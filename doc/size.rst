@@ -1,0 +1,170 @@
+===============================================
+leisize sizing of the two-stage Miller op-amp
+===============================================
+
+1 Design
+========
+
+``leisize size KIT miller`` sizes the two-stage Miller op-amp for the reference integrator
+from the gm/ID tables and the Pelgrom fit of ``leisize sweep``, and writes the sizing file
+that the netlist writer and the layout read. Every check runs at every corner of the kit's
+limits file and of the project's own sign-off configuration, so on SKY130 the thirteen
+corners that the sign-off runs are sized for, and on SG13G2 the six locked ones.
+
+A gain-ceiling check from the tables first picks the first stage. The plain stage (an nmos
+pair into a pmos mirror) is kept where its best DC gain into 5 kohm holds the gain row at
+every corner, and otherwise the folded cascode (a pmos pair folded into nmos sinks with nmos
+cascodes and a low-voltage cascode pmos mirror) is taken. The second stage is a
+common-source pmos with an nmos sink, compensated by Cc in series with Rz.
+
+The tool always writes the best design it found. Designs are ranked by the window first and
+then by the rows in the order of the limits table (gain, ugf, pm, noise, idd, offset), each
+by its worst relative margin with a met row counting as zero, then by the sizing targets,
+and last by the least margin of the window and the rows. Every missed check is written into
+the sizing file with its margin and printed. Only a tool fault (an unknown kit, a missing or
+garbled table, an ngspice error) stops it with an error.
+
+2 Reference integrator
+======================
+
+The reference integrator and the sizing targets are held in designs/integrator.tcl. They
+are listed in the following table.
+
+=================  ===================  ==================================================
+Item               Value                Use
+=================  ===================  ==================================================
+rin                10 kohm              input resistor, a kit poly resistor in the bench
+cf                 0.9 pF and 6.3 pF    feedback capacitor, both ends of the trim range
+rload, cload       5 kohm and 1 pF      output load
+ibias              10 uA                bias reference, counted in the supply current
+gain100            1.1                  least open-loop gain at 100 MHz into 1 pF at the
+                                        slow corners
+slow               slow_hot, slow_cold  corners of gain100
+pm                 63 deg               phase margin aimed at pmcorner with the largest cf
+pmcorner           fast_cold
+window             60 mV                least width of the common input window
+zero               2.0                  least nulling-zero frequency, in units of the ugf
+                                        row
+=================  ===================  ==================================================
+
+An integrator file can also carry its own bound for a row (``limits {idd {max 0.1}}``), which
+replaces the locked bound for that sizing. tests/cases/integrator_low_supply.tcl uses it.
+
+3 Model
+=======
+
+3.1 Operating point
+-------------------
+
+The operating point is solved from the tables with both inputs and the output at vcm, as
+the DC servo of every bench holds them. The bias diode sets the mirror gate, the tail and
+the sinks carry the mirrored current at their own VDS, and the pair, the load diode and the
+second stage take the VGS at which they carry their current. The folded stage's bias network
+(the tail gate and both cascode gates, each a diode over a device in triode) is bisected on
+its gate voltage. A positive current, conductance or noise is interpolated on a log scale
+between table points, because in weak inversion ID doubles within one 25 mV step of VGS and
+gds falls by decades between the first two VDS steps.
+
+3.2 Small-signal model
+----------------------
+
+Every instance of the netlist writer's table becomes gm, gds and gmb with Cgs, Cgd and Cdb
+from the table's capacitances, scaled from the table's width. The drain's transcapacitance,
+which the table holds as cdg, adds a term jw(cgd - cdg) vgs to the drain current. Without it
+the model put the phase margin of the hand-sized miller_sky130 9 deg to 10 deg above the
+schematic. A wiring estimate of 0.3 fF per um of device width on each node, and 5% of Cc
+across Cc for the plates' wiring, stands in for the layout. Cc and Rz take the corner's MIM
+and poly resistor figures, which one ngspice run of leisize/decks/passives.spice measures at
+every corner.
+
+The circuit is solved by complex nodal analysis. The open-loop gain and the unity-gain
+frequency come from the openloop bench's circuit. The phase margin comes from the integrator
+with the integrator bench's loop probe (Tv and Ti, T = (Tv Ti - 1)/(Tv + Ti + 2)), at the
+last falling 0 dB crossing with the phase unwrapped from 10 Hz, at both cf values. Beta is
+printed at the loop crossover as |jw cf| / |1/rin + jw (cf + Cin + Cpar)|.
+
+3.3 Noise and offset
+--------------------
+
+Input-referred noise at 1 MHz is the output noise of every device's drain current noise
+(the table's gate-referred noise times gm) over the gain from inp, as ngspice's inoise is.
+The integrator's output noise at 1 MHz with cf of 6.3 pF adds 4kT/R of rin and of the load
+resistor, each through its own transfer to the output, to the op-amp's drain noise through
+the closed loop. Offset sigma at tt takes AVT and Abeta of the Pelgrom fit on the pair, the
+load mirror and, for the folded stage, the sinks, each referred to the input by its gm over
+the pair's.
+
+4 Search
+========
+
+The steps of the sizing are listed in the following table, in the order in which a design
+passes through them.
+
+====  ======================  ==========================================================
+Step  Check                   Method
+====  ======================  ==========================================================
+1     gain ceiling            best gain into 5 kohm of a plain stage on the tables, the
+                              pair at each inversion level of the grid and every table
+                              length up to 4 um, load and second stage at 0.5 um, within
+                              the supply row
+2     sizes                   W of pair, load and cascodes from their gm/ID at tt, mirror
+                              devices in fingers of the bias device, the second stage at
+                              the load's current density
+3     window                  vcm range where the tail (and, folded, the sinks and the
+                              output sink) keep their saturation voltage and the gain
+                              holds the gain row; vcm at the centre of the common window
+4     compensation            for each Rz of 1.5, 2.5, 3.5 and 4.5 over gm6, the largest
+                              Cc that holds gain100; then the Rz with the best phase margin
+                              at pmcorner, among those whose nulling zero stays above
+                              twice the ugf row
+5     rows                    gain, ugf, pm at both cf, noise, idd at every corner; offset
+                              at tt
+====  ======================  ==========================================================
+
+The grid holds three inversion levels of the pair, two lengths of the pair (plain) and
+two inversion levels of the load, three tail currents, two second-stage lengths (plain) and
+three second-stage currents. The first stages are screened on the locked corners with one
+second stage, the four best are searched with every second stage at every corner, and the
+best design is then refined one knob at a time, a step either side, for up to three rounds.
+
+5 Accuracy
+==========
+
+The model was held against ngspice on the hand-sized miller_sky130 of commit 8152fd1, on its
+schematic (``signoff sim --schematic``) and on its extracted layout (the sign-off of that
+commit). The figures are listed in the following table; the model columns are with and
+without the wiring estimate.
+
+===========  ==========================  =========  =========  =========  =========
+Corner       Figure                      Schematic  Model      Extracted  Model
+                                                    no wiring             wiring
+===========  ==========================  =========  =========  =========  =========
+tt           gain (dB)                   65.48      66.10      65.48      66.11
+tt           ugf (MHz)                   181.0      187.3      159.8      169.1
+tt           pm, cf 0.9 pF (deg)         90.6       90.0       88.2       88.2
+tt           pm, cf 6.3 pF (deg)         76.5       76.1       72.2       72.5
+slow_hot     gain (dB)                   63.73      64.14      63.69      64.14
+slow_hot     ugf (MHz)                   151.5      153.9      131.9      139.8
+fast_cold    pm, cf 6.3 pF (deg)         71.6       71.4       68.0       67.7
+sf_cold      gain (dB)                   63.18      63.42      63.11      63.43
+===========  ==========================  =========  =========  =========  =========
+
+The window of the same design from the tables was compared with the schematic sweep of the
+datasheet "miller_sky130 two-stage Miller op-amp" (commit 9f19dd2). The tables give 0.797 V
+to 1.27 V at tt, 0.812 V to 1.011 V at slow_cold and 0.776 V to 0.925 V at sf_cold, against
+0.77 V to at least 1.06 V, 0.80 V to 1.00 V and 0.75 V to 0.92 V there.
+
+6 Results
+=========
+
+RESULTS
+
+7 Limitations
+=============
+
+The wiring estimate was fitted to one layout, that of the hand-sized miller_sky130, and
+holds the extracted unity-gain frequency about 6% high. The model's phase margin on SG13G2
+has not been held against ngspice on a sized netlist; that comparison comes with leisize
+check. The folded stage's bias network has fixed sizes from a schematic study, and the
+sizing moves only the pair, the tail, the cascode current, the load and the second stage.
+Mismatch is estimated from the Pelgrom fit and is not simulated by the tool.

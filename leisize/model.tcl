@@ -1,0 +1,274 @@
+# ---------------------------------------------------------------------------
+# model.tcl  op-amp and integrator small-signal models
+# ---------------------------------------------------------------------------
+
+package provide leisize::model 1.0
+package require leisize::circuit
+package require leisize::netlist
+
+namespace eval ::leisize::model {
+    variable boltzmann 1.380649e-23
+}
+
+# ==== op-amp ================================================================
+
+# The elements of a sized op-amp at one operating point. ops holds, for each role, its width
+# w in um and the scaled small-signal figures gm gds gmb cgg cgd cdd cdg; compensation holds
+# cc and rz in F and ohm, and the kit's wiring estimate (F per um of device width on a node,
+# and the share of Cc that the plates' wiring adds across Cc). Node names are those of the netlist writer, renamed
+# through map.
+proc ::leisize::model::opamp {topology ops compensation {map {}}} {
+    set elements {}
+    set attached [dict create]
+    foreach {instance role device drain gate source bulk} [::leisize::netlist::instances $topology] {
+        if {![dict exists $ops $role]} {
+            error "no operating point for role $role"
+        }
+        set d [rename $drain $map]
+        set g [rename $gate $map]
+        set s [rename $source $map]
+        set b [rename $bulk $map]
+        dict with ops $role {}
+        set cgs [expr {max(0.0, $cgg - $cgd)}]
+        set cdb [expr {max(0.0, $cdd - $cgd)}]
+        # the drain's charge follows the gate with a transcapacitance that cgd leaves out
+        lappend elements [list gm $d $s $g $s $gm] [list g $d $s $gds] \
+            [list gm $d $s $b $s $gmb] [list c $g $s $cgs] [list c $g $d $cgd] [list c $d $b $cdb] \
+            [list cm $d $s $g $s [expr {$cgd - $cdg}]]
+        foreach node [lsort -unique [list $d $g $s]] {
+            set sum [expr {[dict exists $attached $node] ? [dict get $attached $node] : 0.0}]
+            dict set attached $node [expr {$sum + [dict get $ops $role w]}]
+        }
+    }
+    lassign [dict get $::leisize::netlist::compensation $topology] first middle out
+    set first [rename $first $map]
+    set middle [rename $middle $map]
+    set out [rename $out $map]
+    lappend elements [list g $first $middle [expr {1.0 / [dict get $compensation rz]}]] \
+        [list c $middle $out [dict get $compensation cc]]
+
+    # wiring of the drawn cell
+    if {[dict exists $compensation wiring]} {
+        set width [dict get $compensation wiring width]
+        set plate [expr {[dict get $compensation wiring plate] * [dict get $compensation cc]}]
+        dict for {node total} $attached {
+            lappend elements [list c $node vss [expr {$width * $total}]]
+        }
+        lappend elements [list c $middle $out $plate]
+    }
+    return $elements
+}
+
+proc ::leisize::model::rename {node map} {
+    if {[dict exists $map $node]} {
+        return [dict get $map $node]
+    }
+    return $node
+}
+
+# drain current noise densities (A^2/Hz) of every instance as {drain source density}
+proc ::leisize::model::sources {topology ops map} {
+    set result {}
+    foreach {instance role device drain gate source bulk} [::leisize::netlist::instances $topology] {
+        lappend result [list [rename $drain $map] [rename $source $map] [dict get $ops $role noise]]
+    }
+    return $result
+}
+
+# ==== open loop =============================================================
+
+# Open-loop elements: inp driven by 1 V, inn held by the servo, out loaded by rload and cload
+proc ::leisize::model::openloop {topology ops compensation rload cload} {
+    set elements [opamp $topology $ops $compensation {inn ref}]
+    lappend elements {v inp ref 1.0}
+    if {$rload > 0} {
+        lappend elements [list g out ref [expr {1.0 / $rload}]]
+    }
+    lappend elements [list c out ref $cload]
+    return $elements
+}
+
+proc ::leisize::model::gain {system frequency {node out}} {
+    return [::leisize::circuit::magnitude [::leisize::circuit::node \
+        [::leisize::circuit::solve $system $frequency] $node]]
+}
+
+# The first frequency at which the gain falls through 1, searched in decades from low up
+proc ::leisize::model::ugf {system {low 1e3} {high 1e11}} {
+    if {[gain $system $low] < 1.0} {
+        error "the gain is below 1 at [format %.3g $low] Hz"
+    }
+    set f $low
+    while {$f < $high} {
+        set next [expr {$f * 10 ** 0.1}]
+        if {[gain $system $next] < 1.0} {
+            return [crossing [list ::leisize::model::gain $system] $f $next 1.0]
+        }
+        set f $next
+    }
+    error "the gain stays above 1 up to [format %.3g $high] Hz"
+}
+
+# bisection in log frequency for the point where a falling magnitude reaches level
+proc ::leisize::model::crossing {command low high level} {
+    for {set i 0} {$i < 30} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[{*}$command $middle] >= $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high / $low < 1.001} {
+            break
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Input-referred noise density (V/rtHz) at a frequency: every drain noise current's output
+# voltage, summed in power, over the gain from inp
+proc ::leisize::model::noise {system sources frequency} {
+    set total 0.0
+    foreach source $sources {
+        lassign $source p n density
+        set rhs [::leisize::circuit::injection $system $p $n]
+        set v [::leisize::circuit::node [::leisize::circuit::solve $system $frequency $rhs] out]
+        set total [expr {$total + [::leisize::circuit::magnitude $v] ** 2 * $density}]
+    }
+    return [expr {sqrt($total) / [gain $system $frequency]}]
+}
+
+# ==== integrator ============================================================
+
+# The reference integrator around the op-amp with the loop probe of the integrator bench:
+# vz from y to the op-amp output x, iz into y. parts holds rin, cf, cpar (at inn), rload and
+# cload. Run 1 drives vz, run 2 drives iz.
+proc ::leisize::model::integrator {topology ops compensation parts run} {
+    dict with parts {}
+    set elements [opamp $topology $ops $compensation {inp ref out x}]
+    lappend elements [list g inn ref [expr {1.0 / $rin}]] [list c inn ref $cpar] \
+        [list c inn y $cf] [list g x ref [expr {1.0 / $rload}]] [list c x ref $cload]
+    if {$run == 1} {
+        lappend elements {v y x 1.0} {i ref y 0.0}
+    } else {
+        lappend elements {v y x 0.0} {i ref y 1.0}
+    }
+    return $elements
+}
+
+# Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) at a frequency, from the two runs
+proc ::leisize::model::loop {voltage current frequency} {
+    set a [::leisize::circuit::solve $voltage $frequency]
+    set tv [::leisize::circuit::divide [::leisize::circuit::node $a x] [::leisize::circuit::node $a y]]
+    set tv [list [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}]]
+    set b [::leisize::circuit::solve $current $frequency]
+    lassign [dict get $b i(0)] ir ii
+    set ix [list [expr {-$ir}] [expr {-$ii}]]
+    set ti [::leisize::circuit::divide [list [expr {-[lindex $ix 0]}] [expr {-[lindex $ix 1]}]] \
+        [list [expr {[lindex $ix 0] + 1.0}] [lindex $ix 1]]]
+    set top [::leisize::circuit::subtract [::leisize::circuit::multiply $tv $ti] {1.0 0.0}]
+    set bottom [::leisize::circuit::add [::leisize::circuit::add $tv $ti] {2.0 0.0}]
+    return [::leisize::circuit::divide $top $bottom]
+}
+
+# Phase margin and loop crossover at the last falling 0 dB crossing, with the phase unwrapped
+# from 10 Hz up as the bench's cph does
+proc ::leisize::model::margin {topology ops compensation parts} {
+    set voltage [::leisize::circuit::build [integrator $topology $ops $compensation $parts 1]]
+    set current [::leisize::circuit::build [integrator $topology $ops $compensation $parts 2]]
+    set frequencies {}
+    for {set e 2} {$e < 12} {incr e} {
+        lappend frequencies [expr {10 ** ($e / 2.0)}]
+    }
+    for {set e 30} {$e <= 50} {incr e} {
+        lappend frequencies [expr {10 ** ($e / 5.0)}]
+    }
+    set phases {}
+    set magnitudes {}
+    set last ""
+    set offset 0.0
+    foreach f $frequencies {
+        set t [loop $voltage $current $f]
+        set phase [::leisize::circuit::phase $t]
+        if {$last ne ""} {
+            while {$phase + $offset - $last > 180.0} {
+                set offset [expr {$offset - 360.0}]
+            }
+            while {$phase + $offset - $last < -180.0} {
+                set offset [expr {$offset + 360.0}]
+            }
+        }
+        set last [expr {$phase + $offset}]
+        lappend phases $last
+        lappend magnitudes [::leisize::circuit::magnitude $t]
+    }
+    set found -1
+    for {set k 0} {$k < [llength $frequencies] - 1} {incr k} {
+        if {[lindex $magnitudes $k] >= 1.0 && [lindex $magnitudes $k+1] < 1.0} {
+            set found $k
+        }
+    }
+    if {$found < 0} {
+        error "the loop gain has no falling 0 dB crossing between 10 Hz and 10 GHz"
+    }
+    set low [lindex $frequencies $found]
+    set high [lindex $frequencies $found+1]
+    set command [list ::leisize::model::loopmagnitude $voltage $current]
+    set f [crossing $command $low $high 1.0]
+
+    # phase at the crossing, moved onto the unwrapped branch of the scan
+    set phase [::leisize::circuit::phase [loop $voltage $current $f]]
+    set reference [lindex $phases $found]
+    while {$phase - $reference > 180.0} {
+        set phase [expr {$phase - 360.0}]
+    }
+    while {$phase - $reference < -180.0} {
+        set phase [expr {$phase + 360.0}]
+    }
+    return [dict create pm [expr {180.0 + $phase}] frequency $f]
+}
+
+proc ::leisize::model::loopmagnitude {voltage current frequency} {
+    return [::leisize::circuit::magnitude [loop $voltage $current $frequency]]
+}
+
+# |beta| at a frequency: the share of the output that reaches inn through cf, against rin,
+# the op-amp's input capacitance cin and the parasitics cpar
+proc ::leisize::model::beta {parts cin frequency} {
+    dict with parts {}
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set feedback [list 0.0 [expr {$omega * $cf}]]
+    set total [list [expr {1.0 / $rin}] [expr {$omega * ($cf + $cin + $cpar)}]]
+    return [::leisize::circuit::magnitude [::leisize::circuit::divide $feedback $total]]
+}
+
+# Output noise of the closed integrator at a frequency (V/rtHz): the resistors' 4kT/R
+# currents and the op-amp's own drain noise, each through its own gain to the output.
+# sources are those of the op-amp with its own node names.
+proc ::leisize::model::integratornoise {topology ops compensation parts sources temp frequency} {
+    variable boltzmann
+    dict with parts {}
+    set elements [opamp $topology $ops $compensation {inp ref out x}]
+    lappend elements [list g inn ref [expr {1.0 / $rin}]] [list c inn ref $cpar] \
+        [list c inn x $cf] [list g x ref [expr {1.0 / $rload}]] [list c x ref $cload]
+    set system [::leisize::circuit::build $elements]
+    set kt4 [expr {4.0 * $boltzmann * ($temp + 273.15)}]
+
+    set resistors 0.0
+    foreach {p n r} [list inn ref $rin x ref $rload] {
+        set rhs [::leisize::circuit::injection $system $p $n]
+        set v [::leisize::circuit::node [::leisize::circuit::solve $system $frequency $rhs] x]
+        set resistors [expr {$resistors + [::leisize::circuit::magnitude $v] ** 2 * $kt4 / $r}]
+    }
+    set devices 0.0
+    foreach source $sources {
+        lassign $source p n density
+        set p [rename $p {inp ref out x}]
+        set n [rename $n {inp ref out x}]
+        set rhs [::leisize::circuit::injection $system $p $n]
+        set v [::leisize::circuit::node [::leisize::circuit::solve $system $frequency $rhs] x]
+        set devices [expr {$devices + [::leisize::circuit::magnitude $v] ** 2 * $density}]
+    }
+    return [dict create resistors [expr {sqrt($resistors)}] opamp [expr {sqrt($devices)}] \
+        total [expr {sqrt($resistors + $devices)}]]
+}

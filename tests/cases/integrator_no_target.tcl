@@ -1,0 +1,19 @@
+# ---------------------------------------------------------------------------
+# integrator_no_target.tcl  reference integrator without its zero target
+# ---------------------------------------------------------------------------
+
+set integrator {
+    rin     10e3
+    cf      {0.9e-12 6.3e-12}
+    rload   5e3
+    cload   1e-12
+    ibias   10e-6
+
+    targets {
+        gain100     1.1
+        slow        {slow_hot slow_cold}
+        pm          63
+        pmcorner    fast_cold
+        window      0.060
+    }
+}

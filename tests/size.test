@@ -1,0 +1,356 @@
+# ---------------------------------------------------------------------------
+# size.test  integrator model, checks, ranking and the sizing runs
+# ---------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set cases [file join $::leisize::test::root tests cases]
+
+# ==== harness ===============================================================
+
+proc ::leisize::test::near {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) <= $tolerance}
+}
+
+# A plain Miller op-amp whose gains are so high that the integrator is ideal: every device
+# has a transconductance of 1 S and almost no output conductance or capacitance.
+proc ::leisize::test::idealops {} {
+    set op {w 1 gm 1.0 gds 1e-9 gmb 0.0 cgg 1e-18 cgd 0.0 cdd 1e-18 cdg 0.0 noise 0.0}
+    set ops {}
+    foreach role {pair load tail bias second sink} {
+        dict set ops $role $op
+    }
+    return $ops
+}
+
+# a synthetic two-stage amplifier: gm1 into r1 and c1, gm2 into r2 and c2, Cc in series with
+# Rz of 1/gm2, which moves the right-half-plane zero to infinity
+proc ::leisize::test::twostage {gm1 r1 c1 gm2 r2 c2 cc} {
+    ::leisize::circuit::build [list \
+        {v in 0 1.0} [list gm a 0 in 0 $gm1] [list g a 0 [expr {1.0 / $r1}]] [list c a 0 $c1] \
+        [list gm out 0 a 0 $gm2] [list g out 0 [expr {1.0 / $r2}]] [list c out 0 $c2] \
+        [list g a b $gm2] [list c b out $cc]]
+}
+
+# the gain of every corner in the sign-off run of the datasheet "miller_sky130 two-stage
+# Miller op-amp", section 6
+set ::leisize::test::signoffgain {
+    tt 67.07 slow_hot 65.20 slow_cold 66.40 fast_cold 68.59 sf_cold 64.18 fs_cold 67.22
+    sf_hot 64.36 fs_hot 65.34 sf_hot_high 66.58 fs_hot_high 66.61 fast_hot 64.77
+    slow_hot_low_rc 65.20 fast_cold_high_rc 68.59
+}
+
+proc ::leisize::test::fakecheck {row margin} {
+    dict create row $row corner tt value 0 bound min limit 1 margin $margin
+}
+
+# ==== integrator model ======================================================
+
+# |jw cf| / |1/rin + jw (cf + cin + cpar)| at 100 MHz with cf 0.9 pF, cin 1 pF, cpar 2 fF
+# and rin 10 kohm: 5.6549e-4 / 1.19924e-3 = 0.47154
+test size-1.1 {beta at one point, against the hand calculation} -body {
+    set parts {rin 10e3 cf 0.9e-12 cpar 2e-15 rload 5e3 cload 1e-12}
+    set beta [::leisize::model::beta $parts 1.0e-12 100e6]
+    ::leisize::test::near $beta 0.47154 0.002
+} -result 1
+
+test size-1.2 {beta against the nodal solution of the feedback network} -body {
+    set parts {rin 10e3 cf 6.3e-12 cpar 2e-15 rload 5e3 cload 1e-12}
+    set system [::leisize::circuit::build {{v out 0 1.0} {c out inn 6.3e-12} {g inn 0 1e-4}
+        {c inn 0 1.502e-12}}]
+    set nodal [::leisize::circuit::magnitude [dict get [::leisize::circuit::solve $system 40e6] inn]]
+    ::leisize::test::near [::leisize::model::beta $parts 1.5e-12 40e6] $nodal 1e-6
+} -result 1
+
+# sqrt(4kT rin) |Zf/rin| at 1 MHz, 27 C, cf 6.3 pF: 12.875 nV times 2.5263 = 32.53 nV/rtHz
+test size-1.3 {resistor noise of the integrator, against 4kTR times its noise gain} -body {
+    set parts {rin 10e3 cf 6.3e-12 cpar 0.0 rload 5e3 cload 1e-12}
+    set noise [::leisize::model::integratornoise miller [::leisize::test::idealops] \
+        {cc 1e-15 rz 1.0} $parts {} 27.0 1e6]
+    ::leisize::test::near [dict get $noise resistors] 32.53e-9 0.01
+} -result 1
+
+test size-1.4 {a noiseless op-amp adds nothing to the integrator's noise} -body {
+    set parts {rin 10e3 cf 6.3e-12 cpar 0.0 rload 5e3 cload 1e-12}
+    set noise [::leisize::model::integratornoise miller [::leisize::test::idealops] \
+        {cc 1e-15 rz 1.0} $parts {} 27.0 1e6]
+    dict get $noise opamp
+} -result 0.0
+
+# Only the pair is noisy, 1e-22 A^2/Hz a device at a gm of 1 S: 1.414e-11 V/rtHz at the
+# input, times |1 + Zf/rin| = |1 + 1/(j 2 pi 1 MHz 6.3 pF 10 kohm)| = 2.717 at the output
+test size-1.5 {the op-amp's noise reaches the integrator's output through 1 + Zf/Zin} -body {
+    set ops [::leisize::test::idealops]
+    dict set ops pair noise 1e-22
+    set parts {rin 10e3 cf 6.3e-12 cpar 0.0 rload 5e3 cload 1e-12}
+    set noise [::leisize::model::integratornoise miller $ops {cc 1e-15 rz 1.0} $parts \
+        [::leisize::model::sources miller $ops {}] 27.0 1e6]
+    ::leisize::test::near [dict get $noise opamp] [expr {sqrt(2e-22) * 2.717}] 0.01
+} -result 1
+
+# p1 = 1/(2 pi r1 gm2 r2 cc) = 159 Hz; p2 = gm2 cc / (2 pi (c1 c2 + cc (c1 + c2))) = 419 MHz
+test size-1.6 {the Miller pole split: the gain is 3 dB down at p1} -body {
+    set system [::leisize::test::twostage 2e-3 1e6 0.2e-12 10e-3 1e5 3e-12 1e-12]
+    set dc [::leisize::model::gain $system 1.0]
+    ::leisize::test::near [::leisize::model::gain $system 159.15] [expr {$dc / sqrt(2)}] 0.01
+} -result 1
+
+test size-1.7 {the Miller pole split: the phase is near -135 deg at p2} -body {
+    set system [::leisize::test::twostage 2e-3 1e6 0.2e-12 10e-3 1e5 3e-12 1e-12]
+    set phase [::leisize::circuit::phase [dict get [::leisize::circuit::solve $system 418.8e6] out]]
+    expr {abs($phase + 135.0) < 4.0}
+} -result 1
+
+# (gm1/(w cc))^2 / (1 + (w/p2)^2) = 1 gives 268.1 MHz, against gm1/(2 pi cc) of 318.3 MHz
+test size-1.8 {the unity-gain frequency with the second pole} -body {
+    set system [::leisize::test::twostage 2e-3 1e6 0.2e-12 10e-3 1e5 3e-12 1e-12]
+    ::leisize::test::near [::leisize::model::ugf $system] 268.1e6 0.02
+} -result 1
+
+# ==== checks and ranking ====================================================
+
+test size-2.1 {a gain just under its minimum is a miss} -body {
+    llength [::leisize::size::misses [list [::leisize::size::check gain tt 59.99 min 60]]]
+} -result 1
+
+test size-2.2 {a gain just over its minimum is met} -body {
+    llength [::leisize::size::misses [list [::leisize::size::check gain tt 60.01 min 60]]]
+} -result 0
+
+test size-2.3 {a noise just over its maximum is a miss} -body {
+    llength [::leisize::size::misses [list [::leisize::size::check noise tt 12.01 max 12]]]
+} -result 1
+
+test size-2.4 {a supply current just under its maximum is met} -body {
+    llength [::leisize::size::misses [list [::leisize::size::check idd tt 0.999 max 1.0]]]
+} -result 0
+
+test size-2.5 {the worst corner of unequal values, in both orders} -body {
+    set a [::leisize::size::check gain slow_hot 61.0 min 60]
+    set b [::leisize::size::check gain sf_cold 60.5 min 60]
+    list [dict get [::leisize::size::worst [list $a $b]] corner] \
+        [dict get [::leisize::size::worst [list $b $a]] corner]
+} -result {sf_cold sf_cold}
+
+test size-2.6 {the worst of a maximum row is its greatest value, in both orders} -body {
+    set a [::leisize::size::check noise tt 9.0 max 12]
+    set b [::leisize::size::check noise fs_hot 9.5 max 12]
+    list [dict get [::leisize::size::worst [list $a $b]] corner] \
+        [dict get [::leisize::size::worst [list $b $a]] corner]
+} -result {fs_hot fs_hot}
+
+test size-2.7 {no checks have no worst} -body {
+    ::leisize::size::worst {}
+} -returnCodes error -result {no checks to pick the worst of}
+
+test size-2.8 {an earlier row outranks a later one, in both orders} -body {
+    # a misses the gain by 1%, b meets the gain and misses the noise by 50%
+    set a [::leisize::size::key [list [::leisize::test::fakecheck gain -0.01] \
+        [::leisize::test::fakecheck noise 0.2]]]
+    set b [::leisize::size::key [list [::leisize::test::fakecheck gain 0.1] \
+        [::leisize::test::fakecheck noise -0.5]]]
+    list [::leisize::size::better $b $a] [::leisize::size::better $a $b]
+} -result {1 0}
+
+test size-2.9 {among designs that meet every row, the larger least margin ranks first} -body {
+    set a [::leisize::size::key [list [::leisize::test::fakecheck gain 0.05] \
+        [::leisize::test::fakecheck noise 0.3]]]
+    set b [::leisize::size::key [list [::leisize::test::fakecheck gain 0.08] \
+        [::leisize::test::fakecheck noise 0.1]]]
+    list [::leisize::size::better $b $a] [::leisize::size::better $a $b]
+} -result {1 0}
+
+# ==== inputs ================================================================
+
+test size-3.1 {an unknown kit stops the sizing with the known kits} -body {
+    ::leisize::main {size nokit miller -o build/tests/nokit.tcl}
+} -returnCodes error -result {unknown kit 'nokit'; known kits: sg13g2, sky130}
+
+test size-3.2 {an unknown topology stops the sizing} -body {
+    ::leisize::size::context sky130 folded_nokit designs/integrator.tcl
+} -returnCodes error -result {unknown topology 'folded_nokit'; known topologies: miller}
+
+test size-3.3 {a missing integrator file fails} -body {
+    ::leisize::size::integrator [file join $cases no_such_integrator.tcl]
+} -returnCodes error -match glob -result {integrator file *no_such_integrator.tcl: cannot be read}
+
+test size-3.4 {a garbled integrator file fails} -body {
+    ::leisize::size::integrator [file join $cases garbled.tcl]
+} -returnCodes error -match glob -result {*garbled*}
+
+test size-3.5 {an integrator without a target fails} -body {
+    ::leisize::size::integrator [file join $cases integrator_no_target.tcl]
+} -returnCodes error -result "integrator file [file join $cases integrator_no_target.tcl]: missing key 'targets zero'"
+
+test size-3.6 {a missing table is a tool fault} -body {
+    ::leisize::size::context sky130 miller designs/integrator.tcl [file join $cases limits_other]
+} -returnCodes error -match glob -result {table build/tables/sky130/nfet_01v8_tt_99.tsv cannot be read}
+
+test size-3.7 {a limits file without a binding row fails} -body {
+    ::leisize::size::rows {specs {{name gain figure openloop.gain_db min 60}}} {}
+} -returnCodes error -result {the limits have no row 'ugf'}
+
+test size-3.8 {the integrator's own limit replaces the locked bound} -body {
+    set limits [::leisize::sweep::limits signoff/miller_sky130.limits.toml]
+    set rows [::leisize::size::rows $limits {limits {idd {max 0.1}}}]
+    lsearch -inline -index 1 $rows idd
+} -result {name idd max 0.1}
+
+test size-3.9 {the sizing explains itself} -body {
+    ::leisize::main {size --help}
+} -match glob -output {usage: leisize size KIT TOPOLOGY*}
+
+# ==== passives ==============================================================
+
+test size-4.1 {MIM squares and their side invert each other} -body {
+    set figures {area 2e-15 perimeter 1.5e-16 r0 143 r1 114 rin 1e4 cin 3e-15}
+    set c [::leisize::passives::mim $figures 15.6 4]
+    ::leisize::test::near [::leisize::passives::side $figures $c 4] 15.6 1e-9
+} -result 1
+
+test size-4.2 {a passives run that lost a record fails} -body {
+    ::leisize::passives::figures [file join $cases passives_short]
+} -returnCodes error -match glob -result {*no 'res 10' record}
+
+# ==== gain ceiling ==========================================================
+
+# one context per kit, read once
+proc ::leisize::test::context {kit} {
+    variable contexts
+    if {![info exists contexts($kit)]} {
+        set contexts($kit) [::leisize::size::context $kit miller designs/integrator.tcl]
+    }
+    return $contexts($kit)
+}
+
+proc ::leisize::test::corner {context name} {
+    lsearch -inline -index 1 [dict get $context corners] $name
+}
+
+test size-6.1 {on the SG13G2 tables the plain first stage cannot hold the gain at slow_hot} -body {
+    set context [::leisize::test::context sg13g2]
+    set ceiling [::leisize::size::ceiling $context [::leisize::test::corner $context slow_hot]]
+    list [expr {$ceiling < 60}] [lindex [::leisize::size::first $context] 0]
+} -result {1 folded}
+
+test size-6.2 {on the SKY130 tables the plain first stage holds the gain at every corner} -body {
+    lindex [::leisize::size::first [::leisize::test::context sky130]] 0
+} -result plain
+
+# The ceiling bounds every plain design from above, so it must not fall below a gain that
+# the sign-off measured on the extracted miller_sky130. A case that does is a listed miss.
+test size-6.3 {the SKY130 ceiling lies above the gains the sign-off measured} -body {
+    set context [::leisize::test::context sky130]
+    set below {}
+    foreach {name measured} $::leisize::test::signoffgain {
+        set ceiling [::leisize::size::ceiling $context [::leisize::test::corner $context $name]]
+        if {$ceiling < $measured} {
+            lappend below "$name [format %.1f $ceiling] dB against $measured dB"
+        }
+    }
+    if {[llength $below] > 0} {
+        set ::leisize::test::misses(size-6.3) "ceiling below the sign-off gain: [join $below {; }]"
+    }
+    llength $below
+} -result 0
+
+# ==== written designs =======================================================
+
+test size-7.1 {the SKY130 sizing holds a prediction for every corner it was sized at} -body {
+    set design [::leisize::sizing::load build/designs/miller_sky130.tcl]
+    set names [lmap corner [dict get [::leisize::test::context sky130] corners] {dict get $corner name}]
+    list [dict get $design first] [expr {[dict keys [dict get $design predicted]] eq $names}] \
+        [dict exists $design misses]
+} -result {plain 1 1}
+
+test size-7.2 {the SG13G2 sizing takes the folded first stage, which the netlist writer draws} -body {
+    set design [::leisize::sizing::load build/designs/miller_sg13g2.tcl]
+    set text [::leisize::netlist::text $design build/designs/miller_sg13g2.tcl]
+    list [dict get $design first] [regexp {\nxpa +fp +inp +tail +tail +sg13_lv_pmos w=\S+u l=0\.6u ng=\d+} $text]
+} -result {folded 1}
+
+# Sign-off holds the committed SKY130 sizing equal to the written one. SG13G2 has no sign-off
+# configuration yet, so this test does it for that kit.
+test size-7.3 {the committed SG13G2 sizing is the one just written} -body {
+    string equal [::leisize::test::readfile designs/miller_sg13g2.tcl] \
+        [::leisize::test::readfile build/designs/miller_sg13g2.tcl]
+} -result 1
+
+# review finding 11: the search runs on one point of the grid to keep the test short
+test size-7.4 {an unreachable supply limit still writes a design, with the miss listed} -setup {
+    set saved $::leisize::size::grids
+    set rounds $::leisize::size::rounds
+    dict set ::leisize::size::grids plain knobs {pairgmid 18 pairl 1 loadgmid 12 loadl 0.5
+        tailunits 22 secondl 0.5 secondunits 55}
+    set ::leisize::size::rounds 0
+} -body {
+    set out build/tests/low_supply/miller_sky130.tcl
+    file delete $out
+    lassign [::leisize::size::run sky130 miller $out [file join $cases integrator_low_supply.tcl]] \
+        context evaluation
+    set design [::leisize::sizing::load $out]
+    set misses [lmap miss [dict get $design misses] {lindex $miss 0}]
+    list [file exists $out] [expr {"idd" in $misses}] [expr {"gain" in $misses}]
+} -cleanup {
+    set ::leisize::size::grids $saved
+    set ::leisize::size::rounds $rounds
+} -result {1 1 0}
+
+# ==== model against the sign-off ============================================
+
+# The hand sizing of commit 8152fd1 on its extracted layout at tt, as the datasheet "leisize
+# sizing of the two-stage Miller op-amp" gives it in section 5
+test size-8.1 {the model of the hand sizing against its extracted sign-off figures at tt} -body {
+    set context [::leisize::test::context sky130]
+    set design [::leisize::sizing::load [file join $cases hand_miller_sky130.tcl]]
+    set figures [::leisize::size::corner $context $design [::leisize::test::corner $context tt]]
+    set wrong {}
+    foreach {key measured tolerance} {gain_db 65.48 1.0 ugf_mhz 159.8 16.0 noise_nv 8.10 0.81
+            idd_ma 0.772 0.023} {
+        if {abs([dict get $figures $key] - $measured) > $tolerance} {
+            lappend wrong "$key [format %.4g [dict get $figures $key]] against $measured"
+        }
+    }
+    foreach {cf measured} {0.9p 88.2 6.3p 72.2} {
+        if {abs([dict get $figures pm_deg $cf] - $measured) > 3.0} {
+            lappend wrong "pm $cf [format %.4g [dict get $figures pm_deg $cf]] against $measured"
+        }
+    }
+    set wrong
+} -result {}
+
+# review finding 3: at fast_cold with cf of 6.3 pF the margin closes through the nulling zero
+test size-8.2 {without Rz the hand sizing loses more than 10 deg of margin at fast_cold} -body {
+    set context [::leisize::test::context sky130]
+    set corner [::leisize::test::corner $context fast_cold]
+    set design [::leisize::sizing::load [file join $cases hand_miller_sky130.tcl]]
+    set ops [dict get [::leisize::size::operating $context $design $corner 0.86] ops]
+    set parts [::leisize::size::parts $context $corner 6.3e-12]
+    set comp [::leisize::size::compensation $context $design $corner]
+    set with [dict get [::leisize::model::margin miller $ops $comp $parts] pm]
+    dict set comp rz 1e-3
+    set without [dict get [::leisize::model::margin miller $ops $comp $parts] pm]
+    expr {$with - $without > 10.0}
+} -result 1
+
+# Review finding 5: the window of the hand sizing from the tables against the schematic
+# sweep of commit 9f19dd2 (0.80 V to 1.00 V at slow_cold, 0.75 V to 0.92 V at sf_cold), as
+# the datasheet "leisize sizing of the two-stage Miller op-amp" gives it in section 5
+test size-8.3 {the windows of the hand sizing against its schematic sweep} -body {
+    set context [::leisize::test::context sky130]
+    set design [::leisize::sizing::load [file join $cases hand_miller_sky130.tcl]]
+    set wrong {}
+    foreach {name low high} {slow_cold 0.80 1.00 sf_cold 0.75 0.92} {
+        lassign [::leisize::size::window $context $design [::leisize::test::corner $context $name] 60] \
+            found foundhigh
+        if {abs($found - $low) > 0.03 || abs($foundhigh - $high) > 0.03} {
+            lappend wrong "$name [format %.3f $found] to [format %.3f $foundhigh]"
+        }
+    }
+    set wrong
+} -result {}
+
+test size-8.4 {a window narrower than its target is a miss} -body {
+    llength [::leisize::size::misses [list [::leisize::size::check window common 0.059 min 0.060]]]
+} -result 1

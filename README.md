@@ -8,15 +8,19 @@ Semiconductors, 2008, section 3). Every op-amp is sized for, and signed off in, 
 reference integrator with a 10 kohm input resistor, a feedback capacitor of 0.9 pF to
 6.3 pF, and a load of 5 kohm and 1 pF.
 
-The first block is the two-stage Miller op-amp on SKY130 at 1.8 V. Its sizing file
-(designs/miller_sky130.tcl) feeds one reader that both the netlist writer and the Magic
-layout script use, so LVS ties the layout to the sizing. Its datasheet, "miller_sky130
-two-stage Miller op-amp", is in doc/.
+The first block is the two-stage Miller op-amp on SKY130 at 1.8 V. `leisize size` writes
+its sizing file (designs/miller_sky130.tcl) from the gm/ID tables, for the reference
+integrator of designs/integrator.tcl, at every corner of its specification. The sizing file
+feeds one reader that both the netlist writer and the Magic layout script use, so LVS ties
+the layout to the sizing. Its datasheet, "miller_sky130 two-stage Miller op-amp", is in
+doc/, and the datasheet "leisize sizing of the two-stage Miller op-amp" describes the
+sizing. The SG13G2 op-amp (designs/miller_sg13g2.tcl) is sized too, with a folded-cascode
+first stage; its sign-off is not built yet.
 
 ## Use
 
-The main job sweeps the gm/ID tables of both kits, writes the netlist, draws the layout and
-signs the default design off:
+The main job sweeps the gm/ID tables of both kits, sizes the op-amp on both, writes the
+netlist, draws the layout and signs the default design off:
 
     make
 
@@ -33,10 +37,11 @@ stops when one of them is not found. Only a run whose last line is SIGNOFF PASS 
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI
 prints.
 
-Both targets sweep the tables first, and sweep them again only when the tool, its decks or
-a limits file has changed, so `make test` after `make` does not repeat the sweep. `make tables` prints its
-wall time. `leisize sweep --help` describes the step, and the datasheet "leisize gm/ID tables
-and Pelgrom coefficients" lists the grids, the columns and the Pelgrom fits.
+Both targets sweep the tables and size the op-amps first, and repeat each step only when
+its sources have changed, so `make test` after `make` repeats neither. `make tables` and
+`make size` print their wall time. `leisize sweep --help` and `leisize size --help` describe
+the steps, and the datasheet "leisize gm/ID tables and Pelgrom coefficients" lists the
+grids, the columns and the Pelgrom fits.
 
 Other targets are listed in the following table.
 
@@ -44,6 +49,8 @@ Other targets are listed in the following table.
 |-------------|-------------------------------------------------------------------|
 | setup       | installs missing Debian packages, or names them and stops         |
 | tables      | `leisize sweep` on every kit: gm/ID tables and Pelgrom fits       |
+| size        | `leisize size` on every kit, writing build/designs/miller_KIT.tcl |
+| designs     | copies those sizing files over the committed ones in designs/     |
 | netlist     | writes build/cells/KIT/TOPOLOGY.spice from the sizing file        |
 | cells       | copies that netlist over the committed one in cells/              |
 | layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
@@ -61,7 +68,7 @@ The folders are listed in the following table.
 | bin/           | the leisize command                                       |
 | leisize/       | the Tcl package, one file for each step                   |
 | leisize/decks/ | ngspice decks of the sweep and the Pelgrom fit            |
-| designs/       | sizing files                                              |
+| designs/       | the reference integrator and the sizing files (generated) |
 | cells/KIT/     | schematics written by leisize netlist (generated)         |
 | layout/        | Magic Tcl layout generators                               |
 | benches/       | ngspice testbenches                                       |
