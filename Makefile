@@ -76,10 +76,10 @@ signoff: setup
 
 # One run outside CI with parasitics "rc", at the corners where each row of miller_sky130 is
 # worst with "c". One openloop run takes minutes on the 20,000 resistors, so use make -j.
-RC_CORNERS_openloop   := sf_hot,slow_hot
+RC_CORNERS_openloop   := sf_cold,slow_hot,sf_hot_high
 RC_CORNERS_integrator := slow_hot_low_rc
 RC_CORNERS_noise      := fs_hot_high
-RC_CORNERS_offset     := tt,fast_hot
+RC_CORNERS_offset     := tt,sf_cold
 RC_SAMPLES_offset     := 30
 RC_BENCHES            := openloop integrator noise offset
 RC_JOBS               ?= 2

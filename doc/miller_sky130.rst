@@ -97,39 +97,59 @@ upper edge, and fs_hot (fast pfet, slow nfet at 85 C) the lower.
 =============
 
 The figures below come from ``signoff run signoff/miller_sky130.toml`` on the extracted
-layout at commit 9f19dd2, which ended in SIGNOFF PASS in 1 min 17 s on eight cores. The
-first six corners are those of the specification. The others are crossings of the
-specification's ranges that the project adds to its own configuration: sf and fs at 85 C
-and both supply limits, ff at 85 C and 1.62 V with low passives, and each process extreme
-with the opposite passives. The binding rows are listed in the following table, with the
-phase margin at cf of 0.9 pF and 6.3 pF, the largest DC distance of the integrator's output
-from vcm, and the systematic offset.
+layout of commit 1970405, which ended in SIGNOFF PASS on eight cores. The first six corners
+are those of the specification. The others are crossings of the specification's ranges that
+the project adds to its own configuration: sf and fs at 85 C and both supply limits, ff at
+85 C and 1.62 V with low passives, and each process extreme with the opposite passives. The
+binding rows are listed in the following table, with the phase margin at cf of 0.9 pF and
+6.3 pF, the largest DC distance of the integrator's output from vcm, and the systematic
+offset.
 
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 Corner               Gain (dB)  UGF (MHz)  PM 0.9p   PM 6.3p   Noise       IDD (mA)  DC (mV)   Vos (mV)
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
-tt                   65.48      159.8      88.2      72.2      8.10        0.772     0.30      0.30
-slow_hot             63.69      131.9      90.5      76.8      9.08        0.773     0.34      0.34
-slow_cold            64.95      215.5      93.2      77.0      7.06        0.764     0.20      0.20
-fast_cold            66.86      199.9      86.6      68.0      7.11        0.770     0.26      0.26
-sf_cold              63.11      204.8      89.5      72.7      6.96        0.772     0.24      0.24
-fs_cold              65.62      193.8      89.5      73.1      7.11        0.762     0.24      0.24
-sf_hot               62.93      138.0      87.7      71.6      9.00        0.778     0.36      0.36
-fs_hot               63.79      132.9      87.5      71.3      9.10        0.771     0.39      0.39
-sf_hot_high          64.97      139.6      87.9      72.1      9.05        0.778     0.35      0.35
-fs_hot_high          64.97      134.0      87.7      71.7      9.13        0.771     0.41      0.41
-fast_hot             63.27      142.4      85.4      65.7      9.03        0.777     0.41      0.41
-slow_hot_low_rc      63.69      138.0      84.9      64.5      9.08        0.773     0.34      0.34
-fast_cold_high_rc    66.86      244.0      94.4      77.9      7.11        0.770     0.26      0.26
+tt                   67.07      130.9      87.4      71.8      8.55        0.864     0.11      -0.12
+slow_hot             65.20      109.0      89.7      76.3      9.46        0.864     0.15      -0.15
+slow_cold            66.40      168.0      92.4      77.3      7.52        0.856     0.16      -0.16
+fast_cold            68.59      163.3      85.8      67.8      7.61        0.862     0.10      -0.10
+sf_cold              64.18      163.3      88.8      72.9      7.41        0.864     0.20      -0.20
+fs_cold              67.22      158.2      88.8      73.2      7.57        0.854     0.15      -0.15
+sf_hot               64.36      114.1      86.9      71.0      9.37        0.870     0.15      -0.15
+fs_hot               65.34      111.3      87.0      71.1      9.48        0.863     0.14      -0.14
+sf_hot_high          66.58      115.4      87.0      71.3      9.45        0.870     0.09      -0.09
+fs_hot_high          66.61      112.1      87.1      71.4      9.52        0.863     0.10      -0.10
+fast_hot             64.77      118.7      84.9      65.5      9.40        0.869     0.14      -0.14
+slow_hot_low_rc      65.20      115.6      84.6      64.5      9.46        0.864     0.15      -0.15
+fast_cold_high_rc    68.59      181.5      93.2      77.9      7.61        0.862     0.10      -0.10
 Limit                60 min     100 min    60 min    60 min    12 max      1.0 max   50 max    +-1.0
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 
 Noise is the input-referred density at 1 MHz in nV/rtHz. Vos is the distance of the output
 from vcm in the unity-gain follower of the offset bench, without mismatch, and is held to
 +-1 mV by the project's own row sys_offset. In the transmitter it reaches the mixer as
-carrier leakage. It is positive at every corner and follows the integrator's DC distance,
-because the servoed integrator is a follower at DC. The offset is 1.00 mV sigma over
-30 mismatch samples at tt, against a limit of 2.0 mV.
+carrier leakage. The offset is 0.740 mV sigma over 30 mismatch samples at tt, against a
+limit of 2.0 mV.
+
+The worst figure of each row is listed in the following table beside the prediction that
+leisize wrote into the sizing file, and beside the worst figure of the hand sizing that this
+design replaces, as the sign-off of commit 9f19dd2 measured it.
+
+==========  ===========================  =========  =========  ===========  =========
+Row         Corner                       Sign-off   leisize    Hand sizing  Limit
+==========  ===========================  =========  =========  ===========  =========
+gain        sf_cold                      64.18      64.16      62.93        60 min
+ugf         slow_hot                     109.0      113.6      131.9        100 min
+pm          slow_hot_low_rc, cf 6.3 pF   64.5       64.6       64.5         60 min
+noise       fs_hot_high                  9.52       9.64       9.13         12 max
+idd         sf_hot_high                  0.870      0.870      0.778        1.0 max
+offset      tt, sigma of 30 samples      0.740      0.807      1.00         2.0 max
+==========  ===========================  =========  =========  ===========  =========
+
+The hand sizing's worst gain was at sf_hot, its worst noise at fs_hot_high and its worst
+supply current at sf_hot. Against it the generated design gains 1.3 dB at its worst corner
+and offset margin, and holds the phase margin, for a lower unity-gain frequency, 0.4 nV/rtHz
+more noise and 92 uA more supply current. The least relative margin of the rows rises from
+4.9% (gain) to 7.0% (gain).
 
 7 Wire resistance
 =================
@@ -162,8 +182,8 @@ resistance the supply current falls by 1% and the unity-gain frequency rises by 
 ========
 
 layout/miller.tcl draws the cell in Magic with the kit's device generators from the same
-sizing file. The cell is 94.6 um by 113.2 um (10,720 um2) and carries 820 fF of extracted
-wiring capacitance.
+sizing file. The script reports 83.68 um by 129.57 um, the sign-off gives an area of
+10,853 um2, and the extracted cell carries 1,051 fF of wiring capacitance.
 
 The input pair is placed in two rows in two-dimensional common centroid. The unit is two
 fingers around a shared drain, the lower row runs ABBA and the upper row is its
@@ -190,10 +210,10 @@ section 6.
 ===================  ================================  ==========  ==============================
 Fault                Change                            Row         Result
 ===================  ================================  ==========  ==============================
-quarter_input_pair   input pair W divided by 4         noise       12.0 to 15.4 nV/rtHz, caught
-half_miller_cap      every Cc unit's length halved     pm          32.0 deg at slow_hot_low_rc
+quarter_input_pair   input pair W divided by 4         noise       13.5 to 17.2 nV/rtHz, caught
+half_miller_cap      every Cc unit's length halved     pm          34.1 deg at slow_hot_low_rc
                                                                    with cf of 6.3 pF, caught
-uneven_load_mirror   xm4 with 9 fingers against 8      sys_offset  -5.0 to -6.5 mV, caught
+uneven_load_mirror   xm4 with 19 fingers against 18    sys_offset  -2.7 to -3.6 mV, caught
 ===================  ================================  ==========  ==============================
 
 10 Limitations
@@ -201,6 +221,6 @@ uneven_load_mirror   xm4 with 9 fingers against 8      sys_offset  -5.0 to -6.5 
 
 Antenna and density rules are not run by the sign-off. CI extracts capacitance only
 (parasitics "c"), and the run with wire resistance of section 7 is not repeated in CI. The
-common-mode window was taken on the schematic, not on the extracted netlist. The window,
-the hand-sizing figures of section 4 and the crossings at 1.98 V for
-ss at 85 C were run once with the benches on the schematic and are not repeated in CI.
+windows of section 5 are predictions from the tables; they were checked against a schematic
+sweep only for the hand sizing that this design replaced (datasheet "leisize sizing of the
+two-stage Miller op-amp", section 5), and not for this design.

@@ -130,41 +130,86 @@ best design is then refined one knob at a time, a step either side, for up to th
 5 Accuracy
 ==========
 
-The model was held against ngspice on the hand-sized miller_sky130 of commit 8152fd1, on its
-schematic (``signoff sim --schematic``) and on its extracted layout (the sign-off of that
-commit). The figures are listed in the following table; the model columns are with and
-without the wiring estimate.
+The model was held against ngspice on the hand-sized miller_sky130 of commit 8152fd1
+(tests/cases/hand_miller_sky130.tcl), on its schematic (``signoff sim --schematic``) and on
+its extracted layout (the sign-off of that design at commit 9f19dd2). The model figures are
+those of ``::leisize::size::corner`` at commit 1970405, without and with the wiring
+estimate. They are listed in the following table.
 
 ===========  ==========================  =========  =========  =========  =========
 Corner       Figure                      Schematic  Model      Extracted  Model
                                                     no wiring             wiring
 ===========  ==========================  =========  =========  =========  =========
-tt           gain (dB)                   65.48      66.10      65.48      66.11
-tt           ugf (MHz)                   181.0      187.3      159.8      169.1
+tt           gain (dB)                   65.48      66.11      65.48      66.11
+tt           ugf (MHz)                   181.0      187.6      159.8      169.0
 tt           pm, cf 0.9 pF (deg)         90.6       90.0       88.2       88.2
 tt           pm, cf 6.3 pF (deg)         76.5       76.1       72.2       72.5
 slow_hot     gain (dB)                   63.73      64.14      63.69      64.14
-slow_hot     ugf (MHz)                   151.5      153.9      131.9      139.8
+slow_hot     ugf (MHz)                   151.5      154.1      131.9      139.8
 fast_cold    pm, cf 6.3 pF (deg)         71.6       71.4       68.0       67.7
-sf_cold      gain (dB)                   63.18      63.42      63.11      63.43
+sf_cold      gain (dB)                   63.18      63.43      63.11      63.43
 ===========  ==========================  =========  =========  =========  =========
 
 The window of the same design from the tables was compared with the schematic sweep of the
-datasheet "miller_sky130 two-stage Miller op-amp" (commit 9f19dd2). The tables give 0.797 V
-to 1.27 V at tt, 0.812 V to 1.011 V at slow_cold and 0.776 V to 0.925 V at sf_cold, against
-0.77 V to at least 1.06 V, 0.80 V to 1.00 V and 0.75 V to 0.92 V there.
+datasheet "miller_sky130 two-stage Miller op-amp" at commit 9f19dd2. The tables give
+0.798 V to 1.272 V at tt, 0.812 V to 1.011 V at slow_cold and 0.776 V to 0.925 V at sf_cold,
+against 0.77 V to at least 1.06 V, 0.80 V to 1.00 V and 0.75 V to 0.92 V there. Tests
+size-8.1 and size-8.3 hold the model to the extracted figures at tt and to these windows.
+
+The folded stage was held against a schematic study of it on SG13G2, run in ngspice outside
+the repository with ideal Cc, Rz and bench passives, on the study's own sizes. With the same
+ideal parts and no wiring estimate the model gives a unity-gain frequency 6% to 11% lower
+and a phase margin 2 deg to 3 deg lower than the study, at every locked corner (at tt
+139.5 MHz against 152.0 MHz, and 64.2 deg against 67.4 deg with cf of 6.3 pF).
 
 6 Results
 =========
 
-RESULTS
+The SKY130 sizing keeps the plain first stage and meets every check at all 13 corners in
+its prediction. Its sign-off figures are in the datasheet "miller_sky130 two-stage Miller
+op-amp", section 6. The predictions of its worst corners are listed in the following table
+beside the sign-off of commit 1970405.
+
+==========  ===========================  =========  =========
+Row         Corner                       leisize    Sign-off
+==========  ===========================  =========  =========
+gain        sf_cold (dB)                 64.16      64.18
+ugf         slow_hot (MHz)               113.6      109.0
+pm          slow_hot_low_rc, cf 6.3 pF   64.6       64.5
+noise       fs_hot_high (nV/rtHz)        9.64       9.52
+idd         sf_hot_high (mA)             0.870      0.870
+offset      tt, sigma (mV)               0.807      0.740
+==========  ===========================  =========  =========
+
+The integrator's output noise at 1 MHz with cf of 6.3 pF is 39.5 nV/rtHz at tt, of which the
+resistors give 31.8 nV/rtHz and the op-amp 23.3 nV/rtHz. The hand calculation of the input
+resistor alone, 4kT times 10 kohm through |Zf/rin| of 2.53, is 32.5 nV/rtHz.
+
+On SG13G2 the plain first stage's ceiling is 51.8 dB to 54.4 dB, so the folded cascode is
+taken. The best design the search reached misses the phase margin at fast_cold with cf of
+6.3 pF (55.8 deg against 60 deg) and the noise at slow_hot (14.4 nV/rtHz against
+12 nV/rtHz); every other row is met at the six corners. The search keeps a pair of only
+64 um: the rows rank in the order of the limits table, so a larger pair that lowers the
+noise but loses phase margin ranks lower. These misses are written into designs/miller_sg13g2.tcl. They are
+predictions of the model on the kit's passives with the wiring estimate, which the sign-off
+of the SG13G2 schematic (not built yet) will measure.
 
 7 Limitations
 =============
 
 The wiring estimate was fitted to one layout, that of the hand-sized miller_sky130, and
-holds the extracted unity-gain frequency about 6% high. The model's phase margin on SG13G2
-has not been held against ngspice on a sized netlist; that comparison comes with leisize
-check. The folded stage's bias network has fixed sizes from a schematic study, and the
-sizing moves only the pair, the tail, the cascode current, the load and the second stage.
-Mismatch is estimated from the Pelgrom fit and is not simulated by the tool.
+holds the extracted unity-gain frequency of the generated design 4% high. The model's phase
+margin on SG13G2 has been held only against the schematic study of section 5, not against
+ngspice on a netlist that leisize wrote; that comparison comes with leisize check. The
+folded stage's bias network has fixed sizes, and the sizing moves only the pair, the tail,
+the cascode current, the load and the second stage. Mismatch is estimated from the Pelgrom
+fit and is not simulated by the tool. A rounding change of Cc moved the SKY130 optimum to
+another grid point of nearly equal least margin, so the ranking near its top is flat and a
+change of the tables can move the design.
+
+8 Run time
+==========
+
+``leisize size`` runs in one Tcl process with one ngspice run of the passives deck for each
+corner. The run of ``make -j2 size`` that wrote the sizing files of commit 1970405 took
+217 s for SKY130 and 272 s for SG13G2 on this machine, side by side.

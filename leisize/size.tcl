@@ -243,14 +243,10 @@ proc ::leisize::size::operating {context design corner vcm} {
 }
 
 proc ::leisize::size::operatingplain {context design corner vcm} {
-    set name [dict get $corner name]
-    set n [dict get $context tables $name nmos]
-    set p [dict get $context tables $name pmos]
-    set vdd [dict get $corner vdd]
-    set ibias [dict get $context integrator ibias]
-    foreach role {pair load tail bias second sink} {
-        set w($role) [dict get $design devices $role w]
-        set l($role) [dict get $design devices $role l]
+    lassign [basics $context $corner] n p vdd ibias
+    dict for {role size} [dict get $design devices] {
+        set w($role) [dict get $size w]
+        set l($role) [dict get $size l]
     }
 
     set vbias [diode $n $w(bias) $l(bias) $ibias]
@@ -331,11 +327,7 @@ proc ::leisize::size::windowplain {context design corner gainlimit} {
 # The operating point of the folded first stage, its bias network and the output stage,
 # with both inputs and the output at vcm
 proc ::leisize::size::operatingfolded {context design corner vcm} {
-    set name [dict get $corner name]
-    set n [dict get $context tables $name nmos]
-    set p [dict get $context tables $name pmos]
-    set vdd [dict get $corner vdd]
-    set ibias [dict get $context integrator ibias]
+    lassign [basics $context $corner] n p vdd ibias
     dict for {role size} [dict get $design devices] {
         set w($role) [dict get $size w]
         set l($role) [dict get $size l]
@@ -680,9 +672,12 @@ proc ::leisize::size::design {context choice vcm} {
     return [design[dict get $context first] $context $choice $vcm]
 }
 
-# the nmos and pmos tables, the supply and the bias current of the first (typical) corner
-proc ::leisize::size::typical {context} {
-    set corner [lindex [dict get $context corners] 0]
+# the nmos and pmos tables, the supply and the bias current of a corner, by default the
+# first (typical) one
+proc ::leisize::size::basics {context {corner ""}} {
+    if {$corner eq ""} {
+        set corner [lindex [dict get $context corners] 0]
+    }
     set tables [dict get $context tables [dict get $corner name]]
     return [list [dict get $tables nmos] [dict get $tables pmos] [dict get $corner vdd] \
         [dict get $context integrator ibias]]
@@ -692,7 +687,7 @@ proc ::leisize::size::designplain {context choice vcm} {
     variable grids
     set kit [dict get $context kit]
     set grid [dict get $grids plain]
-    lassign [typical $context] n p vdd ibias
+    lassign [basics $context] n p vdd ibias
     set width [lindex [dict get $n header width] 0]
     set nfinger [dict get $grid finger nmos]
     set pfinger [dict get $grid finger pmos]
@@ -738,7 +733,7 @@ proc ::leisize::size::designfolded {context choice vcm} {
     variable grids
     set kit [dict get $context kit]
     set grid [dict get $grids folded]
-    lassign [typical $context] n p vdd ibias
+    lassign [basics $context] n p vdd ibias
     set finger [dict get $grid finger]
     set lengths [dict get $grid lengths]
     set lmirror [dict get $grid mirror l]
