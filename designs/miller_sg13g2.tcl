@@ -51,6 +51,7 @@ set design {
         fs_cold    {gain_db 68.86 ugf_mhz 159 gain100 1.529 pm_deg {0.9p 79.1 6.3p 67.27} crossover_mhz {0.9p 113.8 6.3p 142} beta {0.9p 0.7139 6.3p 0.9468} noise_nv 10.48 output_nv {resistors 28.28 opamp 28.37 total 40.06} idd_ma 0.8302}
     }
     offset_mv 0.8819
+    skipped   0
     misses {
         {pm {fast_cold cf 6.3p} value 55.8 min 60 margin -7.0%}
         {noise {slow_hot} value 14.36 max 12 margin -19.7%}

@@ -54,6 +54,7 @@ set design {
         fast_cold_high_rc {gain_db 69.05 ugf_mhz 195.5 gain100 1.467 pm_deg {0.9p 93.43 6.3p 78.53} crossover_mhz {0.9p 83.57 6.3p 142.3} beta {0.9p 0.5417 6.3p 0.893} noise_nv 7.708 output_nv {resistors 23.94 opamp 17.5 total 29.66} idd_ma 0.8622}
     }
     offset_mv 0.807
+    skipped   0
     misses {
     }
 }

@@ -59,20 +59,20 @@ replaces the locked bound for that sizing. tests/cases/integrator_low_supply.tcl
 The operating point is solved from the tables with both inputs and the output at vcm, as
 the DC servo of every bench holds them. The bias diode sets the mirror gate, the tail and
 the sinks carry the mirrored current at their own VDS, and the pair, the load diode and the
-second stage take the VGS at which they carry their current. The folded stage's bias network
-(the tail gate and both cascode gates, each a diode over a device in triode) is bisected on
-its gate voltage. A positive current, conductance or noise is interpolated on a log scale
-between table points, because in weak inversion ID doubles within one 25 mV step of VGS and
-gds falls by decades between the first two VDS steps.
+second stage take the VGS at which they carry their current. In the folded stage's bias
+network the tail gate is a pmos diode, and each cascode gate is a diode over a device in
+triode, whose gate voltage is bisected. A positive current, conductance or noise is
+interpolated on a log scale between table points, because in weak inversion ID doubles
+within one 25 mV step of VGS and gds falls steeply over the first VDS steps.
 
 3.2 Small-signal model
 ----------------------
 
 Every instance of the netlist writer's table becomes gm, gds and gmb with Cgs, Cgd and Cdb
 from the table's capacitances, scaled from the table's width. The drain's transcapacitance,
-which the table holds as cdg, adds a term jw(cgd - cdg) vgs to the drain current. Without it
-the model put the phase margin of the hand-sized miller_sky130 9 deg to 10 deg above the
-schematic. A wiring estimate of 0.3 fF per um of device width on each node, and 5% of Cc
+which the table holds as cdg, adds a term jw(cgd - cdg) vgs to the drain current. In a run
+without that term the model put the phase margin of the hand-sized miller_sky130 with cf of
+6.3 pF 8.6 deg above its schematic at tt and 10.1 deg above at fast_cold. A wiring estimate of 0.3 fF per um of device width on each node, and 5% of Cc
 across Cc for the plates' wiring, stands in for the layout. Cc and Rz take the corner's MIM
 and poly resistor figures, which one ngspice run of leisize/decks/passives.spice measures at
 every corner.
@@ -126,6 +126,8 @@ two inversion levels of the load, three tail currents, two second-stage lengths 
 three second-stage currents. The first stages are screened on the locked corners with one
 second stage, the four best are searched with every second stage at every corner, and the
 best design is then refined one knob at a time, a step either side, for up to three rounds.
+A point at which a lookup falls outside the tables is left out, and the report and the
+sizing file count such points.
 
 5 Accuracy
 ==========

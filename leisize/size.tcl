@@ -66,6 +66,9 @@ namespace eval ::leisize::size {
     variable points
     array set points {}
 
+    # points of the grid that fell outside the tables, with the reason
+    variable skipped {}
+
     # rows that a sizing checks, in the order of the limits table, and the figure of each
     variable figures {gain gain_db ugf ugf_mhz pm pm_deg noise noise_nv idd idd_ma offset offset_mv}
 }
@@ -1083,6 +1086,8 @@ proc ::leisize::size::evaluate {context design stage} {
 # stage and the compensation around the best first stages. Progress goes to report.
 proc ::leisize::size::search {context {report ""}} {
     variable keep
+    variable skipped
+    set skipped {}
     set vcm [expr {[dict get [lindex [dict get $context corners] 0] vdd] / 2.0}]
 
     variable grids
@@ -1092,12 +1097,17 @@ proc ::leisize::size::search {context {report ""}} {
     set choices [choices $first screen]
     set done 0
     foreach choice $choices {
-        set evaluation [evaluate $context [design $context $choice $vcm] screen]
-        lappend screened [list [dict get $evaluation key] $choice [dict get $evaluation design vcm]]
+        set evaluation [attempt $context $choice $vcm screen]
+        if {$evaluation ne ""} {
+            lappend screened [list [dict get $evaluation key] $choice [dict get $evaluation design vcm]]
+        }
         incr done
         if {$report ne ""} {
             {*}$report "screen $done/[llength $choices]"
         }
+    }
+    if {[llength $screened] == 0} {
+        error "no point of the grid could be evaluated: [lindex $skipped 0 1]"
     }
     set screened [lsort -command ::leisize::size::order $screened]
 
@@ -1119,8 +1129,9 @@ proc ::leisize::size::search {context {report ""}} {
     set done 0
     foreach candidate $candidates {
         lassign $candidate choice vcm
-        set evaluation [evaluate $context [design $context $choice $vcm] full]
-        if {$best eq "" || [better [dict get $evaluation key] [dict get $best key]]} {
+        set evaluation [attempt $context $choice $vcm full]
+        if {$evaluation ne "" && ($best eq ""
+                || [better [dict get $evaluation key] [dict get $best key]])} {
             set best $evaluation
         }
         incr done
@@ -1128,7 +1139,21 @@ proc ::leisize::size::search {context {report ""}} {
             {*}$report "search $done/[llength $candidates]"
         }
     }
+    if {$best eq ""} {
+        error "no design of the search could be evaluated: [lindex $skipped end 1]"
+    }
     return [refine $context $best $report]
+}
+
+# The evaluation of one point of the grid, or "" when a lookup falls outside the tables
+# (a current beyond the grid, say); the point and the reason are kept in skipped.
+proc ::leisize::size::attempt {context choice vcm stage} {
+    variable skipped
+    if {[catch {evaluate $context [design $context $choice $vcm] $stage} evaluation]} {
+        lappend skipped [list $choice $evaluation]
+        return ""
+    }
+    return $evaluation
 }
 
 # Steps of one knob at a time around the best design, taking the best neighbour each round
@@ -1160,8 +1185,8 @@ proc ::leisize::size::refine {context best report} {
                     continue
                 }
                 lappend seen $choice
-                set evaluation [evaluate $context [design $context $choice $vcm] full]
-                if {[better [dict get $evaluation key] [dict get $best key]]} {
+                set evaluation [attempt $context $choice $vcm full]
+                if {$evaluation ne "" && [better [dict get $evaluation key] [dict get $best key]]} {
                     set best $evaluation
                     set improved 1
                 }
@@ -1270,11 +1295,7 @@ proc ::leisize::size::first {context} {
 # ==== sizing file ===========================================================
 
 proc ::leisize::size::number {value} {
-    set text [format %.4g $value]
-    if {[string match *e* $text]} {
-        return $text
-    }
-    return $text
+    return [format %.4g $value]
 }
 
 proc ::leisize::size::figures {values} {
@@ -1342,6 +1363,8 @@ proc ::leisize::size::text {context evaluation command} {
     }
     lappend lines "    \}"
     lappend lines [format "    offset_mv %.4g" [dict get $evaluation offset_mv]]
+    variable skipped
+    lappend lines "    skipped   [llength $skipped]"
     lappend lines "    misses \{"
     foreach miss [misses [dict get $evaluation checks]] {
         lappend lines "        \{[missline $miss]\}"
@@ -1401,6 +1424,11 @@ proc ::leisize::size::report {context evaluation} {
             $first [dict get $noise resistors] [dict get $noise opamp]]
     }
     lappend lines [format "offset sigma %.3f mV at tt" [dict get $evaluation offset_mv]]
+    variable skipped
+    if {[llength $skipped] > 0} {
+        lappend lines "[llength $skipped] points of the search fell outside the tables and\
+            were left out; the first: [lindex $skipped 0 1]"
+    }
     set misses [misses [dict get $evaluation checks]]
     if {[llength $misses] == 0} {
         lappend lines "misses: none"

@@ -24,6 +24,19 @@ proc ::leisize::test::idealops {} {
     return $ops
 }
 
+# one context per kit, read once
+proc ::leisize::test::context {kit} {
+    variable contexts
+    if {![info exists contexts($kit)]} {
+        set contexts($kit) [::leisize::size::context $kit miller designs/integrator.tcl]
+    }
+    return $contexts($kit)
+}
+
+proc ::leisize::test::corner {context name} {
+    lsearch -inline -index 1 [dict get $context corners] $name
+}
+
 # a synthetic two-stage amplifier: gm1 into r1 and c1, gm2 into r2 and c2, Cc in series with
 # Rz of 1/gm2, which moves the right-half-plane zero to infinity
 proc ::leisize::test::twostage {gm1 r1 c1 gm2 r2 c2 cc} {
@@ -140,6 +153,24 @@ test size-2.6 {the worst of a maximum row is its greatest value, in both orders}
         [dict get [::leisize::size::worst [list $b $a]] corner]
 } -result {fs_hot fs_hot}
 
+test size-2.10 {a value just past the bound of every locked row is a miss, just inside is met} -body {
+    set rows [::leisize::size::rows [::leisize::sweep::limits signoff/miller_sky130.limits.toml] {}]
+    set wrong {}
+    foreach row $rows {
+        set name [dict get $row name]
+        set bound [expr {[dict exists $row min] ? "min" : "max"}]
+        set limit [dict get $row $bound]
+        set step [expr {($bound eq "min" ? -1 : 1) * 1e-3 * $limit}]
+        set past [::leisize::size::check $name tt [expr {$limit + $step}] $bound $limit]
+        set inside [::leisize::size::check $name tt [expr {$limit - $step}] $bound $limit]
+        if {[llength [::leisize::size::misses [list $past $inside]]] != 1
+                || [dict get [lindex [::leisize::size::misses [list $past $inside]] 0] value] != [dict get $past value]} {
+            lappend wrong $name
+        }
+    }
+    list [llength $rows] $wrong
+} -result {6 {}}
+
 test size-2.7 {no checks have no worst} -body {
     ::leisize::size::worst {}
 } -returnCodes error -result {no checks to pick the worst of}
@@ -201,6 +232,16 @@ test size-3.9 {the sizing explains itself} -body {
     ::leisize::main {size --help}
 } -match glob -output {usage: leisize size KIT TOPOLOGY*}
 
+test size-3.10 {a point of the grid outside the tables is left out and kept with its reason} -body {
+    set ::leisize::size::skipped {}
+    set context [dict replace [::leisize::test::context sky130] first plain]
+    set choice {pairgmid 18 pairl 1 loadgmid 12 loadl 0.5 tailunits 22 secondl 0.05 secondunits 55}
+    list [::leisize::size::attempt $context $choice 0.9 screen] [llength $::leisize::size::skipped] \
+        [string match "l 0.05 is outside the grid*" [lindex $::leisize::size::skipped 0 1]]
+} -cleanup {
+    set ::leisize::size::skipped {}
+} -result {{} 1 1}
+
 # ==== passives ==============================================================
 
 test size-4.1 {MIM squares and their side invert each other} -body {
@@ -213,20 +254,11 @@ test size-4.2 {a passives run that lost a record fails} -body {
     ::leisize::passives::figures [file join $cases passives_short]
 } -returnCodes error -match glob -result {*no 'res 10' record}
 
+test size-4.3 {a passives run with a value that is not a number fails} -body {
+    ::leisize::passives::figures [file join $cases passives_garbled]
+} -returnCodes error -match glob -result {*res 10: 'nan' is not a number}
+
 # ==== gain ceiling ==========================================================
-
-# one context per kit, read once
-proc ::leisize::test::context {kit} {
-    variable contexts
-    if {![info exists contexts($kit)]} {
-        set contexts($kit) [::leisize::size::context $kit miller designs/integrator.tcl]
-    }
-    return $contexts($kit)
-}
-
-proc ::leisize::test::corner {context name} {
-    lsearch -inline -index 1 [dict get $context corners] $name
-}
 
 test size-6.1 {on the SG13G2 tables the plain first stage cannot hold the gain at slow_hot} -body {
     set context [::leisize::test::context sg13g2]
