@@ -156,27 +156,26 @@ more noise and 92 uA more supply current. The least relative margin of the rows 
 
 CI extracts capacitance only (parasitics "c"), because with wire resistance the extracted
 cell holds about 20,000 resistors and one run of the openloop bench takes minutes. The rows
-were therefore run once with parasitics "rc" by ``make -j4 rc`` at commit ed6af95, which
-took 11 min 29 s on eight cores. The target copies the sign-off configuration to build/rc
-with parasitics "rc" and runs ``signoff sim`` on each bench at the corner where its row is
-worst with "c", and the offset bench also at tt with its 30 mismatch samples. The figures
-are listed in the following table beside those of the run of section 6.
+were therefore run once with parasitics "rc" by ``make -j4 rc`` on the design of commit
+1970405, which took 9 min 17 s on six cores. The target copies the sign-off configuration to
+build/rc with parasitics "rc" and runs ``signoff sim`` on each bench at the corners where
+its rows are worst with "c", and the offset bench also at tt with its 30 mismatch samples.
+The figures are listed in the following table beside those of the run of section 6.
 
 ==========  ===========================  ========  ========  ============  ==========
 Row         Corner                       With c    With rc   Change        Margin (c)
 ==========  ===========================  ========  ========  ============  ==========
-gain        sf_hot                       62.93     62.67     -0.26 dB      2.93 dB
-ugf         slow_hot                     131.9     139.4     +7.5 MHz      31.9 MHz
-pm          slow_hot_low_rc, cf 6.3 pF   64.47     64.46     -0.01 deg     4.47 deg
-noise       fs_hot_high                  9.13      9.24      +0.11 nV      2.87 nV
-idd         sf_hot                       0.778     0.770     -0.008 mA     0.222 mA
-offset      tt, sigma of 30 samples      1.004     1.003     -0.001 mV     0.996 mV
-sys_offset  tt                           0.30      0.37      +0.07 mV      0.70 mV
-sys_offset  fast_hot                     0.41      0.49      +0.08 mV      0.59 mV
+gain        sf_cold                      64.18     63.94     -0.24 dB      4.18 dB
+ugf         slow_hot                     109.0     115.0     +6.0 MHz      9.0 MHz
+pm          slow_hot_low_rc, cf 6.3 pF   64.53     65.02     +0.49 deg     4.53 deg
+noise       fs_hot_high                  9.52      9.61      +0.09 nV      2.48 nV
+idd         sf_hot_high                  0.870     0.863     -0.008 mA     0.130 mA
+offset      tt, sigma of 30 samples      0.740     0.738     -0.002 mV     1.260 mV
+sys_offset  sf_cold                      -0.20     -0.19     +0.01 mV      0.80 mV
 ==========  ===========================  ========  ========  ============  ==========
 
-No row moves by more than 14% of its margin, so the layout was left as drawn. With wire
-resistance the supply current falls by 1% and the unity-gain frequency rises by 6%.
+No row loses more than 6% of its margin with wire resistance. The supply current falls by 1%
+and the unity-gain frequency rises by 5.5%.
 
 8 Layout
 ========
