@@ -43,8 +43,9 @@ The findings of the first review are listed in the following table, in order of 
      - Cc, Rz and gm6 sized together on the full circuit; ugf measured with 1 pF alone
      - leisize size sets Cc at every point of its search to the largest that holds a gain
        of 1.1 at 100 MHz at slow_hot and slow_cold on the full small-signal model, and
-       predicts the ugf at every corner; tests/size.test (size-1.7) holds the model's ugf
-       with a second pole to the hand calculation; the openloop bench ugf row at every
+       predicts the ugf at every corner; tests/size.test (size-1.8) holds the model's ugf
+       with a second pole to the hand calculation, and size-8.1 the model of the hand sizing
+       to its extracted ugf; the openloop bench ugf row at every
        corner on the extracted netlist; the comparison in leisize check is not built yet
        (issue 5)
    * - 3
@@ -55,7 +56,9 @@ The findings of the first review are listed in the following table, in order of 
      - leisize size picks Rz from four multiples of 1/gm6 for the best phase margin at
        fast_cold with cf of 6.3 pF, with the nulling zero held above twice the ugf row, and
        predicts the margin at every corner and both cf values with the bench's loop probe;
-       integrator bench at cf of 0.9 pF and 6.3 pF; the half_miller_cap fault
+       tests/size.test (size-8.2) finds the hand sizing's margin at fast_cold with cf of
+       6.3 pF more than 10 deg lower with Rz of 0; integrator bench at cf of 0.9 pF and
+       6.3 pF; the half_miller_cap fault
    * - 4
      - SG13G2 gain into 5 kohm out of reach for a plain first stage
      - nmos gm/gds of 25 to 46 at ss and 85 C
@@ -72,8 +75,9 @@ The findings of the first review are listed in the following table, in order of 
      - window held at every corner, sf_cold and fs_cold locked as corners
      - leisize size computes the window of every corner from the tables, places vcm at the
        centre of the common window, prints its width and holds it to 60 mV; the windows are
-       written into the sizing file and the datasheet of miller_sky130; sf_cold and fs_cold
-       run in CI
+       written into the sizing file and the datasheet of miller_sky130; tests/size.test
+       (size-8.3) holds the windows of the hand sizing to its schematic sweep, and size-8.4
+       lists a window under 60 mV as a miss; sf_cold and fs_cold run in CI
    * - 6
      - Filter oscillates on a 100 MHz op-amp
      - leapfrog with two inverters peaks by 14.5 dB and its step grows

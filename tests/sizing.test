@@ -65,6 +65,14 @@ test sizing-2.6 {the file cannot open channels} -body {
     ::leisize::sizing::load [file join $cases runs_code.tcl]
 } -returnCodes error -match glob -result {*garbled*invalid command name "open"*}
 
+test sizing-2.7 {a first stage other than plain or folded stops the reader} -body {
+    ::leisize::sizing::load [file join $cases unknown_first.tcl]
+} -returnCodes error -match glob -result {*first stage 'telescopic' is neither plain nor folded}
+
+test sizing-2.8 {a folded first stage needs the roles of the folded netlist} -body {
+    ::leisize::sizing::load [file join $cases folded_plain_roles.tcl]
+} -returnCodes error -match glob -result {*missing key 'devices ncas w'}
+
 # ==== kits ==================================================================
 
 test kit-1.1 {lengths are written in the kit's unit} -body {
