@@ -250,12 +250,22 @@ test size-4.1 {MIM squares and their side invert each other} -body {
     ::leisize::test::near [::leisize::passives::side $figures $c 4] 15.6 1e-9
 } -result 1
 
+# a run folder holding a case as its ngspice log
+proc ::leisize::test::runlog {name} {
+    variable root
+    set folder [file join $root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $root tests cases $name.txt] [file join $folder run.log]
+    return $folder
+}
+
 test size-4.2 {a passives run that lost a record fails} -body {
-    ::leisize::passives::figures [file join $cases passives_short]
+    ::leisize::passives::figures [::leisize::test::runlog passives_short]
 } -returnCodes error -match glob -result {*no 'res 10' record}
 
 test size-4.3 {a passives run with a value that is not a number fails} -body {
-    ::leisize::passives::figures [file join $cases passives_garbled]
+    ::leisize::passives::figures [::leisize::test::runlog passives_garbled]
 } -returnCodes error -match glob -result {*res 10: 'nan' is not a number}
 
 # ==== gain ceiling ==========================================================
