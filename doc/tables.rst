@@ -124,7 +124,7 @@ senses the drain current through a noiseless 1 ohm resistor. Both models leave t
 capacitances out of their cgg, so the comparison adds them, and it adds the drain junction
 to cdd. The expressions are held in the kit dict. The tolerances are 2% for id, gm and gmb,
 10% for gds and the capacitances, and 5% for the noise. The deviations of the table, as
-the comparison of tests/sweep.test gave them on the tables of commit COMMIT_CDG, are listed
+the comparison of tests/sweep.test gave them on the tables of commit 1970405, are listed
 in the following table, with all four noise frequencies in the last column.
 
 =============  ==================  ======  ======  ======  ======  ======  ======  ======  ======  ==========
@@ -184,8 +184,10 @@ from the model parameters.
 7 Run time
 ==========
 
-``make tables`` at commit 999b32c built the 24 tables and both fits from an empty build
-folder in 93 s, with the sweep held to six cores of this machine by taskset.
+``make tables`` built the 30 tables and both fits from an empty build folder in 602 s inside
+.ci/run on a clean clone of commit 1970405, held to two cores by taskset. At commit 999b32c,
+with five VDS points and without the configuration's corners, the 24 tables then took 93 s
+on six cores.
 
 8 Limitations
 =============
