@@ -15,8 +15,8 @@ namespace eval ::leisize::model {
 # The elements of a sized op-amp at one operating point. ops holds, for each role, its width
 # w in um and the scaled small-signal figures gm gds gmb cgg cgd cdd cdg; compensation holds
 # cc and rz in F and ohm, and the kit's wiring estimate (F per um of device width on a node,
-# and the share of Cc that the plates' wiring adds across Cc). Node names are those of the netlist writer, renamed
-# through map.
+# and the share of Cc that the plates' wiring adds across Cc). Node names are those of the
+# netlist writer, renamed through map.
 proc ::leisize::model::opamp {topology ops compensation {map {}}} {
     set elements {}
     set attached [dict create]
@@ -93,7 +93,7 @@ proc ::leisize::model::gain {system frequency {node out}} {
         [::leisize::circuit::solve $system $frequency] $node]]
 }
 
-# The first frequency at which the gain falls through 1, searched in decades from low up
+# The first frequency at which the gain falls through 1, searched upwards in tenths of a decade
 proc ::leisize::model::ugf {system {low 1e3} {high 1e11}} {
     if {[gain $system $low] < 1.0} {
         error "the gain is below 1 at [format %.3g $low] Hz"
