@@ -1027,6 +1027,22 @@ proc ::leisize::size::misses {checks} {
 
 # ==== evaluation ============================================================
 
+# the window common to the corners' windows {name {low high}}: the greatest low edge and
+# the least high edge
+proc ::leisize::size::common {windows} {
+    if {[dict size $windows] == 0} {
+        error "no windows to share"
+    }
+    set lows {}
+    set highs {}
+    dict for {name edges} $windows {
+        lassign $edges low high
+        lappend lows $low
+        lappend highs $high
+    }
+    return [list [tcl::mathfunc::max {*}$lows] [tcl::mathfunc::min {*}$highs]]
+}
+
 # The window, vcm at its centre, the compensation and the figures of every corner. stage
 # screen takes the corners of the limits file alone and leaves out the unity-gain frequency
 # and the phase margin but that of the compensation's own corner.
@@ -1040,17 +1056,11 @@ proc ::leisize::size::evaluate {context design stage} {
             set corner
         }]
     }
-    set lows {}
-    set highs {}
     set windows {}
     foreach corner $cornerlist {
-        lassign [window $context $design $corner $gainlimit] low high
-        lappend lows $low
-        lappend highs $high
-        dict set windows [dict get $corner name] [list $low $high]
+        dict set windows [dict get $corner name] [window $context $design $corner $gainlimit]
     }
-    set low [tcl::mathfunc::max {*}$lows]
-    set high [tcl::mathfunc::min {*}$highs]
+    lassign [common $windows] low high
     dict set design vcm [expr {($low + $high) / 2.0}]
 
     lassign [compensate $context $design] design pmtarget
@@ -1281,15 +1291,18 @@ proc ::leisize::size::ratios {table gmid l vds} {
 proc ::leisize::size::first {context} {
     set limit [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
     set ceilings {}
-    set choice plain
     foreach corner [dict get $context corners] {
-        set value [ceiling $context $corner]
-        dict set ceilings [dict get $corner name] $value
-        if {$value < $limit} {
-            set choice folded
-        }
+        dict set ceilings [dict get $corner name] [ceiling $context $corner]
     }
-    return [list $choice $ceilings]
+    return [list [choose $ceilings $limit] $ceilings]
+}
+
+# plain when the least ceiling of the corners {name dB} holds the gain limit
+proc ::leisize::size::choose {ceilings limit} {
+    if {[dict size $ceilings] == 0} {
+        error "no ceilings to choose by"
+    }
+    return [expr {[tcl::mathfunc::min {*}[dict values $ceilings]] >= $limit ? "plain" : "folded"}]
 }
 
 # ==== sizing file ===========================================================

@@ -171,6 +171,21 @@ test size-2.10 {a value just past the bound of every locked row is a miss, just 
     list [llength $rows] $wrong
 } -result {6 {}}
 
+test size-2.11 {the common window takes the greatest low and least high edge, in both orders} -body {
+    list [::leisize::size::common {tt {0.80 1.30} sf_cold {0.77 0.95}}] \
+        [::leisize::size::common {sf_cold {0.77 0.95} tt {0.80 1.30}}]
+} -result {{0.80 0.95} {0.80 0.95}}
+
+test size-2.12 {one corner's ceiling under the gain row takes the folded stage, in both orders} -body {
+    list [::leisize::size::choose {tt 70.9 slow_hot 59.9} 60] \
+        [::leisize::size::choose {slow_hot 59.9 tt 70.9} 60] \
+        [::leisize::size::choose {tt 70.9 slow_hot 60.1} 60]
+} -result {folded folded plain}
+
+test size-2.13 {no windows or ceilings fail} -body {
+    list [catch {::leisize::size::common {}}] [catch {::leisize::size::choose {} 60}]
+} -result {1 1}
+
 test size-2.7 {no checks have no worst} -body {
     ::leisize::size::worst {}
 } -returnCodes error -result {no checks to pick the worst of}
