@@ -63,8 +63,9 @@ load at a gm/ID of 14 and L of 0.5 um, a tail of 26 bias units (260 uA nominal),
 second stage at L of 0.5 um with a sink of 60 units. The second stage is drawn at the
 load's current density, so x2 sits where x1 does and the systematic offset stays near zero.
 For each Rz on the grid, Cc was made as large as holds an open-loop gain of 1.1 at 100 MHz
-at slow_hot and slow_cold, and the Rz of 2.5/gm6 gave the best phase margin at fast_cold
-with cf of 6.3 pF while its nulling zero stays above 200 MHz.
+at slow_hot and slow_cold, and an Rz of 3.5/gm6 (gm6 is 8.5 mS at tt) gave the best phase
+margin at fast_cold with cf of 6.3 pF, with its nulling zero at 216 MHz at tt, above the
+floor of 200 MHz.
 
 The design has the largest least margin of those the search reached. Its smallest margins
 in the prediction are the gain at sf_cold (64.2 dB, 7%) and the phase margin at
