@@ -57,7 +57,10 @@ Other targets are listed in the following table.
 | signoff     | `signoff run signoff/DESIGN.toml`                                 |
 | rc          | the rows with wire resistance at their worst corners (not in CI)  |
 
-DESIGN selects the design (default miller_sky130).
+DESIGN selects the design (default miller_sky130). When a change moves the sizing,
+`make designs cells` copies the new sizing files and netlist over the committed ones, and
+the sign-off holds the committed copies equal to those that CI writes. Each bench holds its
+own copy of vcm, which test bench-5.1 holds equal to the sizing file.
 
 ## Layout of the repository
 
@@ -67,7 +70,7 @@ The folders are listed in the following table.
 |----------------|-----------------------------------------------------------|
 | bin/           | the leisize command                                       |
 | leisize/       | the Tcl package, one file for each step                   |
-| leisize/decks/ | ngspice decks of the sweep and the Pelgrom fit            |
+| leisize/decks/ | ngspice decks of the sweep, the Pelgrom fit, the passives |
 | designs/       | the reference integrator and the sizing files (generated) |
 | cells/KIT/     | schematics written by leisize netlist (generated)         |
 | layout/        | Magic Tcl layout generators                               |
