@@ -144,15 +144,22 @@ proc ::leisize::model::noise {system sources frequency} {
 # vz from y to the op-amp output x, iz into y. parts holds rin, cf, cpar (at inn), rload and
 # cload. Run 1 drives vz, run 2 drives iz.
 proc ::leisize::model::integrator {topology ops compensation parts run} {
-    dict with parts {}
-    set elements [opamp $topology $ops $compensation {inp ref out x}]
-    lappend elements [list g inn ref [expr {1.0 / $rin}]] [list c inn ref $cpar] \
-        [list c inn y $cf] [list g x ref [expr {1.0 / $rload}]] [list c x ref $cload]
+    set elements [closed $topology $ops $compensation $parts y]
     if {$run == 1} {
         lappend elements {v y x 1.0} {i ref y 0.0}
     } else {
         lappend elements {v y x 0.0} {i ref y 1.0}
     }
+    return $elements
+}
+
+# The op-amp in the integrator with its output named x, cf from inn to the node far, and
+# rin, cpar, rload and cload from parts
+proc ::leisize::model::closed {topology ops compensation parts far} {
+    dict with parts {}
+    set elements [opamp $topology $ops $compensation {inp ref out x}]
+    lappend elements [list g inn ref [expr {1.0 / $rin}]] [list c inn ref $cpar] \
+        [list c inn $far $cf] [list g x ref [expr {1.0 / $rload}]] [list c x ref $cload]
     return $elements
 }
 
@@ -248,10 +255,7 @@ proc ::leisize::model::beta {parts cin frequency} {
 proc ::leisize::model::integratornoise {topology ops compensation parts sources temp frequency} {
     variable boltzmann
     dict with parts {}
-    set elements [opamp $topology $ops $compensation {inp ref out x}]
-    lappend elements [list g inn ref [expr {1.0 / $rin}]] [list c inn ref $cpar] \
-        [list c inn x $cf] [list g x ref [expr {1.0 / $rload}]] [list c x ref $cload]
-    set system [::leisize::circuit::build $elements]
+    set system [::leisize::circuit::build [closed $topology $ops $compensation $parts x]]
     set kt4 [expr {4.0 * $boltzmann * ($temp + 273.15)}]
 
     set resistors 0.0

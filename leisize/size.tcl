@@ -281,7 +281,8 @@ proc ::leisize::size::operatingplain {context design corner vcm} {
         idd [expr {$itail + $isink + $ibias}]]
 }
 
-# DC gain into rload, from the conductances at the two high-impedance nodes
+# DC gain into rload, from the conductances at the two high-impedance nodes. It stands in
+# for the nodal model inside the window's bisection; test size-8.5 holds the two together.
 proc ::leisize::size::dcgain {ops rload} {
     set first [expr {[dict get $ops pair gm] / ([dict get $ops pair gds] + [dict get $ops load gds])}]
     set second [expr {[dict get $ops second gm] / (1.0 / $rload + [dict get $ops second gds]
@@ -822,9 +823,8 @@ proc ::leisize::size::compensate {context design} {
     set integrator [dict get $context integrator]
     set topology [::leisize::netlist::variant $design]
     set targets [dict get $integrator targets]
-    set count [dict get $design cc count]
-    set nominal [dict get $context passives [dict get [lindex [dict get $context corners] 0] name]]
     set first [lindex [dict get $context corners] 0]
+    set nominal [dict get $context passives [dict get $first name]]
     set gm6 [dict get [operating $context $design $first [dict get $design vcm]] ops second gm]
 
     set slow {}

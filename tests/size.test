@@ -411,3 +411,18 @@ test size-8.3 {the windows of the hand sizing against its schematic sweep} -body
 test size-8.4 {a window narrower than its target is a miss} -body {
     llength [::leisize::size::misses [list [::leisize::size::check window common 0.059 min 0.060]]]
 } -result 1
+
+test size-8.5 {the plain stage's closed-form DC gain agrees with the nodal model at every corner} -body {
+    set context [dict replace [::leisize::test::context sky130] first plain]
+    set design [::leisize::sizing::load designs/miller_sky130.tcl]
+    set wrong {}
+    foreach corner [dict get $context corners] {
+        set ops [dict get [::leisize::size::operating $context $design $corner [dict get $design vcm]] ops]
+        set closed [::leisize::size::dcgain $ops [dict get $context integrator rload]]
+        set nodal [::leisize::size::modelgain $context $design $ops]
+        if {abs($closed - $nodal) > 0.1} {
+            lappend wrong "[dict get $corner name] [format %.3f $closed] against [format %.3f $nodal]"
+        }
+    }
+    set wrong
+} -result {}
