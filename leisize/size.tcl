@@ -127,7 +127,8 @@ proc ::leisize::size::rows {limits integrator} {
     return $rows
 }
 
-# Everything a sizing reads: kit, integrator, rows, corners, tables, Pelgrom fits and the
+# Everything a sizing reads: kit, integrator, rows, the corners of the limits file (locked)
+# and of the sign-off configurations that include it, tables, Pelgrom fits and the
 # passives of every corner
 proc ::leisize::size::context {kit topology integratorpath {folder signoff}} {
     ::leisize::kit::get $kit
@@ -141,9 +142,12 @@ proc ::leisize::size::context {kit topology integratorpath {folder signoff}} {
         error "$path is for kit [dict get $limits kit], not $kit"
     }
     set corners [lmap corner [dict get $limits corners] {dict replace $corner locked 1}]
-    set configuration [file join $folder ${topology}_$kit.toml]
-    if {[file exists $configuration]} {
-        foreach corner [dict get [::leisize::sweep::limits $configuration 0] corners] {
+    foreach configuration [::leisize::sweep::configurations $kit $folder] {
+        set own [::leisize::sweep::limits $configuration 0]
+        if {[file tail [dict get $own include]] ne [file tail $path]} {
+            continue
+        }
+        foreach corner [dict get $own corners] {
             lappend corners [dict replace $corner locked 0]
         }
     }

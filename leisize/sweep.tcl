@@ -23,30 +23,27 @@ proc ::leisize::sweep::corners {kit {folder signoff}} {
     if {[llength $files] == 0} {
         error "no limits files in $folder"
     }
-    set pairs {}
+    set corners {}
     foreach path $files {
         set limits [limits $path]
-        if {[dict get $limits kit] ne $name} {
-            continue
-        }
-        foreach corner [dict get $limits corners] {
-            set pair [list [dict get $corner process] [dict get $corner temp]]
-            if {$pair ni $pairs} {
-                lappend pairs $pair
-            }
+        if {[dict get $limits kit] eq $name} {
+            lappend corners {*}[dict get $limits corners]
         }
     }
-    if {[llength $pairs] == 0} {
+    if {[llength $corners] == 0} {
         error "no limits file in $folder is for kit $name"
     }
 
     # the corners that a sign-off configuration of the kit adds to its limits
     foreach path [configurations $kit $folder] {
-        foreach corner [dict get [limits $path 0] corners] {
-            set pair [list [dict get $corner process] [dict get $corner temp]]
-            if {$pair ni $pairs} {
-                lappend pairs $pair
-            }
+        lappend corners {*}[dict get [limits $path 0] corners]
+    }
+
+    set pairs {}
+    foreach corner $corners {
+        set pair [list [dict get $corner process] [dict get $corner temp]]
+        if {$pair ni $pairs} {
+            lappend pairs $pair
         }
     }
     return $pairs
