@@ -12,7 +12,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 KITS     := sky130 sg13g2
 
-.PHONY: all setup tables size designs netlist cells layout signoff test clean
+.PHONY: all setup tables size designs netlist cells layout check signoff test clean
 
 # ==== main job ==============================================================
 
@@ -27,7 +27,7 @@ setup:
 # gm/ID tables and Pelgrom fits of every kit, built again when the tool, its decks or the
 # limits files change
 TABLE_SOURCES := $(addprefix leisize/,kit.tcl spice.tcl sweep.tcl table.tcl pelgrom.tcl) \
-                 $(wildcard leisize/decks/*.spice signoff/*.toml)
+                 $(addprefix leisize/decks/,sweep.spice pelgrom.spice) $(wildcard signoff/*.toml)
 
 tables: setup build/tables/stamp
 
@@ -46,7 +46,7 @@ SIZED := $(foreach kit,$(KITS),build/designs/miller_$(kit).tcl)
 size: setup tables $(SIZED)
 
 build/designs/miller_%.tcl: build/tables/stamp designs/integrator.tcl $(wildcard leisize/*.tcl) \
-		$(wildcard signoff/*.toml)
+		leisize/decks/passives.spice $(wildcard signoff/*.toml)
 	@start=$$(date +%s); \
 	bin/leisize size $* miller -o $@ || exit 1; \
 	echo "size: miller_$* in $$(( $$(date +%s) - start )) s"
@@ -62,12 +62,17 @@ netlist: setup
 
 # the committed schematic, which sign-off holds equal to the one just built
 cells: netlist
+	mkdir -p cells/$(KIT)
 	cp build/cells/$(KIT)/$(TOPOLOGY).spice cells/$(KIT)/$(TOPOLOGY).spice
 
 layout: setup
 	mkdir -p build/gds
 	LEISIZE_DESIGN=designs/$(DESIGN).tcl LEISIZE_GDS=build/gds/$(DESIGN).gds \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(TOPOLOGY).tcl </dev/null
+
+# the sizing's predictions against ngspice on its netlist at tt
+check: setup
+	bin/leisize check designs/$(DESIGN).tcl
 
 signoff: setup
 	signoff run signoff/$(DESIGN).toml

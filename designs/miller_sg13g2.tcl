@@ -33,7 +33,7 @@ set design {
     rz  {w 1.0 l 3.435}
 
     choice {pairgmid 12 pairl 0.6 tailunits 18 casunits 5 loadgmid 8 secondl 0.25 secondunits 55}
-    ceiling_db {{tt 53.35} {slow_hot 51.84} {slow_cold 53.13} {fast_cold 54.4} {sf_cold 52.91} {fs_cold 53.27}}
+    ceiling_db {{tt 53.35} {slow_hot 51.84} {slow_cold 53.13} {fast_cold 54.4} {sf_cold 52.91} {fs_cold 53.27} {sf_hot 51.77} {fs_hot 52.29} {sf_hot_high 53.04} {fs_hot_high 53.57} {fast_hot 52.2} {fast_hot_high 53.46} {slow_hot_low_rc 51.84} {fast_cold_high_rc 54.4}}
     window {
         tt         {0.194 0.547}
         slow_hot   {0.234 0.391}
@@ -41,20 +41,80 @@ set design {
         fast_cold  {0.153 0.716}
         sf_cold    {0.156 0.463}
         fs_cold    {0.153 0.416}
+        sf_hot     {0.231 0.463}
+        fs_hot     {0.231 0.409}
+        sf_hot_high {0.231 0.697}
+        fs_hot_high {0.231 0.644}
+        fast_hot   {0.228 0.484}
+        fast_hot_high {0.228 0.719}
+        slow_hot_low_rc {0.234 0.391}
+        fast_cold_high_rc {0.153 0.716}
     }
     predicted {
         tt         {gain_db 70.6 ugf_mhz 139.3 gain100 1.386 pm_deg {0.9p 76.71 6.3p 64.39} crossover_mhz {0.9p 101.4 6.3p 124.9} beta {0.9p 0.7135 6.3p 0.947} noise_nv 11.94 output_nv {resistors 31.9 opamp 32.04 total 45.21} idd_ma 0.8435}
-        slow_hot   {gain_db 64.21 ugf_mhz 111 gain100 1.101 pm_deg {0.9p 82.26 6.3p 71.04} crossover_mhz {0.9p 81.57 6.3p 99.42} beta {0.9p 0.7414 6.3p 0.9539} noise_nv 14.36 output_nv {resistors 30 opamp 32.55 total 44.26} idd_ma 0.8379}
-        slow_cold  {gain_db 67.39 ugf_mhz 150 gain100 1.397 pm_deg {0.9p 83.23 6.3p 72.52} crossover_mhz {0.9p 107 6.3p 133.4} beta {0.9p 0.7367 6.3p 0.9522} noise_nv 10.7 output_nv {resistors 24.54 opamp 24.74 total 34.85} idd_ma 0.8095}
+        slow_hot   {gain_db 64.21 ugf_mhz 111 gain100 1.101 pm_deg {0.9p 82.26 6.3p 71.04} crossover_mhz {0.9p 81.57 6.3p 99.42} beta {0.9p 0.7413 6.3p 0.9538} noise_nv 14.36 output_nv {resistors 29.99 opamp 32.55 total 44.26} idd_ma 0.8379}
+        slow_cold  {gain_db 67.39 ugf_mhz 150 gain100 1.397 pm_deg {0.9p 83.23 6.3p 72.54} crossover_mhz {0.9p 107 6.3p 133.3} beta {0.9p 0.7366 6.3p 0.9522} noise_nv 10.7 output_nv {resistors 24.54 opamp 24.74 total 34.85} idd_ma 0.8095}
         fast_cold  {gain_db 74.37 ugf_mhz 170.2 gain100 1.783 pm_deg {0.9p 69.48 6.3p 55.8} crossover_mhz {0.9p 123.6 6.3p 153.2} beta {0.9p 0.6794 6.3p 0.938} noise_nv 9.456 output_nv {resistors 33.11 opamp 30.83 total 45.24} idd_ma 0.8479}
-        sf_cold    {gain_db 69.59 ugf_mhz 158 gain100 1.537 pm_deg {0.9p 77.5 6.3p 65.37} crossover_mhz {0.9p 113.2 6.3p 141.2} beta {0.9p 0.7082 6.3p 0.9454} noise_nv 10.14 output_nv {resistors 28.29 opamp 27.47 total 39.43} idd_ma 0.8188}
-        fs_cold    {gain_db 68.86 ugf_mhz 159 gain100 1.529 pm_deg {0.9p 79.1 6.3p 67.27} crossover_mhz {0.9p 113.8 6.3p 142} beta {0.9p 0.7139 6.3p 0.9468} noise_nv 10.48 output_nv {resistors 28.28 opamp 28.37 total 40.06} idd_ma 0.8302}
+        sf_cold    {gain_db 69.59 ugf_mhz 158 gain100 1.537 pm_deg {0.9p 77.5 6.3p 65.36} crossover_mhz {0.9p 113.2 6.3p 141.2} beta {0.9p 0.7081 6.3p 0.9454} noise_nv 10.14 output_nv {resistors 28.29 opamp 27.47 total 39.43} idd_ma 0.8188}
+        fs_cold    {gain_db 68.86 ugf_mhz 159 gain100 1.529 pm_deg {0.9p 79.1 6.3p 67.27} crossover_mhz {0.9p 113.8 6.3p 142} beta {0.9p 0.7138 6.3p 0.9468} noise_nv 10.48 output_nv {resistors 28.28 opamp 28.37 total 40.06} idd_ma 0.8302}
+        sf_hot     {gain_db 66.98 ugf_mhz 119.5 gain100 1.199 pm_deg {0.9p 77.78 6.3p 64.91} crossover_mhz {0.9p 87.03 6.3p 107} beta {0.9p 0.7134 6.3p 0.9474} noise_nv 13.72 output_nv {resistors 34.56 opamp 36.38 total 50.18} idd_ma 0.8458}
+        fs_hot     {gain_db 65.21 ugf_mhz 118.9 gain100 1.19 pm_deg {0.9p 78.75 6.3p 66.02} crossover_mhz {0.9p 86.79 6.3p 106.5} beta {0.9p 0.7185 6.3p 0.9487} noise_nv 14.13 output_nv {resistors 34.54 opamp 37.43 total 50.93} idd_ma 0.8561}
+        sf_hot_high {gain_db 70.04 ugf_mhz 122.9 gain100 1.24 pm_deg {0.9p 75.44 6.3p 62.57} crossover_mhz {0.9p 89.89 6.3p 110.2} beta {0.9p 0.7119 6.3p 0.9469} noise_nv 13.2 output_nv {resistors 34.6 opamp 35.04 total 49.24} idd_ma 0.8518}
+        fs_hot_high {gain_db 70.28 ugf_mhz 124 gain100 1.247 pm_deg {0.9p 76.33 6.3p 63.58} crossover_mhz {0.9p 91.03 6.3p 111.4} beta {0.9p 0.7172 6.3p 0.9482} noise_nv 13.54 output_nv {resistors 34.59 opamp 35.92 total 49.87} idd_ma 0.8623}
+        fast_hot   {gain_db 67.25 ugf_mhz 128.2 gain100 1.312 pm_deg {0.9p 74.37 6.3p 59.68} crossover_mhz {0.9p 92.18 6.3p 114.3} beta {0.9p 0.6867 6.3p 0.9409} noise_nv 13.5 output_nv {resistors 40.38 opamp 42.96 total 58.96} idd_ma 0.8642}
+        fast_hot_high {gain_db 69.78 ugf_mhz 130.2 gain100 1.346 pm_deg {0.9p 72.14 6.3p 57.45} crossover_mhz {0.9p 94.11 6.3p 116.4} beta {0.9p 0.6851 6.3p 0.9404} noise_nv 13.02 output_nv {resistors 40.42 opamp 41.47 total 57.91} idd_ma 0.8697}
+        slow_hot_low_rc {gain_db 64.21 ugf_mhz 120.3 gain100 1.222 pm_deg {0.9p 76.24 6.3p 61.17} crossover_mhz {0.9p 87.1 6.3p 107.6} beta {0.9p 0.6975 6.3p 0.944} noise_nv 14.36 output_nv {resistors 40.3 opamp 45.59 total 60.85} idd_ma 0.8379}
+        fast_cold_high_rc {gain_db 74.37 ugf_mhz 170.5 gain100 1.608 pm_deg {0.9p 76.67 6.3p 65.13} crossover_mhz {0.9p 122.3 6.3p 151.9} beta {0.9p 0.7233 6.3p 0.9488} noise_nv 9.456 output_nv {resistors 24.61 opamp 21.95 total 32.97} idd_ma 0.8479}
+    }
+    schematic {
+        tt         {gain_db 70.6 ugf_mhz 148.6 gain100 1.466 p1_mhz 0.04048 p2_mhz 341.9 pm_deg {0.9p 79.03 6.3p 68.13} crossover_mhz {0.9p 108.1 6.3p 131} beta {0.9p 0.7141 6.3p 0.947} noise_nv 11.94 output_nv {resistors 31.92 opamp 32.05 total 45.24} idd_ma 0.8435}
+        slow_hot   {gain_db 64.21 ugf_mhz 118.4 gain100 1.164 p1_mhz 0.06473 p2_mhz 329.5 pm_deg {0.9p 84.03 6.3p 73.88} crossover_mhz {0.9p 87.18 6.3p 104.7} beta {0.9p 0.7421 6.3p 0.9539} noise_nv 14.36 output_nv {resistors 30.02 opamp 32.56 total 44.29} idd_ma 0.8379}
+        slow_cold  {gain_db 67.39 ugf_mhz 159.8 gain100 1.467 p1_mhz 0.05526 p2_mhz 401.7 pm_deg {0.9p 85.11 6.3p 75.65} crossover_mhz {0.9p 114.2 6.3p 139.7} beta {0.9p 0.7371 6.3p 0.9522} noise_nv 10.7 output_nv {resistors 24.56 opamp 24.74 total 34.87} idd_ma 0.8095}
+        fast_cold  {gain_db 74.37 ugf_mhz 182.6 gain100 1.89 p1_mhz 0.03496 p2_mhz 348.7 pm_deg {0.9p 72.57 6.3p 60.69} crossover_mhz {0.9p 131.4 6.3p 160.7} beta {0.9p 0.68 6.3p 0.938} noise_nv 9.456 output_nv {resistors 33.14 opamp 30.84 total 45.27} idd_ma 0.8479}
+        sf_cold    {gain_db 69.59 ugf_mhz 168.6 gain100 1.62 p1_mhz 0.04969 p2_mhz 379.1 pm_deg {0.9p 79.7 6.3p 69.05} crossover_mhz {0.9p 120.5 6.3p 147.7} beta {0.9p 0.7086 6.3p 0.9454} noise_nv 10.14 output_nv {resistors 28.31 opamp 27.48 total 39.46} idd_ma 0.8188}
+        fs_cold    {gain_db 68.86 ugf_mhz 169.6 gain100 1.61 p1_mhz 0.05345 p2_mhz 391.9 pm_deg {0.9p 81.14 6.3p 70.69} crossover_mhz {0.9p 121.4 6.3p 148.8} beta {0.9p 0.7144 6.3p 0.9468} noise_nv 10.48 output_nv {resistors 28.3 opamp 28.39 total 40.09} idd_ma 0.8302}
+        sf_hot     {gain_db 66.98 ugf_mhz 127.5 gain100 1.272 p1_mhz 0.05398 p2_mhz 301.5 pm_deg {0.9p 79.75 6.3p 68.18} crossover_mhz {0.9p 92.93 6.3p 112.6} beta {0.9p 0.7144 6.3p 0.9474} noise_nv 13.72 output_nv {resistors 34.59 opamp 36.4 total 50.22} idd_ma 0.8458}
+        fs_hot     {gain_db 65.21 ugf_mhz 126.7 gain100 1.262 p1_mhz 0.0652 p2_mhz 309 pm_deg {0.9p 80.6 6.3p 69.07} crossover_mhz {0.9p 92.76 6.3p 112.2} beta {0.9p 0.7195 6.3p 0.9487} noise_nv 14.13 output_nv {resistors 34.58 opamp 37.45 total 50.97} idd_ma 0.8561}
+        sf_hot_high {gain_db 70.04 ugf_mhz 131.5 gain100 1.319 p1_mhz 0.03979 p2_mhz 295.3 pm_deg {0.9p 77.84 6.3p 66.35} crossover_mhz {0.9p 95.99 6.3p 116.1} beta {0.9p 0.7128 6.3p 0.9469} noise_nv 13.2 output_nv {resistors 34.63 opamp 35.06 total 49.28} idd_ma 0.8518}
+        fs_hot_high {gain_db 70.28 ugf_mhz 132.3 gain100 1.324 p1_mhz 0.03842 p2_mhz 303 pm_deg {0.9p 78.61 6.3p 67.24} crossover_mhz {0.9p 97.21 6.3p 117.2} beta {0.9p 0.718 6.3p 0.9482} noise_nv 13.54 output_nv {resistors 34.63 opamp 35.94 total 49.91} idd_ma 0.8623}
+        fast_hot   {gain_db 67.25 ugf_mhz 136.9 gain100 1.398 p1_mhz 0.05959 p2_mhz 269.2 pm_deg {0.9p 76.45 6.3p 63.2} crossover_mhz {0.9p 98.53 6.3p 120.4} beta {0.9p 0.6878 6.3p 0.9409} noise_nv 13.5 output_nv {resistors 40.43 opamp 43 total 59.02} idd_ma 0.8642}
+        fast_hot_high {gain_db 69.78 ugf_mhz 139.7 gain100 1.438 p1_mhz 0.04637 p2_mhz 259.5 pm_deg {0.9p 74.57 6.3p 61.39} crossover_mhz {0.9p 100.7 6.3p 122.8} beta {0.9p 0.6861 6.3p 0.9404} noise_nv 13.02 output_nv {resistors 40.47 opamp 41.5 total 57.97} idd_ma 0.8697}
+        slow_hot_low_rc {gain_db 64.21 ugf_mhz 128.4 gain100 1.302 p1_mhz 0.07826 p2_mhz 259.8 pm_deg {0.9p 77.97 6.3p 64.29} crossover_mhz {0.9p 93.35 6.3p 113.5} beta {0.9p 0.6988 6.3p 0.9441} noise_nv 14.36 output_nv {resistors 40.35 opamp 45.63 total 60.91} idd_ma 0.8379}
+        fast_cold_high_rc {gain_db 74.37 ugf_mhz 183.6 gain100 1.69 p1_mhz 0.02892 p2_mhz 413.4 pm_deg {0.9p 79.77 6.3p 70.01} crossover_mhz {0.9p 129.9 6.3p 158.7} beta {0.9p 0.7236 6.3p 0.9488} noise_nv 9.456 output_nv {resistors 24.63 opamp 21.95 total 32.99} idd_ma 0.8479}
+    }
+    operating {
+        pair    {id 9.731e-05 gm 0.001108 gds 1.115e-05}
+        tail    {id 0.0001946 gm 0.002504 gds 3.842e-05}
+        sink    {id 0.0001332 gm 0.001405 gds 5.721e-05}
+        ncas    {id 3.584e-05 gm 0.0004806 gds 2.449e-05}
+        load    {id 3.585e-05 gm 0.0003196 gds 7.922e-06}
+        pcas    {id 3.623e-05 gm 0.0004853 gds 1.246e-05}
+        second  {id 0.0005352 gm 0.004722 gds 8.218e-05}
+        sink2   {id 0.0005352 gm 0.005614 gds 0.000201}
+        bias    {id 9.999e-06 gm 0.000104 gds 3.336e-06}
+        pbias   {id 1.096e-05 gm 0.0001102 gds 2.469e-06}
+        pdiode  {id 1.096e-05 gm 0.0001409 gds 1.791e-06}
+        ncbias  {id 1.108e-05 gm 0.0001424 gds 1.556e-06}
+        ncstack {id 1.043e-05 gm 0.0001674 gds 8.71e-06}
+        ncdrop  {id 1.108e-05 gm 3.897e-05 gds 1.709e-05}
+        pcbias  {id 9.902e-06 gm 0.0001033 gds 3.447e-06}
+        pcdrop  {id 9.902e-06 gm 2.884e-05 gds 1.827e-05}
+        pcstack {id 1.01e-05 gm 0.0001008 gds 1.302e-06}
     }
     offset_mv 0.8819
     skipped   0
     misses {
         {pm {fast_cold cf 6.3p} value 55.8 min 60 margin -7.0%}
+        {pm {fast_hot cf 6.3p} value 59.68 min 60 margin -0.5%}
+        {pm {fast_hot_high cf 6.3p} value 57.45 min 60 margin -4.3%}
         {noise {slow_hot} value 14.36 max 12 margin -19.7%}
+        {noise {sf_hot} value 13.72 max 12 margin -14.4%}
+        {noise {fs_hot} value 14.13 max 12 margin -17.7%}
+        {noise {sf_hot_high} value 13.2 max 12 margin -10.0%}
+        {noise {fs_hot_high} value 13.54 max 12 margin -12.8%}
+        {noise {fast_hot} value 13.5 max 12 margin -12.5%}
+        {noise {fast_hot_high} value 13.02 max 12 margin -8.5%}
+        {noise {slow_hot_low_rc} value 14.36 max 12 margin -19.7%}
         {pmtarget {fast_cold cf 6.3p} value 55.8 min 63 margin -11.4%}
     }
 }

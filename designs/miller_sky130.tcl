@@ -53,6 +53,29 @@ set design {
         slow_hot_low_rc {gain_db 65.54 ugf_mhz 120.3 gain100 1.204 pm_deg {0.9p 84 6.3p 64.57} crossover_mhz {0.9p 63.75 6.3p 97.47} beta {0.9p 0.4946 6.3p 0.8757} noise_nv 9.565 output_nv {resistors 41.53 opamp 31.92 total 52.38} idd_ma 0.864}
         fast_cold_high_rc {gain_db 69.05 ugf_mhz 195.5 gain100 1.467 pm_deg {0.9p 93.43 6.3p 78.53} crossover_mhz {0.9p 83.57 6.3p 142.3} beta {0.9p 0.5417 6.3p 0.893} noise_nv 7.708 output_nv {resistors 23.94 opamp 17.5 total 29.66} idd_ma 0.8622}
     }
+    schematic {
+        tt         {gain_db 67.46 ugf_mhz 149.4 gain100 1.373 p1_mhz 0.05316 p2_mhz 284.6 pm_deg {0.9p 89.39 6.3p 76.01} crossover_mhz {0.9p 77.77 6.3p 118.8} beta {0.9p 0.5224 6.3p 0.8859} noise_nv 8.647 output_nv {resistors 31.87 opamp 23.32 total 39.49} idd_ma 0.8639}
+        slow_hot   {gain_db 65.54 ugf_mhz 123.6 gain100 1.163 p1_mhz 0.05259 p2_mhz 271.2 pm_deg {0.9p 92.4 6.3p 80.96} crossover_mhz {0.9p 66.27 6.3p 99.42} beta {0.9p 0.5547 6.3p 0.8983} noise_nv 9.566 output_nv {resistors 28.93 opamp 20.84 total 35.66} idd_ma 0.864}
+        slow_cold  {gain_db 66.67 ugf_mhz 202.9 gain100 1.479 p1_mhz 0.0578 p2_mhz 332.5 pm_deg {0.9p 95.34 6.3p 82.69} crossover_mhz {0.9p 86.09 6.3p 143.6} beta {0.9p 0.5396 6.3p 0.8921} noise_nv 7.643 output_nv {resistors 24.13 opamp 17.55 total 29.84} idd_ma 0.8566}
+        fast_cold  {gain_db 69.05 ugf_mhz 187.3 gain100 1.703 p1_mhz 0.05744 p2_mhz 305.4 pm_deg {0.9p 87.07 6.3p 71.52} crossover_mhz {0.9p 92.85 6.3p 146.2} beta {0.9p 0.4843 6.3p 0.8695} noise_nv 7.706 output_nv {resistors 34.49 opamp 26.97 total 43.79} idd_ma 0.8622}
+        sf_cold    {gain_db 64.16 ugf_mhz 188.6 gain100 1.57 p1_mhz 0.08805 p2_mhz 319.9 pm_deg {0.9p 90.76 6.3p 76.81} crossover_mhz {0.9p 86.71 6.3p 141.2} beta {0.9p 0.5072 6.3p 0.8793} noise_nv 7.484 output_nv {resistors 28.53 opamp 20.75 total 35.28} idd_ma 0.8639}
+        fs_cold    {gain_db 67.44 ugf_mhz 183.9 gain100 1.548 p1_mhz 0.05949 p2_mhz 321.3 pm_deg {0.9p 91.15 6.3p 77.87} crossover_mhz {0.9p 87.18 6.3p 139.5} beta {0.9p 0.5129 6.3p 0.8816} noise_nv 7.683 output_nv {resistors 28.53 opamp 21.28 total 35.59} idd_ma 0.8546}
+        sf_hot     {gain_db 64.56 ugf_mhz 129.2 gain100 1.236 p1_mhz 0.06723 p2_mhz 254.8 pm_deg {0.9p 88.58 6.3p 74.76} crossover_mhz {0.9p 69.56 6.3p 104.3} beta {0.9p 0.526 6.3p 0.8875} noise_nv 9.438 output_nv {resistors 34.2 opamp 24.73 total 42.21} idd_ma 0.8698}
+        fs_hot     {gain_db 65.61 ugf_mhz 125.7 gain100 1.21 p1_mhz 0.05832 p2_mhz 252.3 pm_deg {0.9p 89.06 6.3p 75.32} crossover_mhz {0.9p 67.83 6.3p 101.6} beta {0.9p 0.5266 6.3p 0.8879} noise_nv 9.592 output_nv {resistors 34.19 opamp 25.12 total 42.42} idd_ma 0.8625}
+        sf_hot_high {gain_db 67.02 ugf_mhz 130.9 gain100 1.249 p1_mhz 0.05114 p2_mhz 260 pm_deg {0.9p 88.63 6.3p 75.02} crossover_mhz {0.9p 70.95 6.3p 106} beta {0.9p 0.5282 6.3p 0.8884} noise_nv 9.514 output_nv {resistors 34.22 opamp 24.93 total 42.34} idd_ma 0.8699}
+        fs_hot_high {gain_db 67.12 ugf_mhz 127 gain100 1.219 p1_mhz 0.04929 p2_mhz 256.3 pm_deg {0.9p 89.14 6.3p 75.55} crossover_mhz {0.9p 68.63 6.3p 102.6} beta {0.9p 0.5277 6.3p 0.8883} noise_nv 9.638 output_nv {resistors 34.2 opamp 25.24 total 42.5} idd_ma 0.8627}
+        fast_hot   {gain_db 64.99 ugf_mhz 134.7 gain100 1.322 p1_mhz 0.07231 p2_mhz 223.6 pm_deg {0.9p 85.74 6.3p 68.78} crossover_mhz {0.9p 71.92 6.3p 108.6} beta {0.9p 0.4958 6.3p 0.8755} noise_nv 9.463 output_nv {resistors 41.3 opamp 31.2 total 51.76} idd_ma 0.8686}
+        slow_hot_low_rc {gain_db 65.54 ugf_mhz 131.5 gain100 1.296 p1_mhz 0.06644 p2_mhz 213.3 pm_deg {0.9p 85.81 6.3p 68.39} crossover_mhz {0.9p 70.26 6.3p 105.8} beta {0.9p 0.496 6.3p 0.8758} noise_nv 9.564 output_nv {resistors 41.59 opamp 31.94 total 52.44} idd_ma 0.864}
+        fast_cold_high_rc {gain_db 69.05 ugf_mhz 225 gain100 1.529 p1_mhz 0.04542 p2_mhz 349.2 pm_deg {0.9p 95.88 6.3p 82.76} crossover_mhz {0.9p 91.85 6.3p 155.7} beta {0.9p 0.5421 6.3p 0.893} noise_nv 7.707 output_nv {resistors 23.96 opamp 17.49 total 29.67} idd_ma 0.8622}
+    }
+    operating {
+        pair    {id 0.000122 gm 0.002174 gds 1.379e-05}
+        load    {id 0.0001222 gm 0.001749 gds 1.183e-05}
+        tail    {id 0.0002442 gm 0.003419 gds 8.685e-05}
+        bias    {id 1e-05 gm 0.0001406 gds 8.158e-07}
+        second  {id 0.0006097 gm 0.008511 gds 6.137e-05}
+        sink    {id 0.0006097 gm 0.00854 gds 4.346e-05}
+    }
     offset_mv 0.807
     skipped   0
     misses {

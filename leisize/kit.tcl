@@ -145,7 +145,7 @@ namespace eval ::leisize::kit {
                 res    {"" {RESNAME typ} wcs {RESNAME wcs} bcs {RESNAME bcs}}
                 cap    {"" {CAPNAME typ} wcs {CAPNAME wcs} bcs {CAPNAME bcs}}
                 rz     1.0
-                rin    {w 1.0 l 36}
+                rin    {w 1.0 l 38.65}
                 lmin   0.5
             }
         }]

@@ -7,6 +7,7 @@ package require leisize::sizing
 package require leisize::netlist
 package require leisize::sweep
 package require leisize::size
+package require leisize::check
 package provide leisize 1.0
 
 namespace eval ::leisize {
@@ -18,9 +19,12 @@ namespace eval ::leisize {
                          (default OUT: designs/TOPOLOGY_KIT.tcl)
   netlist DESIGN [OUT]   write the op-amp subcircuit of a sizing file
                          (default OUT: cells/KIT/TOPOLOGY.spice)
+  check DESIGN [-i INTEGRATOR]
+                         hold the sizing file's predictions against ngspice
+                         on its netlist at tt (report: build/check/DESIGN.txt)
   kits                   list the known kits
 
-Not built yet: check, filter.}
+Not built yet: filter.}
 
     variable sweepusage {usage: leisize sweep KIT [-j N]
 
@@ -31,6 +35,19 @@ leisize/decks/pelgrom.spice on pairs at three areas at tt, 27 C, and writes the 
 Pelgrom coefficients to build/tables/KIT/pelgrom.tsv. Run folders are under build/runs.
 
   -j N   ngspice processes at a time (default: the number of cores)}
+
+    variable checkusage {usage: leisize check DESIGN [-i INTEGRATOR]
+
+Writes the netlist of the sizing file DESIGN, runs it in ngspice at tt in the reference
+integrator (default designs/integrator.tcl) and compares each prediction that leisize size
+made without the wiring estimate: gm of each device within 5%, gds within 20%, the first
+and second pole within 20%, the unity-gain frequency into 1 pF within 10%, the
+input-referred noise and the integrator's output noise at 1 MHz within 15%, the phase
+margin at each cf within 5 deg, and the offset sigma of followers with mismatch within 25%.
+The report goes to build/check/DESIGN.txt. A prediction outside its tolerance, a missing
+or unparsed figure, or an ngspice error ends it with an error.
+
+  -i INTEGRATOR   reference integrator}
 
     variable sizeusage {usage: leisize size KIT TOPOLOGY [-o OUT] [-i INTEGRATOR]
 
@@ -73,7 +90,10 @@ proc ::leisize::main {argv} {
         size {
             sizecommand {*}$args
         }
-        check - filter {
+        check {
+            checkcommand {*}$args
+        }
+        filter {
             error "leisize $command is not built yet"
         }
         help - --help - -h - "" {
@@ -128,6 +148,39 @@ proc ::leisize::sizecommand {args} {
 proc ::leisize::progress {text} {
     puts -nonewline "\rsize: $text   "
     flush stdout
+}
+
+proc ::leisize::checkcommand {args} {
+    variable checkusage
+    set words {}
+    set integrator designs/integrator.tcl
+    while {[llength $args] > 0} {
+        set args [lassign $args word]
+        switch -- $word {
+            --help - -h {
+                puts $checkusage
+                return
+            }
+            -i {
+                set args [lassign $args integrator]
+            }
+            default {
+                if {[string match -* $word]} {
+                    error "unexpected argument '$word'\n$checkusage"
+                }
+                lappend words $word
+            }
+        }
+    }
+    if {[llength $words] != 1 || $integrator eq ""} {
+        error $checkusage
+    }
+    lassign [::leisize::check::run [lindex $words 0] $integrator] rows text
+    puts $text
+    set failed [::leisize::check::failures $rows]
+    if {[llength $failed] > 0} {
+        error "leisize check: [llength $failed] predictions outside their tolerance"
+    }
 }
 
 proc ::leisize::sweepcommand {args} {

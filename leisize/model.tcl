@@ -125,6 +125,60 @@ proc ::leisize::model::crossing {command low high level} {
     return [expr {sqrt($low * $high)}]
 }
 
+# The first and second pole as read off an AC sweep, as leisize check reads them from
+# ngspice: p1 where the gain is 3 dB below its DC value, p2 where the phase has fallen
+# 135 deg behind its DC value. Tenths of a decade from 1 Hz, then bisection.
+proc ::leisize::model::poles {system {high 1e11}} {
+    set f 1.0
+    set dc [gain $system $f]
+    set p1 ""
+    set p2 ""
+    set lag 0.0
+    while {$f < $high && $p2 eq ""} {
+        set next [expr {$f * 10 ** 0.1}]
+        if {$p1 eq "" && [gain $system $next] < $dc / sqrt(2.0)} {
+            set p1 [crossing [list ::leisize::model::gain $system] $f $next [expr {$dc / sqrt(2.0)}]]
+        }
+        set step [lagstep $system $f $next]
+        if {$lag + $step >= 135.0} {
+            set low $f
+            set top $next
+            set base $lag
+            for {set i 0} {$i < 30 && $top / $low > 1.0001} {incr i} {
+                set middle [expr {sqrt($low * $top)}]
+                set part [lagstep $system $low $middle]
+                if {$base + $part >= 135.0} {
+                    set top $middle
+                } else {
+                    set low $middle
+                    set base [expr {$base + $part}]
+                }
+            }
+            set p2 [expr {sqrt($low * $top)}]
+        }
+        set lag [expr {$lag + $step}]
+        set f $next
+    }
+    if {$p1 eq "" || $p2 eq ""} {
+        error "the open-loop response has no 3 dB point or no 135 deg of lag below [format %.3g $high] Hz"
+    }
+    return [list $p1 $p2]
+}
+
+# phase lost at out from one frequency to the next, a step of less than 180 deg
+proc ::leisize::model::lagstep {system low high} {
+    set a [::leisize::circuit::phase [::leisize::circuit::node [::leisize::circuit::solve $system $low] out]]
+    set b [::leisize::circuit::phase [::leisize::circuit::node [::leisize::circuit::solve $system $high] out]]
+    set step [expr {$a - $b}]
+    while {$step > 180.0} {
+        set step [expr {$step - 360.0}]
+    }
+    while {$step <= -180.0} {
+        set step [expr {$step + 360.0}]
+    }
+    return $step
+}
+
 # Input-referred noise density (V/rtHz) at a frequency: every drain noise current's output
 # voltage, summed in power, over the gain from inp
 proc ::leisize::model::noise {system sources frequency} {

@@ -564,13 +564,17 @@ proc ::leisize::size::offsetfolded {context design} {
 
 # ==== figures at a corner ===================================================
 
-# compensation values at a corner, from the drawn Cc squares and Rz length
-proc ::leisize::size::compensation {context design corner} {
+# Compensation values at a corner, from the drawn Cc squares and Rz length, and the
+# wiring estimate of the drawn cell unless wiring is 0
+proc ::leisize::size::compensation {context design corner {wiring 1}} {
     set figures [dict get $context passives [dict get $corner name]]
-    return [dict create \
+    set result [dict create \
         cc [::leisize::passives::mim $figures [dict get $design cc w] [dict get $design cc count]] \
-        rz [::leisize::passives::resistance $figures [dict get $design rz l]] \
-        wiring [::leisize::kit::get [dict get $context kit] wiring]]
+        rz [::leisize::passives::resistance $figures [dict get $design rz l]]]
+    if {$wiring} {
+        dict set result wiring [::leisize::kit::get [dict get $context kit] wiring]
+    }
+    return $result
 }
 
 # the integrator's passives at a corner: the bench's MIM and poly resistors move with it
@@ -588,13 +592,14 @@ proc ::leisize::size::parts {context corner cf} {
         cload [expr {[dict get $integrator cload] * $cscale}]]
 }
 
-# Every figure of one corner. What names the figures to compute: any of gain ugf pm noise.
-proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}}} {
+# Every figure of one corner. What names the figures to compute: any of gain ugf pm noise
+# poles. With wiring 0 the cell is taken as a schematic, without the wiring estimate.
+proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {wiring 1}} {
     set topology [::leisize::netlist::variant $design]
     set integrator [dict get $context integrator]
     set point [operating $context $design $corner [dict get $design vcm]]
     set ops [dict get $point ops]
-    set comp [compensation $context $design $corner]
+    set comp [compensation $context $design $corner $wiring]
     set result [dict create idd_ma [expr {[dict get $point idd] * 1e3}] \
         gm1 [dict get $ops pair gm] gm6 [dict get $ops second gm]]
 
@@ -610,6 +615,15 @@ proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}}} 
         }
         set sources [::leisize::model::sources $topology $ops {inn ref}]
         dict set result noise_nv [expr {[::leisize::model::noise $loaded $sources 1e6] * 1e9}]
+    }
+    if {"poles" in $what} {
+        if {![info exists loaded]} {
+            set loaded [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
+                [dict get $integrator rload] [dict get $integrator cload]]]
+        }
+        lassign [::leisize::model::poles $loaded] p1 p2
+        dict set result p1_mhz [expr {$p1 / 1e6}]
+        dict set result p2_mhz [expr {$p2 / 1e6}]
     }
     if {"ugf" in $what} {
         set bare [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
@@ -1317,7 +1331,7 @@ proc ::leisize::size::number {value} {
 
 proc ::leisize::size::figures {values} {
     set words {}
-    foreach key {gain_db ugf_mhz gain100 pm_deg crossover_mhz beta noise_nv output_nv idd_ma} {
+    foreach key {gain_db ugf_mhz gain100 p1_mhz p2_mhz pm_deg crossover_mhz beta noise_nv output_nv idd_ma} {
         if {![dict exists $values $key]} {
             continue
         }
@@ -1379,6 +1393,22 @@ proc ::leisize::size::text {context evaluation command} {
         lappend lines [format "        %-10s \{%s\}" $corner [figures $values]]
     }
     lappend lines "    \}"
+    if {[dict exists $evaluation schematic]} {
+        lappend lines "    schematic \{"
+        dict for {corner values} [dict get $evaluation schematic] {
+            lappend lines [format "        %-10s \{%s\}" $corner [figures $values]]
+        }
+        lappend lines "    \}"
+    }
+    if {[dict exists $evaluation operating]} {
+        lappend lines "    operating \{"
+        dict for {role values} [dict get $evaluation operating] {
+            lappend lines [format "        %-7s \{%s\}" $role [concat {*}[lmap {key value} $values {
+                list $key [number $value]
+            }]]]
+        }
+        lappend lines "    \}"
+    }
     lappend lines [format "    offset_mv %.4g" [dict get $evaluation offset_mv]]
     variable skipped
     lappend lines "    skipped   [llength $skipped]"
@@ -1458,6 +1488,26 @@ proc ::leisize::size::report {context evaluation} {
     return [join $lines \n]
 }
 
+# ==== schematic predictions =================================================
+
+# The chosen design's figures at every corner without the wiring estimate, with its poles,
+# and the operating point of one device of each role at the first (typical) corner, which
+# leisize check holds against ngspice on the written netlist
+proc ::leisize::size::schematic {context evaluation} {
+    set design [dict get $evaluation design]
+    foreach corner [dict get $context corners] {
+        dict set evaluation schematic [dict get $corner name] \
+            [corner $context $design $corner {gain ugf pm noise poles} 0]
+    }
+    set typical [lindex [dict get $context corners] 0]
+    set ops [dict get [operating $context $design $typical [dict get $design vcm]] ops]
+    dict for {role values} $ops {
+        dict set evaluation operating $role [dict create id [dict get $values id] \
+            gm [dict get $values gm] gds [dict get $values gds]]
+    }
+    return $evaluation
+}
+
 # ==== command ===============================================================
 
 proc ::leisize::size::run {kit topology out integratorpath {report ""}} {
@@ -1466,6 +1516,7 @@ proc ::leisize::size::run {kit topology out integratorpath {report ""}} {
     dict set context first $choice
     set evaluation [search $context $report]
     dict set evaluation ceiling $ceilings
+    set evaluation [schematic $context $evaluation]
     set command "leisize size $kit $topology from $integratorpath"
     file mkdir [file dirname $out]
     set handle [open $out.part w]

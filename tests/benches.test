@@ -149,10 +149,12 @@ test bench-4.3 {an output just past 50 mV off vcm voids the margin, in both sens
 
 # ==== common mode ===========================================================
 
-test bench-5.1 {every bench holds the common mode of the sizing file} -body {
-    set design [::leisize::sizing::load [file join $::leisize::test::root designs miller_sky130.tcl]]
+# the decks of a folder whose .param vcm is not the sizing file's vcm
+proc ::leisize::test::mismatched {sizing folder} {
+    variable root
+    set design [::leisize::sizing::load [file join $root designs $sizing]]
     set wrong {}
-    foreach path [lsort [glob [file join $::leisize::test::root benches *.spice]]] {
+    foreach path [lsort [glob [file join $root $folder *.spice]]] {
         set handle [open $path]
         set text [read $handle]
         close $handle
@@ -160,5 +162,13 @@ test bench-5.1 {every bench holds the common mode of the sizing file} -body {
             lappend wrong [file tail $path]
         }
     }
-    set wrong
+    return $wrong
+}
+
+test bench-5.1 {every bench holds the common mode of the sizing file} -body {
+    ::leisize::test::mismatched miller_sky130.tcl benches
+} -result {}
+
+test bench-5.2 {every SG13G2 bench holds the common mode of its own sizing file} -body {
+    ::leisize::test::mismatched miller_sg13g2.tcl [file join benches sg13g2]
 } -result {}

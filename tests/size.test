@@ -37,15 +37,6 @@ proc ::leisize::test::corner {context name} {
     lsearch -inline -index 1 [dict get $context corners] $name
 }
 
-# a synthetic two-stage amplifier: gm1 into r1 and c1, gm2 into r2 and c2, Cc in series with
-# Rz of 1/gm2, which moves the right-half-plane zero to infinity
-proc ::leisize::test::twostage {gm1 r1 c1 gm2 r2 c2 cc} {
-    ::leisize::circuit::build [list \
-        {v in 0 1.0} [list gm a 0 in 0 $gm1] [list g a 0 [expr {1.0 / $r1}]] [list c a 0 $c1] \
-        [list gm out 0 a 0 $gm2] [list g out 0 [expr {1.0 / $r2}]] [list c out 0 $c2] \
-        [list g a b $gm2] [list c b out $cc]]
-}
-
 # the gain of every corner in the sign-off run of the datasheet "miller_sky130 two-stage
 # Miller op-amp", section 6
 set ::leisize::test::signoffgain {

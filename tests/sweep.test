@@ -109,9 +109,9 @@ test sweep-2.1 {the corners of the SKY130 limits files and of its sign-off confi
     ::leisize::sweep::corners sky130 [file join $::leisize::test::root signoff]
 } -result {{tt 27} {ss 85} {ss -40} {ff -40} {sf -40} {fs -40} {sf 85} {fs 85} {ff 85}}
 
-test sweep-2.2 {the corners of the SG13G2 limits file, which no configuration adds to} -body {
+test sweep-2.2 {the corners of the SG13G2 limits file and those its configuration adds} -body {
     ::leisize::sweep::corners sg13g2 [file join $::leisize::test::root signoff]
-} -result {{tt 27} {ss 85} {ss -40} {ff -40} {sf -40} {fs -40}}
+} -result {{tt 27} {ss 85} {ss -40} {ff -40} {sf -40} {fs -40} {sf 85} {fs 85} {ff 85}}
 
 test sweep-2.3 {a limits line that is not a key fails} -body {
     ::leisize::sweep::corners sky130 [file join $cases limits_garbled]
