@@ -46,8 +46,8 @@ The findings of the first review are listed in the following table, in order of 
        predicts the ugf at every corner; tests/size.test (size-1.8) holds the model's ugf
        with a second pole to the hand calculation, and size-8.1 the model of the hand sizing
        to its extracted ugf; the openloop bench ugf row at every
-       corner on the extracted netlist; the comparison in leisize check is not built yet
-       (issue 5)
+       corner on the extracted netlist; leisize check holds the predicted ugf within 10% of
+       ngspice on the netlist of each kit at tt (tests/check.test, check-5.1 and check-5.2)
    * - 3
      - PM closes only through the nulling zero
      - At fast_cold and cf of 6.3 pF, PM is 30 to 47 deg with Rz of 0
@@ -67,7 +67,8 @@ The findings of the first review are listed in the following table, in order of 
      - tests/size.test (size-6.1) finds the plain first stage's ceiling below 60 dB at
        slow_hot on the SG13G2 tables and the folded cascode picked; size-6.2 finds the plain
        stage picked on SKY130; size-6.3 holds the SKY130 ceiling above every gain the
-       sign-off measured; miller_sg13g2 is pending (issue 5)
+       sign-off measured; signoff/miller_sg13g2.toml holds the folded design's gain row on
+       the schematic at 14 corners
    * - 5
      - SKY130 common-mode window narrow at cold
      - At ss, -40 C and 1.62 V the window is about 0.86 V to 0.95 V
@@ -123,7 +124,8 @@ The findings of the first review are listed in the following table, in order of 
      - rows with no layout fail and stay pending
      - medium
      - release waits for the SG13G2 layout
-     - pending row miller_sg13g2
+     - signoff/miller_sg13g2.toml has no layout yet, so each row is measured on the
+       schematic (its ROW/schematic item) and stays in signoff/pending with that figure
 
 3 Cases of the second review
 ============================
@@ -296,3 +298,71 @@ in the datasheet "leisize sizing of the two-stage Miller op-amp".
        drawn at L of 8 um rather than 12 um
      - the tables end at L of 8 um; the network takes no knob of the grid, so its operating
        point is solved once for each corner
+
+7 Findings of the review after the first sizing
+===============================================
+
+The review after the first sizing raised the findings listed in the following table. Where
+the part is not built, the row names the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 42
+
+   * - No.
+     - Finding
+     - Fix
+     - Coverage
+   * - 13
+     - Beta is computed but nothing holds it
+     - the integrator's phase lag at the cutoff of each cf, sized and signed off
+     - not built yet (issue 16)
+   * - 14
+     - Rows judged on the integrator's load
+     - rows on the specification's loads
+     - not built yet (issue 16)
+   * - 15
+     - A value in the wrong unit makes a silent design
+     - plausible ranges for every value of the integrator file
+     - not built yet (issue 16)
+   * - 16
+     - Lookups between grid lengths read ID and gm low
+     - each column interpolated in its near-linear variable, or more lengths
+     - not built yet (issue 16)
+   * - 17
+     - The search cannot reach a passing SG13G2 design
+     - pair length a knob, Cc and Rz searched together, ranking by the sum of misses
+     - not built yet (issue 17); the schematic sign-off of miller_sg13g2 measures the
+       present design's misses (noise at every corner at 85 C, 14.1 nV/rtHz at worst)
+   * - 18
+     - A loop target defined two ways
+     - the loop-gain rule dropped, the lag from the closed-loop response kept
+     - not built yet (issue 16)
+   * - 19
+     - The check compares layout estimates with a schematic
+     - leisize size writes a second set of predictions without the wiring estimate
+       (schematic in the sizing file) with the poles and the operating point of every role
+       at tt, and leisize check holds that set against the netlist
+     - tests/check.test: check-5.1 and check-5.2 run leisize check on both kits in
+       ``make test`` and list each prediction outside its tolerance as a miss; check-1.1 to
+       check-1.5 hold every tolerance just inside and just past it; check-4.1 to check-4.4
+       hold the poles, the integrator's resistor noise and the Pelgrom offset to hand
+       calculations. On the SG13G2 design at tt the set with the wiring estimate sits 6.3%
+       of ugf and 3.7 deg of phase margin (cf 6.3 pF) below the set without it
+   * - 20
+     - Margins over the rows dropped with the old compensation rule
+     - a gain of 1.1 at 100 MHz at the slow corners and 63 deg at fast_cold stay as margins
+     - the sizing keeps both targets (designs/integrator.tcl); their sign-off on a
+       regenerated design comes with issue 17
+   * - 21
+     - SG13G2 crossings arrive after the sizing
+     - the crossings stand in signoff/miller_sg13g2.toml from its first version
+     - signoff/miller_sg13g2.toml adds sf and fs at 85 C at both supply limits, ff at 85 C
+       at both supply limits with best-case passives, ss at 85 C with best-case and ff at
+       -40 C with worst-case passives; the sweep and the sizing read them, and the sign-off
+       runs every row at all 14 corners. On the schematic the phase margin at ff, 85 C and
+       1.32 V is 62.8 deg and the noise at fs and 85 C 13.87 nV/rtHz, as the finding gives
+   * - 22
+     - Release order
+     - no release before every block of the specification is built
+     - signoff/pending holds a row for every item that is not met or not built

@@ -94,6 +94,17 @@ the closed loop. Offset sigma at tt takes AVT and Abeta of the Pelgrom fit on th
 load mirror and, for the folded stage, the sinks, each referred to the input by its gm over
 the pair's.
 
+3.4 Schematic predictions
+-------------------------
+
+After the search the chosen design is evaluated once more at every corner without the
+wiring estimate, and this set is written into the sizing file as schematic beside the
+predicted set. It also holds the first pole (where the gain into 5 kohm and 1 pF is 3 dB
+below its DC value) and the second pole (where the phase has fallen 135 deg behind its DC
+value), and the sizing file holds the id, gm and gds of one device of each role at tt as
+operating. ``leisize check`` holds this set against ngspice on the written netlist at tt,
+because a schematic has no wiring. The predicted set is meant for the extracted layout.
+
 4 Search
 ========
 
@@ -188,22 +199,25 @@ resistors give 31.8 nV/rtHz and the op-amp 23.3 nV/rtHz. The hand calculation of
 resistor alone, 4kT times 10 kohm through |Zf/rin| of 2.53, is 32.5 nV/rtHz.
 
 On SG13G2 the plain first stage's ceiling is 51.8 dB to 54.4 dB, so the folded cascode is
-taken. The best design the search reached misses the phase margin at fast_cold with cf of
-6.3 pF (55.8 deg against 60 deg) and the noise at slow_hot (14.4 nV/rtHz against
-12 nV/rtHz); every other row is met at the six corners. The search keeps a pair of only
-64 um: the rows rank in the order of the limits table, so a larger pair that lowers the
-noise but loses phase margin ranks lower. These misses are written into designs/miller_sg13g2.tcl. They are
-predictions of the model on the kit's passives with the wiring estimate, which the sign-off
-of the SG13G2 schematic (not built yet) will measure.
+taken. The sizing now reads the 14 corners of signoff/miller_sg13g2.toml and reaches the
+same design as at the six locked corners. With the wiring estimate it predicts misses of the
+phase margin with cf of 6.3 pF at fast_cold, fast_hot_high and fast_hot (55.8 deg,
+57.5 deg and 59.7 deg) and of the noise at every corner at 85 C (14.4 nV/rtHz at worst).
+The search keeps a pair of only 64 um, because the rows rank in the order of the limits
+table, so a larger pair that lowers the noise but loses phase margin ranks lower. These
+misses are written into designs/miller_sg13g2.tcl. The schematic sign-off of the datasheet
+"miller_sg13g2 two-stage Miller op-amp" measures the noise miss (14.1 nV/rtHz at slow_hot)
+and a phase margin that holds on the schematic (61.9 deg at fast_cold).
 
 7 Limitations
 =============
 
 The wiring estimate was fitted to one layout, that of the hand-sized miller_sky130, and
-holds the extracted unity-gain frequency of the generated design 4% high. The model's phase
-margin on SG13G2 has been held only against the schematic study of section 5, not against
-ngspice on a netlist that leisize wrote; that comparison comes with leisize check. The
-folded stage's bias network has fixed sizes, and the sizing moves only the pair, the tail,
+holds the extracted unity-gain frequency of the generated design 4% high. On the SG13G2
+netlist that leisize wrote, ``leisize check`` finds the schematic set's phase margin 2.2 deg
+to 2.5 deg low and its unity-gain frequency 9.6% low at tt (datasheet "miller_sg13g2
+two-stage Miller op-amp", section 6). The wiring estimate has no SG13G2 layout to be fitted
+to. The folded stage's bias network has fixed sizes, and the sizing moves only the pair, the tail,
 the cascode current, the load and the second stage. Mismatch is estimated from the Pelgrom
 fit and is not simulated by the tool. A rounding change of Cc moved the SKY130 optimum to
 another grid point of nearly equal least margin, so the ranking near its top is flat and a

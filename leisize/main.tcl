@@ -105,32 +105,36 @@ proc ::leisize::main {argv} {
     }
 }
 
-proc ::leisize::sizecommand {args} {
-    variable sizeusage
+# The words and options of a command line. options maps each flag to its default and comes
+# back with the values given; a help flag prints usage and returns {}.
+proc ::leisize::arguments {arguments usage options} {
     set words {}
-    set out ""
-    set integrator designs/integrator.tcl
-    while {[llength $args] > 0} {
-        set args [lassign $args word]
-        switch -- $word {
-            --help - -h {
-                puts $sizeusage
-                return
-            }
-            -o {
-                set args [lassign $args out]
-            }
-            -i {
-                set args [lassign $args integrator]
-            }
-            default {
-                if {[string match -* $word]} {
-                    error "unexpected argument '$word'\n$sizeusage"
-                }
-                lappend words $word
-            }
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {$word in {--help -h}} {
+            puts $usage
+            return {}
+        } elseif {[dict exists $options $word]} {
+            set arguments [lassign $arguments value]
+            dict set options $word $value
+        } elseif {[string match -* $word]} {
+            error "unexpected argument '$word'\n$usage"
+        } else {
+            lappend words $word
         }
     }
+    return [list $words $options]
+}
+
+proc ::leisize::sizecommand {args} {
+    variable sizeusage
+    set parsed [arguments $args $sizeusage {-o "" -i designs/integrator.tcl}]
+    if {$parsed eq ""} {
+        return
+    }
+    lassign $parsed words options
+    set out [dict get $options -o]
+    set integrator [dict get $options -i]
     if {[llength $words] != 2 || $out eq "-" || $integrator eq ""} {
         error $sizeusage
     }
@@ -152,26 +156,12 @@ proc ::leisize::progress {text} {
 
 proc ::leisize::checkcommand {args} {
     variable checkusage
-    set words {}
-    set integrator designs/integrator.tcl
-    while {[llength $args] > 0} {
-        set args [lassign $args word]
-        switch -- $word {
-            --help - -h {
-                puts $checkusage
-                return
-            }
-            -i {
-                set args [lassign $args integrator]
-            }
-            default {
-                if {[string match -* $word]} {
-                    error "unexpected argument '$word'\n$checkusage"
-                }
-                lappend words $word
-            }
-        }
+    set parsed [arguments $args $checkusage {-i designs/integrator.tcl}]
+    if {$parsed eq ""} {
+        return
     }
+    lassign $parsed words options
+    set integrator [dict get $options -i]
     if {[llength $words] != 1 || $integrator eq ""} {
         error $checkusage
     }

@@ -165,6 +165,16 @@ test check-3.10 {a sizing file without schematic predictions fails} -body {
          [string match "*no 'schematic tt'*" $message]
 } -result {1 1}
 
+test check-3.11 {the command needs exactly one sizing file, and a missing one fails} -body {
+    list [catch {::leisize::main {check}} message] [string match "usage: leisize check*" $message] \
+         [catch {::leisize::main {check build/tests/none.tcl}} message] \
+         [string match "*cannot be read" $message]
+} -result {1 1 1 1}
+
+test check-3.12 {the command prints its usage on --help} -body {
+    ::leisize::main {check --help}
+} -match glob -output {usage: leisize check DESIGN*}
+
 # ==== hand calculations =====================================================
 
 # With a0 of 1000, f1 of 100 kHz and f2 of 200 MHz, and the output pole of rout (10 ohm)

@@ -15,7 +15,10 @@ feeds one reader that both the netlist writer and the Magic layout script use, s
 the layout to the sizing. Its datasheet, "miller_sky130 two-stage Miller op-amp", is in
 doc/, and the datasheet "leisize sizing of the two-stage Miller op-amp" describes the
 sizing. The SG13G2 op-amp (designs/miller_sg13g2.tcl) is sized too, with a folded-cascode
-first stage; its sign-off is not built yet.
+first stage, and its sign-off holds every row on the schematic until its layout exists
+(datasheet "miller_sg13g2 two-stage Miller op-amp"). `leisize check` holds the predictions
+of each sizing file against ngspice on its netlist at tt, and `make test` runs it on both
+kits.
 
 ## Use
 
@@ -39,9 +42,9 @@ prints.
 
 Both targets sweep the tables and size the op-amps first, and repeat each step only when
 its sources have changed, so `make test` after `make` repeats neither. `make tables` and
-`make size` print their wall time. `leisize sweep --help` and `leisize size --help` describe
-the steps, and the datasheet "leisize gm/ID tables and Pelgrom coefficients" lists the
-grids, the columns and the Pelgrom fits.
+`make size` print their wall time. `leisize sweep --help`, `leisize size --help` and
+`leisize check --help` describe the steps, and the datasheet "leisize gm/ID tables and
+Pelgrom coefficients" lists the grids, the columns and the Pelgrom fits.
 
 Other targets are listed in the following table.
 
@@ -54,13 +57,15 @@ Other targets are listed in the following table.
 | netlist     | writes build/cells/KIT/TOPOLOGY.spice from the sizing file        |
 | cells       | copies that netlist over the committed one in cells/              |
 | layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
+| check       | `leisize check` on the sizing file: predictions against ngspice   |
 | signoff     | `signoff run signoff/DESIGN.toml`                                 |
 | rc          | the rows with wire resistance at their worst corners (not in CI)  |
 
 DESIGN selects the design (default miller_sky130). When a change moves the sizing,
 `make designs cells` copies the new sizing files and netlist over the committed ones, and
-the sign-off holds the committed copies equal to those that CI writes. Each bench holds its
-own copy of vcm, which test bench-5.1 holds equal to the sizing file.
+the sign-off holds the committed copies equal to those that CI writes. The SG13G2 netlist is
+copied by `make cells DESIGN=miller_sg13g2`. Each bench holds its own copy of vcm, which
+tests bench-5.1 and bench-5.2 hold equal to the sizing file of its kit.
 
 ## Layout of the repository
 
@@ -74,7 +79,7 @@ The folders are listed in the following table.
 | designs/       | the reference integrator and the sizing files (generated) |
 | cells/KIT/     | schematics written by leisize netlist (generated)         |
 | layout/        | Magic Tcl layout generators                               |
-| benches/       | ngspice testbenches                                       |
+| benches/       | ngspice testbenches, those of SG13G2 in benches/sg13g2/   |
 | signoff/       | sign-off configurations, the specification, open items    |
 | doc/           | datasheets and the design review                          |
 | tests/         | tcltest files, cases, fixtures and planted faults         |
