@@ -167,9 +167,12 @@ the plan and the specification without simulation.
        loading included, rather than the 17 s a process of the plan. The
        whole sign-off of miller_sky130 (13 corners, 30 mismatch samples and two planted
        faults) took 2 min 31 s on two cores, so four op-amp configurations fit in about
-       10 minutes. The SG13G2 rate is not measured yet.
-     - The budget is held in CI, which runs on two cores. The SG13G2 rate is measured with
-       miller_sg13g2 (issue 5).
+       10 minutes. In a run of .ci/run on a clean clone of commit 8a0e91b on two cores,
+       the sign-off of miller_sg13g2 (14 corners on the schematic, 30 mismatch samples and
+       two planted faults) spent 44 s on its rows and 34 s on its faults, side by side with
+       miller_sky130, and the whole run took 14 min 26 s.
+     - The budget is held in CI, which runs on two cores and signs both configurations off
+       side by side.
 
 4 Cases of the miller_sky130 review
 ===================================

@@ -216,7 +216,35 @@ half_miller_cap      every Cc unit's length halved     pm          34.1 deg at s
 uneven_load_mirror   xm4 with 19 fingers against 18    sys_offset  -2.7 to -3.6 mV, caught
 ===================  ================================  ==========  ==============================
 
-10 Limitations
+10 Predictions against ngspice
+==============================
+
+``leisize check designs/miller_sky130.tcl`` runs the written netlist at tt and compares each
+prediction that the sizing made without the wiring estimate. At commit 8a0e91b it gave the
+figures listed in the following table, where the device rows give the largest deviation
+over the instances.
+
+===========================  ===========  ==========  ==========  ==========
+Figure                       Predicted    ngspice     Deviation   Tolerance
+===========================  ===========  ==========  ==========  ==========
+first pole                   53.2 kHz     53.3 kHz    -0.3%       20%
+second pole                  284.6 MHz    306.4 MHz   -7.1%       20%
+ugf into 1 pF                149.4 MHz    159.6 MHz   -6.4%       10%
+input noise at 1 MHz         8.65         8.45        +2.3%       15%
+integrator noise, cf 6.3 pF  39.49        39.21       +0.7%       15%
+pm, cf 0.9 pF                89.4 deg     89.4 deg    +0.0 deg    5 deg
+pm, cf 6.3 pF                76.0 deg     75.4 deg    +0.6 deg    5 deg
+offset sigma                 0.807 mV     0.782 mV    +3.2%       25%
+gm, worst (xm2)              2.174 mS     2.308 mS    -5.8%       5%
+gds, worst (xm8)             0.816 uS     0.867 uS    -5.9%       20%
+===========================  ===========  ==========  ==========  ==========
+
+The gm of the input pair (xm1 and xm2) is predicted 5.7% and 5.8% low, outside its 5%
+tolerance, and is listed as a miss of the check and in signoff/pending. In ngspice the
+tail carries 257 uA against the 244 uA that the sizing predicts, so the pair's current and
+every gm of the first stage are read low. Every other prediction is within its tolerance.
+
+11 Limitations
 ==============
 
 Antenna and density rules are not run by the sign-off. CI extracts capacitance only
