@@ -621,9 +621,13 @@ proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {
             set loaded [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
                 [dict get $integrator rload] [dict get $integrator cload]]]
         }
-        lassign [::leisize::model::poles $loaded] p1 p2
-        dict set result p1_mhz [expr {$p1 / 1e6}]
-        dict set result p2_mhz [expr {$p2 / 1e6}]
+        # A response with no 135 deg of lag writes no poles, and leisize check then fails on
+        # them, rather than the sizing stopping without a design.
+        if {![catch {::leisize::model::poles $loaded} poles]} {
+            lassign $poles p1 p2
+            dict set result p1_mhz [expr {$p1 / 1e6}]
+            dict set result p2_mhz [expr {$p2 / 1e6}]
+        }
     }
     if {"ugf" in $what} {
         set bare [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \

@@ -179,7 +179,7 @@ test check-3.12 {the command prints its usage on --help} -body {
 
 # With a0 of 1000, f1 of 100 kHz and f2 of 200 MHz, and the output pole of rout (10 ohm)
 # and the 1 pF load at 15.9 GHz, the phase is 135 deg behind at the f where
-# atan(f/f1) + atan(f/f2) + atan(f/f3) = 135 deg, 196.6 MHz.
+# atan(f/f1) + atan(f/f2) + atan(f/f3) = 135 deg, 195.3 MHz.
 test check-4.1 {the poles read by the check deck against the hand calculation} -body {
     set cell [::leisize::test::macrocell poles {a0=1000 f1=100k f2=200meg}]
     set values [::leisize::check::common {kit sky130 vcm 0.9} {ibias 10e-6 rload 5e3 cload 1e-12} $cell]
@@ -282,3 +282,11 @@ foreach kit {sky130 sg13g2} {
         file exists [file join $::leisize::test::root build check miller_$kit.txt]
     } -result 1
 }
+
+test check-6.1 {a single-pole response writes no poles, and the check then fails on them} -body {
+    set system [::leisize::circuit::build {{v in 0 1.0} {gm out 0 in 0 1e-3} {g out 0 1e-6}
+        {c out 0 1e-12}}]
+    list [catch {::leisize::model::poles $system}] \
+         [catch {::leisize::check::predictions [file join $cases check_no_poles.tcl]} message] \
+         [string match "*no 'p1_mhz'*" $message]
+} -result {1 1 1}
