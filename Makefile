@@ -43,13 +43,23 @@ build/tables/stamp: $(TABLE_SOURCES) | setup
 # designs/ equal to these.
 SIZED := $(foreach kit,$(KITS),build/designs/miller_$(kit).tcl)
 
-size: setup tables $(SIZED)
+# A sizing for the tests' own integrator (twice rin, half the cf, a 2 pF load), which
+# tests/size.test reads. It runs beside the SG13G2 sizing under make -j2.
+CASES := build/tests/sizing/miller_sky130_high_r.tcl
+
+size: setup tables $(SIZED) $(CASES)
 
 build/designs/miller_%.tcl: build/tables/stamp designs/integrator.tcl $(wildcard leisize/*.tcl) \
 		leisize/decks/passives.spice $(wildcard signoff/*.toml)
 	@start=$$(date +%s); \
 	bin/leisize size $* miller -o $@ || exit 1; \
 	echo "size: miller_$* in $$(( $$(date +%s) - start )) s"
+
+build/tests/sizing/miller_sky130_high_r.tcl: build/tables/stamp tests/cases/integrator_high_r.tcl \
+		$(wildcard leisize/*.tcl) leisize/decks/passives.spice $(wildcard signoff/*.toml)
+	@start=$$(date +%s); \
+	bin/leisize size sky130 miller -i tests/cases/integrator_high_r.tcl -o $@ >$@.txt || exit 1; \
+	echo "size: miller_sky130 for tests/cases/integrator_high_r.tcl in $$(( $$(date +%s) - start )) s"
 
 # the committed sizing files, copied from the ones just written
 designs: size
@@ -82,7 +92,7 @@ signoff: setup
 # One run outside CI with parasitics "rc", at the corners where each row of miller_sky130 is
 # worst with "c". One openloop run takes minutes on the 20,000 resistors, so use make -j.
 RC_CORNERS_openloop   := sf_cold,slow_hot,sf_hot_high
-RC_CORNERS_integrator := slow_hot_low_rc
+RC_CORNERS_integrator := slow_hot_low_rc,slow_hot
 RC_CORNERS_noise      := fs_hot_high
 RC_CORNERS_offset     := tt,sf_cold
 RC_SAMPLES_offset     := 30

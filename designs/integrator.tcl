@@ -2,9 +2,13 @@
 # integrator.tcl  reference integrator and sizing targets
 # ---------------------------------------------------------------------------
 
+# cutoff holds the filter cutoff that each cf serves, at the two ends of the trim range.
+
 set integrator {
     rin     10e3
     cf      {0.9e-12 6.3e-12}
+
+    cutoff  {15e6    6e6}
     rload   5e3
     cload   1e-12
     ibias   10e-6
@@ -16,5 +20,6 @@ set integrator {
         pmcorner    fast_cold
         window      0.060
         zero        2.0
+        lag         15
     }
 }

@@ -11,14 +11,14 @@ set design {
     vcm       0.305
     ibias     1e-05
     devices {
-        pair   {w 64     l 0.6   nf 16}
-        tail   {w 144    l 0.5   nf 36}
-        sink   {w 56     l 2     nf 14}
+        pair   {w 56     l 0.6   nf 14}
+        tail   {w 128    l 0.5   nf 32}
+        sink   {w 52     l 2     nf 13}
         ncas   {w 8      l 0.5   nf 2}
         load   {w 16     l 0.7   nf 8}
         pcas   {w 32     l 0.5   nf 16}
-        second {w 80     l 0.25  nf 20}
-        sink2  {w 220    l 2     nf 55}
+        second {w 52     l 0.25  nf 13}
+        sink2  {w 140    l 2     nf 35}
         bias   {w 4      l 2     nf 1}
         pbias  {w 4      l 2     nf 1}
         pdiode {w 8      l 0.5   nf 2}
@@ -29,92 +29,93 @@ set design {
         pcdrop {w 2      l 1.6   nf 1}
         pcstack {w 4      l 0.5   nf 2}
     }
-    cc  {w 12.760 l 12.760 count 4}
-    rz  {w 1.0 l 3.435}
+    cc  {w 12.280 l 12.280 count 4}
+    rz  {w 1.0 l 4.220}
 
-    choice {pairgmid 12 pairl 0.6 tailunits 18 casunits 5 loadgmid 8 secondl 0.25 secondunits 55}
-    ceiling_db {{tt 53.35} {slow_hot 51.84} {slow_cold 53.13} {fast_cold 54.4} {sf_cold 52.91} {fs_cold 53.27} {sf_hot 51.77} {fs_hot 52.29} {sf_hot_high 53.04} {fs_hot_high 53.57} {fast_hot 52.2} {fast_hot_high 53.46} {slow_hot_low_rc 51.84} {fast_cold_high_rc 54.4}}
+    choice {pairgmid 12 pairl 0.6 tailunits 16 casunits 5 loadgmid 8 secondl 0.25 secondunits 35}
+    ceiling_db {{tt 53.35} {slow_hot 51.84} {slow_cold 53.13} {fast_cold 54.41} {sf_cold 52.91} {fs_cold 53.27} {sf_hot 51.77} {fs_hot 52.3} {sf_hot_high 53.04} {fs_hot_high 53.57} {fast_hot 52.2} {fast_hot_high 53.46} {slow_hot_low_rc 51.84} {fast_cold_high_rc 54.41}}
     window {
-        tt         {0.194 0.547}
-        slow_hot   {0.234 0.391}
-        slow_cold  {0.156 0.375}
-        fast_cold  {0.153 0.716}
+        tt         {0.194 0.550}
+        slow_hot   {0.234 0.394}
+        slow_cold  {0.156 0.372}
+        fast_cold  {0.153 0.719}
         sf_cold    {0.156 0.463}
         fs_cold    {0.153 0.416}
-        sf_hot     {0.231 0.463}
-        fs_hot     {0.231 0.409}
-        sf_hot_high {0.231 0.697}
-        fs_hot_high {0.231 0.644}
-        fast_hot   {0.228 0.484}
-        fast_hot_high {0.228 0.719}
-        slow_hot_low_rc {0.234 0.391}
-        fast_cold_high_rc {0.153 0.716}
+        sf_hot     {0.231 0.466}
+        fs_hot     {0.231 0.413}
+        sf_hot_high {0.231 0.700}
+        fs_hot_high {0.231 0.647}
+        fast_hot   {0.228 0.487}
+        fast_hot_high {0.228 0.722}
+        slow_hot_low_rc {0.234 0.394}
+        fast_cold_high_rc {0.153 0.719}
     }
     predicted {
-        tt         {gain_db 70.6 ugf_mhz 139.3 gain100 1.386 pm_deg {0.9p 76.71 6.3p 64.39} crossover_mhz {0.9p 101.4 6.3p 124.9} beta {0.9p 0.7135 6.3p 0.947} noise_nv 11.94 output_nv {resistors 31.9 opamp 32.04 total 45.21} idd_ma 0.8435}
-        slow_hot   {gain_db 64.21 ugf_mhz 111 gain100 1.101 pm_deg {0.9p 82.26 6.3p 71.04} crossover_mhz {0.9p 81.57 6.3p 99.42} beta {0.9p 0.7413 6.3p 0.9538} noise_nv 14.36 output_nv {resistors 29.99 opamp 32.55 total 44.26} idd_ma 0.8379}
-        slow_cold  {gain_db 67.39 ugf_mhz 150 gain100 1.397 pm_deg {0.9p 83.23 6.3p 72.54} crossover_mhz {0.9p 107 6.3p 133.3} beta {0.9p 0.7366 6.3p 0.9522} noise_nv 10.7 output_nv {resistors 24.54 opamp 24.74 total 34.85} idd_ma 0.8095}
-        fast_cold  {gain_db 74.37 ugf_mhz 170.2 gain100 1.783 pm_deg {0.9p 69.48 6.3p 55.8} crossover_mhz {0.9p 123.6 6.3p 153.2} beta {0.9p 0.6794 6.3p 0.938} noise_nv 9.456 output_nv {resistors 33.11 opamp 30.83 total 45.24} idd_ma 0.8479}
-        sf_cold    {gain_db 69.59 ugf_mhz 158 gain100 1.537 pm_deg {0.9p 77.5 6.3p 65.36} crossover_mhz {0.9p 113.2 6.3p 141.2} beta {0.9p 0.7081 6.3p 0.9454} noise_nv 10.14 output_nv {resistors 28.29 opamp 27.47 total 39.43} idd_ma 0.8188}
-        fs_cold    {gain_db 68.86 ugf_mhz 159 gain100 1.529 pm_deg {0.9p 79.1 6.3p 67.27} crossover_mhz {0.9p 113.8 6.3p 142} beta {0.9p 0.7138 6.3p 0.9468} noise_nv 10.48 output_nv {resistors 28.28 opamp 28.37 total 40.06} idd_ma 0.8302}
-        sf_hot     {gain_db 66.98 ugf_mhz 119.5 gain100 1.199 pm_deg {0.9p 77.78 6.3p 64.91} crossover_mhz {0.9p 87.03 6.3p 107} beta {0.9p 0.7134 6.3p 0.9474} noise_nv 13.72 output_nv {resistors 34.56 opamp 36.38 total 50.18} idd_ma 0.8458}
-        fs_hot     {gain_db 65.21 ugf_mhz 118.9 gain100 1.19 pm_deg {0.9p 78.75 6.3p 66.02} crossover_mhz {0.9p 86.79 6.3p 106.5} beta {0.9p 0.7185 6.3p 0.9487} noise_nv 14.13 output_nv {resistors 34.54 opamp 37.43 total 50.93} idd_ma 0.8561}
-        sf_hot_high {gain_db 70.04 ugf_mhz 122.9 gain100 1.24 pm_deg {0.9p 75.44 6.3p 62.57} crossover_mhz {0.9p 89.89 6.3p 110.2} beta {0.9p 0.7119 6.3p 0.9469} noise_nv 13.2 output_nv {resistors 34.6 opamp 35.04 total 49.24} idd_ma 0.8518}
-        fs_hot_high {gain_db 70.28 ugf_mhz 124 gain100 1.247 pm_deg {0.9p 76.33 6.3p 63.58} crossover_mhz {0.9p 91.03 6.3p 111.4} beta {0.9p 0.7172 6.3p 0.9482} noise_nv 13.54 output_nv {resistors 34.59 opamp 35.92 total 49.87} idd_ma 0.8623}
-        fast_hot   {gain_db 67.25 ugf_mhz 128.2 gain100 1.312 pm_deg {0.9p 74.37 6.3p 59.68} crossover_mhz {0.9p 92.18 6.3p 114.3} beta {0.9p 0.6867 6.3p 0.9409} noise_nv 13.5 output_nv {resistors 40.38 opamp 42.96 total 58.96} idd_ma 0.8642}
-        fast_hot_high {gain_db 69.78 ugf_mhz 130.2 gain100 1.346 pm_deg {0.9p 72.14 6.3p 57.45} crossover_mhz {0.9p 94.11 6.3p 116.4} beta {0.9p 0.6851 6.3p 0.9404} noise_nv 13.02 output_nv {resistors 40.42 opamp 41.47 total 57.91} idd_ma 0.8697}
-        slow_hot_low_rc {gain_db 64.21 ugf_mhz 120.3 gain100 1.222 pm_deg {0.9p 76.24 6.3p 61.17} crossover_mhz {0.9p 87.1 6.3p 107.6} beta {0.9p 0.6975 6.3p 0.944} noise_nv 14.36 output_nv {resistors 40.3 opamp 45.59 total 60.85} idd_ma 0.8379}
-        fast_cold_high_rc {gain_db 74.37 ugf_mhz 170.5 gain100 1.608 pm_deg {0.9p 76.67 6.3p 65.13} crossover_mhz {0.9p 122.3 6.3p 151.9} beta {0.9p 0.7233 6.3p 0.9488} noise_nv 9.456 output_nv {resistors 24.61 opamp 21.95 total 32.97} idd_ma 0.8479}
+        tt         {gain_db 68.47 ugf_mhz 140.2 gain100 1.389 pm_deg {0.9p 76.42 6.3p 64.81} crossover_mhz {0.9p 103.3 6.3p 122.9} beta {0.9p 0.7576 6.3p 0.9576} lag_deg {0.9p 7.677 6.3p 2.905} error_db {0.9p -1.177 6.3p -0.1502} noise_nv 12.98 output_nv {resistors 31.88 opamp 34.74 total 47.15} idd_ma 0.6296}
+        slow_hot   {gain_db 62.23 ugf_mhz 111 gain100 1.1 pm_deg {0.9p 81.84 6.3p 71.1} crossover_mhz {0.9p 82.08 6.3p 96.68} beta {0.9p 0.7819 6.3p 0.9631} lag_deg {0.9p 9.622 6.3p 3.763} error_db {0.9p -1.26 6.3p -0.1513} noise_nv 15.61 output_nv {resistors 29.97 opamp 35.27 total 46.29} idd_ma 0.6255}
+        slow_cold  {gain_db 65.39 ugf_mhz 153.1 gain100 1.41 pm_deg {0.9p 82.65 6.3p 72.49} crossover_mhz {0.9p 110 6.3p 132.1} beta {0.9p 0.7788 6.3p 0.9618} lag_deg {0.9p 7.835 6.3p 3.031} error_db {0.9p -1.076 6.3p -0.1323} noise_nv 11.64 output_nv {resistors 24.53 opamp 26.84 total 36.36} idd_ma 0.6015}
+        fast_cold  {gain_db 72.34 ugf_mhz 175.1 gain100 1.807 pm_deg {0.9p 69.41 6.3p 56.53} crossover_mhz {0.9p 129.4 6.3p 155.3} beta {0.9p 0.7274 6.3p 0.9504} lag_deg {0.9p 6.048 6.3p 2.2} error_db {0.9p -1.106 6.3p -0.1478} noise_nv 10.27 output_nv {resistors 33.1 opamp 33.42 total 47.04} idd_ma 0.6327}
+        sf_cold    {gain_db 67.53 ugf_mhz 160.4 gain100 1.546 pm_deg {0.9p 77.09 6.3p 65.69} crossover_mhz {0.9p 116.7 6.3p 140.3} beta {0.9p 0.7533 6.3p 0.9563} lag_deg {0.9p 7.035 6.3p 2.647} error_db {0.9p -1.103 6.3p -0.1424} noise_nv 11.03 output_nv {resistors 28.27 opamp 29.79 total 41.07} idd_ma 0.6091}
+        fs_cold    {gain_db 66.86 ugf_mhz 160.7 gain100 1.534 pm_deg {0.9p 78.61 6.3p 67.45} crossover_mhz {0.9p 116.7 6.3p 140.3} beta {0.9p 0.7583 6.3p 0.9575} lag_deg {0.9p 7.064 6.3p 2.678} error_db {0.9p -1.12 6.3p -0.145} noise_nv 11.4 output_nv {resistors 28.26 opamp 30.78 total 41.79} idd_ma 0.6175}
+        sf_hot     {gain_db 64.84 ugf_mhz 119.4 gain100 1.197 pm_deg {0.9p 77.43 6.3p 65.19} crossover_mhz {0.9p 88.05 6.3p 104.5} beta {0.9p 0.7569 6.3p 0.9579} lag_deg {0.9p 8.7 6.3p 3.313} error_db {0.9p -1.305 6.3p -0.1669} noise_nv 14.91 output_nv {resistors 34.53 opamp 39.42 total 52.41} idd_ma 0.6319}
+        fs_hot     {gain_db 63.22 ugf_mhz 118.5 gain100 1.185 pm_deg {0.9p 78.4 6.3p 66.23} crossover_mhz {0.9p 87.42 6.3p 103.6} beta {0.9p 0.7613 6.3p 0.9589} lag_deg {0.9p 8.769 6.3p 3.364} error_db {0.9p -1.327 6.3p -0.1709} noise_nv 15.35 output_nv {resistors 34.51 opamp 40.57 total 53.27} idd_ma 0.6396}
+        sf_hot_high {gain_db 67.86 ugf_mhz 123.8 gain100 1.247 pm_deg {0.9p 75.17 6.3p 62.97} crossover_mhz {0.9p 91.6 6.3p 108.5} beta {0.9p 0.7558 6.3p 0.9575} lag_deg {0.9p 8.371 6.3p 3.157} error_db {0.9p -1.241 6.3p -0.1568} noise_nv 14.33 output_nv {resistors 34.58 opamp 37.95 total 51.34} idd_ma 0.6375}
+        fs_hot_high {gain_db 68.1 ugf_mhz 124.3 gain100 1.248 pm_deg {0.9p 76.07 6.3p 64.02} crossover_mhz {0.9p 92.27 6.3p 109.1} beta {0.9p 0.7604 6.3p 0.9585} lag_deg {0.9p 8.374 6.3p 3.182} error_db {0.9p -1.255 6.3p -0.1587} noise_nv 14.71 output_nv {resistors 34.57 opamp 38.94 total 52.07} idd_ma 0.6454}
+        fast_hot   {gain_db 65.15 ugf_mhz 127.7 gain100 1.308 pm_deg {0.9p 74.03 6.3p 59.99} crossover_mhz {0.9p 93.52 6.3p 111.9} beta {0.9p 0.7324 6.3p 0.9526} lag_deg {0.9p 7.92 6.3p 2.952} error_db {0.9p -1.402 6.3p -0.1906} noise_nv 14.67 output_nv {resistors 40.35 opamp 46.56 total 61.61} idd_ma 0.6459}
+        fast_hot_high {gain_db 67.58 ugf_mhz 130.7 gain100 1.351 pm_deg {0.9p 71.84 6.3p 57.9} crossover_mhz {0.9p 96.25 6.3p 114.8} beta {0.9p 0.7311 6.3p 0.9522} lag_deg {0.9p 7.678 6.3p 2.834} error_db {0.9p -1.343 6.3p -0.1809} noise_nv 14.13 output_nv {resistors 40.39 opamp 44.91 total 60.4} idd_ma 0.6511}
+        slow_hot_low_rc {gain_db 62.23 ugf_mhz 119.2 gain100 1.212 pm_deg {0.9p 75.94 6.3p 61.5} crossover_mhz {0.9p 87.65 6.3p 104.6} beta {0.9p 0.7415 6.3p 0.9551} lag_deg {0.9p 8.437 6.3p 3.191} error_db {0.9p -1.509 6.3p -0.2067} noise_nv 15.61 output_nv {resistors 40.25 opamp 49.43 total 63.75} idd_ma 0.6255}
+        fast_cold_high_rc {gain_db 72.34 ugf_mhz 180.2 gain100 1.646 pm_deg {0.9p 76.05 6.3p 65.03} crossover_mhz {0.9p 129.7 6.3p 155.9} beta {0.9p 0.7675 6.3p 0.9591} lag_deg {0.9p 6.865 6.3p 2.591} error_db {0.9p -0.9233 6.3p -0.1112} noise_nv 10.27 output_nv {resistors 24.6 opamp 23.78 total 34.21} idd_ma 0.6327}
     }
     schematic {
-        tt         {gain_db 70.6 ugf_mhz 148.6 gain100 1.466 p1_mhz 0.04048 p2_mhz 341.9 pm_deg {0.9p 79.03 6.3p 68.13} crossover_mhz {0.9p 108.1 6.3p 131} beta {0.9p 0.7141 6.3p 0.947} noise_nv 11.94 output_nv {resistors 31.92 opamp 32.05 total 45.24} idd_ma 0.8435}
-        slow_hot   {gain_db 64.21 ugf_mhz 118.4 gain100 1.164 p1_mhz 0.06473 p2_mhz 329.5 pm_deg {0.9p 84.03 6.3p 73.88} crossover_mhz {0.9p 87.18 6.3p 104.7} beta {0.9p 0.7421 6.3p 0.9539} noise_nv 14.36 output_nv {resistors 30.02 opamp 32.56 total 44.29} idd_ma 0.8379}
-        slow_cold  {gain_db 67.39 ugf_mhz 159.8 gain100 1.467 p1_mhz 0.05526 p2_mhz 401.7 pm_deg {0.9p 85.11 6.3p 75.65} crossover_mhz {0.9p 114.2 6.3p 139.7} beta {0.9p 0.7371 6.3p 0.9522} noise_nv 10.7 output_nv {resistors 24.56 opamp 24.74 total 34.87} idd_ma 0.8095}
-        fast_cold  {gain_db 74.37 ugf_mhz 182.6 gain100 1.89 p1_mhz 0.03496 p2_mhz 348.7 pm_deg {0.9p 72.57 6.3p 60.69} crossover_mhz {0.9p 131.4 6.3p 160.7} beta {0.9p 0.68 6.3p 0.938} noise_nv 9.456 output_nv {resistors 33.14 opamp 30.84 total 45.27} idd_ma 0.8479}
-        sf_cold    {gain_db 69.59 ugf_mhz 168.6 gain100 1.62 p1_mhz 0.04969 p2_mhz 379.1 pm_deg {0.9p 79.7 6.3p 69.05} crossover_mhz {0.9p 120.5 6.3p 147.7} beta {0.9p 0.7086 6.3p 0.9454} noise_nv 10.14 output_nv {resistors 28.31 opamp 27.48 total 39.46} idd_ma 0.8188}
-        fs_cold    {gain_db 68.86 ugf_mhz 169.6 gain100 1.61 p1_mhz 0.05345 p2_mhz 391.9 pm_deg {0.9p 81.14 6.3p 70.69} crossover_mhz {0.9p 121.4 6.3p 148.8} beta {0.9p 0.7144 6.3p 0.9468} noise_nv 10.48 output_nv {resistors 28.3 opamp 28.39 total 40.09} idd_ma 0.8302}
-        sf_hot     {gain_db 66.98 ugf_mhz 127.5 gain100 1.272 p1_mhz 0.05398 p2_mhz 301.5 pm_deg {0.9p 79.75 6.3p 68.18} crossover_mhz {0.9p 92.93 6.3p 112.6} beta {0.9p 0.7144 6.3p 0.9474} noise_nv 13.72 output_nv {resistors 34.59 opamp 36.4 total 50.22} idd_ma 0.8458}
-        fs_hot     {gain_db 65.21 ugf_mhz 126.7 gain100 1.262 p1_mhz 0.0652 p2_mhz 309 pm_deg {0.9p 80.6 6.3p 69.07} crossover_mhz {0.9p 92.76 6.3p 112.2} beta {0.9p 0.7195 6.3p 0.9487} noise_nv 14.13 output_nv {resistors 34.58 opamp 37.45 total 50.97} idd_ma 0.8561}
-        sf_hot_high {gain_db 70.04 ugf_mhz 131.5 gain100 1.319 p1_mhz 0.03979 p2_mhz 295.3 pm_deg {0.9p 77.84 6.3p 66.35} crossover_mhz {0.9p 95.99 6.3p 116.1} beta {0.9p 0.7128 6.3p 0.9469} noise_nv 13.2 output_nv {resistors 34.63 opamp 35.06 total 49.28} idd_ma 0.8518}
-        fs_hot_high {gain_db 70.28 ugf_mhz 132.3 gain100 1.324 p1_mhz 0.03842 p2_mhz 303 pm_deg {0.9p 78.61 6.3p 67.24} crossover_mhz {0.9p 97.21 6.3p 117.2} beta {0.9p 0.718 6.3p 0.9482} noise_nv 13.54 output_nv {resistors 34.63 opamp 35.94 total 49.91} idd_ma 0.8623}
-        fast_hot   {gain_db 67.25 ugf_mhz 136.9 gain100 1.398 p1_mhz 0.05959 p2_mhz 269.2 pm_deg {0.9p 76.45 6.3p 63.2} crossover_mhz {0.9p 98.53 6.3p 120.4} beta {0.9p 0.6878 6.3p 0.9409} noise_nv 13.5 output_nv {resistors 40.43 opamp 43 total 59.02} idd_ma 0.8642}
-        fast_hot_high {gain_db 69.78 ugf_mhz 139.7 gain100 1.438 p1_mhz 0.04637 p2_mhz 259.5 pm_deg {0.9p 74.57 6.3p 61.39} crossover_mhz {0.9p 100.7 6.3p 122.8} beta {0.9p 0.6861 6.3p 0.9404} noise_nv 13.02 output_nv {resistors 40.47 opamp 41.5 total 57.97} idd_ma 0.8697}
-        slow_hot_low_rc {gain_db 64.21 ugf_mhz 128.4 gain100 1.302 p1_mhz 0.07826 p2_mhz 259.8 pm_deg {0.9p 77.97 6.3p 64.29} crossover_mhz {0.9p 93.35 6.3p 113.5} beta {0.9p 0.6988 6.3p 0.9441} noise_nv 14.36 output_nv {resistors 40.35 opamp 45.63 total 60.91} idd_ma 0.8379}
-        fast_cold_high_rc {gain_db 74.37 ugf_mhz 183.6 gain100 1.69 p1_mhz 0.02892 p2_mhz 413.4 pm_deg {0.9p 79.77 6.3p 70.01} crossover_mhz {0.9p 129.9 6.3p 158.7} beta {0.9p 0.7236 6.3p 0.9488} noise_nv 9.456 output_nv {resistors 24.63 opamp 21.95 total 32.99} idd_ma 0.8479}
+        tt         {gain_db 68.47 ugf_mhz 149.2 gain100 1.467 p1_mhz 0.05019 p2_mhz 306.4 pm_deg {0.9p 78.48 6.3p 68.06} crossover_mhz {0.9p 110.1 6.3p 129} beta {0.9p 0.7584 6.3p 0.9576} lag_deg {0.9p 7.181 6.3p 2.756} error_db {0.9p -1.132 6.3p -0.1447} noise_nv 12.98 output_nv {resistors 31.91 opamp 34.76 total 47.18} idd_ma 0.6296}
+        slow_hot   {gain_db 62.23 ugf_mhz 118.2 gain100 1.162 p1_mhz 0.07847 p2_mhz 297.2 pm_deg {0.9p 83.4 6.3p 73.6} crossover_mhz {0.9p 87.65 6.3p 101.9} beta {0.9p 0.7828 6.3p 0.9631} lag_deg {0.9p 9.019 6.3p 3.571} error_db {0.9p -1.211 6.3p -0.1463} noise_nv 15.61 output_nv {resistors 30 opamp 35.29 total 46.32} idd_ma 0.6255}
+        slow_cold  {gain_db 65.39 ugf_mhz 162.9 gain100 1.477 p1_mhz 0.06753 p2_mhz 367.1 pm_deg {0.9p 84.33 6.3p 75.28} crossover_mhz {0.9p 117.3 6.3p 138.4} beta {0.9p 0.7794 6.3p 0.9618} lag_deg {0.9p 7.359 6.3p 2.878} error_db {0.9p -1.031 6.3p -0.1273} noise_nv 11.64 output_nv {resistors 24.55 opamp 26.85 total 36.39} idd_ma 0.6015}
+        fast_cold  {gain_db 72.34 ugf_mhz 186.8 gain100 1.911 p1_mhz 0.04326 p2_mhz 311.2 pm_deg {0.9p 72.19 6.3p 60.92} crossover_mhz {0.9p 137.6 6.3p 162.6} beta {0.9p 0.728 6.3p 0.9504} lag_deg {0.9p 5.645 6.3p 2.086} error_db {0.9p -1.063 6.3p -0.1421} noise_nv 10.27 output_nv {resistors 33.13 opamp 33.44 total 47.07} idd_ma 0.6327}
+        sf_cold    {gain_db 67.53 ugf_mhz 170.7 gain100 1.628 p1_mhz 0.06133 p2_mhz 343.2 pm_deg {0.9p 79.06 6.3p 68.92} crossover_mhz {0.9p 124.3 6.3p 147} beta {0.9p 0.7539 6.3p 0.9563} lag_deg {0.9p 6.59 6.3p 2.512} error_db {0.9p -1.059 6.3p -0.1369} noise_nv 11.03 output_nv {resistors 28.3 opamp 29.81 total 41.1} idd_ma 0.6091}
+        fs_cold    {gain_db 66.86 ugf_mhz 170.9 gain100 1.614 p1_mhz 0.06538 p2_mhz 354.5 pm_deg {0.9p 80.45 6.3p 70.47} crossover_mhz {0.9p 124.4 6.3p 147.2} beta {0.9p 0.7589 6.3p 0.9575} lag_deg {0.9p 6.619 6.3p 2.541} error_db {0.9p -1.074 6.3p -0.1393} noise_nv 11.4 output_nv {resistors 28.29 opamp 30.8 total 41.82} idd_ma 0.6175}
+        sf_hot     {gain_db 64.84 ugf_mhz 127.1 gain100 1.268 p1_mhz 0.0668 p2_mhz 269.4 pm_deg {0.9p 79.16 6.3p 68.03} crossover_mhz {0.9p 93.94 6.3p 110} beta {0.9p 0.758 6.3p 0.9579} lag_deg {0.9p 8.133 6.3p 3.143} error_db {0.9p -1.255 6.3p -0.1611} noise_nv 14.91 output_nv {resistors 34.57 opamp 39.45 total 52.45} idd_ma 0.6319}
+        fs_hot     {gain_db 63.22 ugf_mhz 125.9 gain100 1.255 p1_mhz 0.07925 p2_mhz 275 pm_deg {0.9p 79.99 6.3p 68.91} crossover_mhz {0.9p 93.43 6.3p 109.2} beta {0.9p 0.7624 6.3p 0.9589} lag_deg {0.9p 8.198 6.3p 3.19} error_db {0.9p -1.276 6.3p -0.1649} noise_nv 15.35 output_nv {resistors 34.55 opamp 40.6 total 53.32} idd_ma 0.6396}
+        sf_hot_high {gain_db 67.86 ugf_mhz 132 gain100 1.323 p1_mhz 0.04956 p2_mhz 264.6 pm_deg {0.9p 77.28 6.3p 66.29} crossover_mhz {0.9p 97.73 6.3p 114.2} beta {0.9p 0.7568 6.3p 0.9575} lag_deg {0.9p 7.819 6.3p 2.994} error_db {0.9p -1.195 6.3p -0.1515} noise_nv 14.33 output_nv {resistors 34.61 opamp 37.97 total 51.38} idd_ma 0.6375}
+        fs_hot_high {gain_db 68.1 ugf_mhz 132.2 gain100 1.322 p1_mhz 0.04781 p2_mhz 270.6 pm_deg {0.9p 78.06 6.3p 67.17} crossover_mhz {0.9p 98.44 6.3p 114.8} beta {0.9p 0.7613 6.3p 0.9585} lag_deg {0.9p 7.824 6.3p 3.018} error_db {0.9p -1.208 6.3p -0.1532} noise_nv 14.71 output_nv {resistors 34.61 opamp 38.96 total 52.11} idd_ma 0.6454}
+        fast_hot   {gain_db 65.15 ugf_mhz 136 gain100 1.391 p1_mhz 0.07342 p2_mhz 237.9 pm_deg {0.9p 75.85 6.3p 63.1} crossover_mhz {0.9p 99.87 6.3p 117.8} beta {0.9p 0.7337 6.3p 0.9526} lag_deg {0.9p 7.381 6.3p 2.797} error_db {0.9p -1.348 6.3p -0.1836} noise_nv 14.67 output_nv {resistors 40.39 opamp 46.6 total 61.67} idd_ma 0.6459}
+        fast_hot_high {gain_db 67.58 ugf_mhz 139.7 gain100 1.439 p1_mhz 0.05806 p2_mhz 230.9 pm_deg {0.9p 74.01 6.3p 61.39} crossover_mhz {0.9p 102.8 6.3p 121.1} beta {0.9p 0.7323 6.3p 0.9522} lag_deg {0.9p 7.15 6.3p 2.685} error_db {0.9p -1.293 6.3p -0.1744} noise_nv 14.13 output_nv {resistors 40.44 opamp 44.94 total 60.46} idd_ma 0.6511}
+        slow_hot_low_rc {gain_db 62.23 ugf_mhz 126.9 gain100 1.29 p1_mhz 0.09496 p2_mhz 228.1 pm_deg {0.9p 77.43 6.3p 64.22} crossover_mhz {0.9p 93.86 6.3p 110.4} beta {0.9p 0.7431 6.3p 0.9552} lag_deg {0.9p 7.861 6.3p 3.023} error_db {0.9p -1.451 6.3p -0.1991} noise_nv 15.61 output_nv {resistors 40.31 opamp 49.48 total 63.82} idd_ma 0.6255}
+        fast_cold_high_rc {gain_db 72.34 ugf_mhz 193.1 gain100 1.725 p1_mhz 0.03572 p2_mhz 376.5 pm_deg {0.9p 78.97 6.3p 69.51} crossover_mhz {0.9p 137.4 6.3p 162.6} beta {0.9p 0.7678 6.3p 0.9591} lag_deg {0.9p 6.442 6.3p 2.46} error_db {0.9p -0.8873 6.3p -0.1072} noise_nv 10.27 output_nv {resistors 24.62 opamp 23.78 total 34.23} idd_ma 0.6327}
     }
     operating {
-        pair    {id 9.731e-05 gm 0.001108 gds 1.115e-05}
-        tail    {id 0.0001946 gm 0.002504 gds 3.842e-05}
-        sink    {id 0.0001332 gm 0.001405 gds 5.721e-05}
-        ncas    {id 3.584e-05 gm 0.0004806 gds 2.449e-05}
-        load    {id 3.585e-05 gm 0.0003196 gds 7.922e-06}
-        pcas    {id 3.623e-05 gm 0.0004853 gds 1.246e-05}
-        second  {id 0.0005352 gm 0.004722 gds 8.218e-05}
-        sink2   {id 0.0005352 gm 0.005614 gds 0.000201}
-        bias    {id 9.999e-06 gm 0.000104 gds 3.336e-06}
+        pair    {id 8.656e-05 gm 0.0009972 gds 1.031e-05}
+        tail    {id 0.0001731 gm 0.002227 gds 3.387e-05}
+        sink    {id 0.0001235 gm 0.001303 gds 5.372e-05}
+        ncas    {id 3.698e-05 gm 0.0004907 gds 2.484e-05}
+        load    {id 3.698e-05 gm 0.0003328 gds 8.835e-06}
+        pcas    {id 3.734e-05 gm 0.0004955 gds 1.238e-05}
+        second  {id 0.0003406 gm 0.003032 gds 5.255e-05}
+        sink2   {id 0.0003406 gm 0.003573 gds 0.0001279}
+        bias    {id 9.999e-06 gm 0.000104 gds 3.337e-06}
         pbias   {id 1.096e-05 gm 0.0001102 gds 2.469e-06}
-        pdiode  {id 1.096e-05 gm 0.0001409 gds 1.791e-06}
+        pdiode  {id 1.096e-05 gm 0.0001409 gds 1.792e-06}
         ncbias  {id 1.108e-05 gm 0.0001424 gds 1.556e-06}
-        ncstack {id 1.043e-05 gm 0.0001674 gds 8.71e-06}
-        ncdrop  {id 1.108e-05 gm 3.897e-05 gds 1.709e-05}
-        pcbias  {id 9.902e-06 gm 0.0001033 gds 3.447e-06}
-        pcdrop  {id 9.902e-06 gm 2.884e-05 gds 1.827e-05}
-        pcstack {id 1.01e-05 gm 0.0001008 gds 1.302e-06}
+        ncstack {id 1.042e-05 gm 0.0001675 gds 8.701e-06}
+        ncdrop  {id 1.108e-05 gm 3.897e-05 gds 1.708e-05}
+        pcbias  {id 9.937e-06 gm 0.0001035 gds 3.408e-06}
+        pcdrop  {id 9.938e-06 gm 2.945e-05 gds 1.94e-05}
+        pcstack {id 1.013e-05 gm 0.000101 gds 1.309e-06}
     }
-    offset_mv 0.8819
+    offset_mv 0.9507
     skipped   0
     misses {
-        {pm {fast_cold cf 6.3p} value 55.8 min 60 margin -7.0%}
-        {pm {fast_hot cf 6.3p} value 59.68 min 60 margin -0.5%}
-        {pm {fast_hot_high cf 6.3p} value 57.45 min 60 margin -4.3%}
-        {noise {slow_hot} value 14.36 max 12 margin -19.7%}
-        {noise {sf_hot} value 13.72 max 12 margin -14.4%}
-        {noise {fs_hot} value 14.13 max 12 margin -17.7%}
-        {noise {sf_hot_high} value 13.2 max 12 margin -10.0%}
-        {noise {fs_hot_high} value 13.54 max 12 margin -12.8%}
-        {noise {fast_hot} value 13.5 max 12 margin -12.5%}
-        {noise {fast_hot_high} value 13.02 max 12 margin -8.5%}
-        {noise {slow_hot_low_rc} value 14.36 max 12 margin -19.7%}
-        {pmtarget {fast_cold cf 6.3p} value 55.8 min 63 margin -11.4%}
+        {pm {fast_cold cf 6.3p} value 56.53 min 60 margin -5.8%}
+        {pm {fast_hot cf 6.3p} value 59.99 min 60 margin -0.0%}
+        {pm {fast_hot_high cf 6.3p} value 57.9 min 60 margin -3.5%}
+        {noise {tt} value 12.98 max 12 margin -8.2%}
+        {noise {slow_hot} value 15.61 max 12 margin -30.1%}
+        {noise {sf_hot} value 14.91 max 12 margin -24.3%}
+        {noise {fs_hot} value 15.35 max 12 margin -28.0%}
+        {noise {sf_hot_high} value 14.33 max 12 margin -19.4%}
+        {noise {fs_hot_high} value 14.71 max 12 margin -22.6%}
+        {noise {fast_hot} value 14.67 max 12 margin -22.2%}
+        {noise {fast_hot_high} value 14.13 max 12 margin -17.7%}
+        {noise {slow_hot_low_rc} value 15.61 max 12 margin -30.1%}
+        {pmtarget {fast_cold cf 6.3p} value 56.53 min 63 margin -10.3%}
     }
 }

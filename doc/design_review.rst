@@ -246,6 +246,16 @@ in the datasheet "leisize gm/ID tables and Pelgrom coefficients".
        junction to cdd, as the kit dict gives them
      - both models leave the overlaps out of their cgg, which alone sits 8.6% (BSIM4) and
        14% (PSP) below the terminal figure; tests/sweep.test (sweep-5.2 to sweep-5.5)
+   * - 4
+     - between grid lengths each column interpolated in its near-linear variable
+     - the curves around a point are first lined up on their threshold (the VGS of 100 nA
+       per square, interpolated in 1/L and in sqrt(0.8 V + VSB)), and then each column is
+       interpolated, currents, conductances and noise as log values over log L and the
+       capacitances linearly in L
+     - per column alone, the SG13G2 nmos still read ID 14% low in weak inversion at
+       0.35 um, because the threshold moves tens of mV from one grid length to the next;
+       tests/lookup.test (lookup-2.1 to lookup-2.4) with its listed misses, and
+       tests/table.test (section 4) on synthetic tables
 
 6 Changes to the plan in leisize size
 =====================================
@@ -318,20 +328,45 @@ the part is not built, the row names the issue that builds it.
      - Coverage
    * - 13
      - Beta is computed but nothing holds it
-     - the integrator's phase lag at the cutoff of each cf, sized and signed off
-     - not built yet (issue 16)
+     - the integrator file carries the cutoff that each cf serves (15 MHz at 0.9 pF, 6 MHz
+       at 6.3 pF) and a lag target of 15 deg; leisize size computes the lag, the gain error
+       and the loop crossover at both cf at every corner, writes and prints them, and ranks
+       a design over the target as a miss; the integrator bench prints lag_deg and
+       gain_error_db, and the own row int_lag (at most 15 deg) holds the lag at every corner
+       and both cf
+     - the int_lag row of signoff/miller_sky130.toml on the extracted layout and of
+       signoff/miller_sg13g2.toml on the schematic; tests/size.test (size-7.5) sizes for
+       tests/cases/integrator_high_r.tcl (twice rin, half the cf, a 2 pF load) in
+       ``make size`` and holds the lag target or its listed miss at every corner;
+       tests/benches.test (bench-6.1 to bench-6.5) holds the bench's lag and gain error to
+       the finite-GBW integrator formula on a one-pole macromodel
    * - 14
      - Rows judged on the integrator's load
-     - rows on the specification's loads
-     - not built yet (issue 16)
+     - the gain is computed into 5 kohm and 1 pF, and the unity-gain frequency and the gain
+       at 100 MHz into 1 pF, whatever the integrator's load; leisize check drives its
+       openloop and noise decks with the same loads
+     - tests/size.test (size-8.6) evaluates one design with an integrator load of 3 pF and
+       of 1 pF, and finds the gain, the unity-gain frequency and the gain at 100 MHz equal
+       and the loop crossover and lag moved
    * - 15
      - A value in the wrong unit makes a silent design
-     - plausible ranges for every value of the integrator file
-     - not built yet (issue 16)
+     - every value of the integrator file is held to a range (resistors 100 ohm to 10 Mohm,
+       capacitors 10 fF to 100 pF, ibias 100 nA to 1 mA, cutoffs 1 MHz to 100 MHz, and the
+       targets), and a value outside stops the sizing with the key, the value and the range
+     - tests/size.test: size-3.11 reads cf of 0.5 and 3 (tests/cases/integrator_bare_pf.tcl)
+       and fails with the range named; size-3.12 holds a value just inside and just past
+       both bounds of every range; size-3.13 finds no sizing file written
    * - 16
      - Lookups between grid lengths read ID and gm low
-     - each column interpolated in its near-linear variable, or more lengths
-     - not built yet (issue 16)
+     - the curves are lined up on their threshold, and each column is interpolated in its
+       near-linear variable (log values over log L for currents, conductances and noise,
+       linear in L for capacitances); table::at and table::point share one rule
+     - tests/lookup.test holds the lookup against the models' operating point at 36 points
+       midway between grid lengths for each of the four devices, and lists each point past
+       its bound as a miss: SG13G2 meets the bounds from 0.35 um up, SKY130 misses below
+       0.5 um, where its models are binned, and at some weak-inversion points above (pending
+       row leisize:lookup); a denser grid was tried and is described in the datasheet
+       "leisize gm/ID tables and Pelgrom coefficients", section 6
    * - 17
      - The search cannot reach a passing SG13G2 design
      - pair length a knob, Cc and Rz searched together, ranking by the sum of misses
@@ -339,8 +374,12 @@ the part is not built, the row names the issue that builds it.
        present design's misses (noise at every corner at 85 C, 14.1 nV/rtHz at worst)
    * - 18
      - A loop target defined two ways
-     - the loop-gain rule dropped, the lag from the closed-loop response kept
-     - not built yet (issue 16)
+     - the loop-gain rule is dropped, and the lag from the closed-loop response driven
+       through rin is the one target, in the sizing and in the bench
+     - tests/size.test (size-1.9, size-1.10) holds the model's lag and gain error to the
+       finite-GBW integrator formula on a one-pole op-amp with a known input capacitance,
+       and tests/benches.test (bench-6.1, bench-6.2, bench-6.5) does the same for the
+       bench on both kits, where bench-6.3 reads a lead as a negative lag; the int_lag row
    * - 19
      - The check compares layout estimates with a schematic
      - leisize size writes a second set of predictions without the wiring estimate

@@ -103,8 +103,8 @@ proc ::leisize::check::common {design integrator cell {variation nominal}} {
         VDD    [::leisize::kit::get $kit vdd] \
         VCM    [dict get $design vcm] \
         IBIAS  [dict get $integrator ibias] \
-        RLOAD  [dict get $integrator rload] \
-        CLOAD  [dict get $integrator cload]]
+        RLOAD  [dict get $::leisize::size::loads rload] \
+        CLOAD  [dict get $::leisize::size::loads cload]]
 }
 
 # the operating-point lines that echo gm and gds of every instance of xdut

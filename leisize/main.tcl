@@ -54,10 +54,12 @@ or unparsed figure, or an ngspice error ends it with an error.
 Sizes the op-amp for the reference integrator (default designs/integrator.tcl) from the
 tables of leisize sweep, at every corner of signoff/TOPOLOGY_KIT.limits.toml, and writes
 the sizing file with its predicted figures and misses (default designs/TOPOLOGY_KIT.tcl).
-A gain-ceiling check from the tables picks the first stage. The best design found is
-always written, ranked by the rows in the order of the limits table, and each missed check
-is printed with its margin. Only a tool fault (an unknown kit, a missing or garbled table,
-an ngspice error) ends it with an error.
+A gain-ceiling check from the tables picks the first stage. The rows are judged on the
+specification's loads, and the integrator's phase lag at the cutoff that each cf serves is
+held to the integrator file's target. The best design found is always written, ranked by
+the rows in the order of the limits table, and each missed check is printed with its
+margin. Only a tool fault (an unknown kit, a missing or garbled table, an ngspice error, a
+value of the integrator file outside its range) ends it with an error.
 
   -o OUT          sizing file to write
   -i INTEGRATOR   reference integrator and sizing targets}

@@ -207,12 +207,12 @@ proc ::leisize::model::integrator {topology ops compensation parts run} {
     return $elements
 }
 
-# The op-amp in the integrator with its output named x, cf from inn to the node far, and
-# rin, cpar, rload and cload from parts
-proc ::leisize::model::closed {topology ops compensation parts far} {
+# The op-amp in the integrator with its output named x, cf from inn to the node far, rin
+# from inn to the node source, and cpar, rload and cload from parts
+proc ::leisize::model::closed {topology ops compensation parts far {source ref}} {
     dict with parts {}
     set elements [opamp $topology $ops $compensation {inp ref out x}]
-    lappend elements [list g inn ref [expr {1.0 / $rin}]] [list c inn ref $cpar] \
+    lappend elements [list g inn $source [expr {1.0 / $rin}]] [list c inn ref $cpar] \
         [list c inn $far $cf] [list g x ref [expr {1.0 / $rload}]] [list c x ref $cload]
     return $elements
 }
@@ -287,6 +287,20 @@ proc ::leisize::model::margin {topology ops compensation parts} {
         set phase [expr {$phase + 360.0}]
     }
     return [dict create pm [expr {180.0 + $phase}] frequency $f]
+}
+
+# The closed integrator driven through rin against the ideal -1/(s rin cf) at a frequency:
+# the phase lag in degrees (a lead is negative) and the gain error in dB
+proc ::leisize::model::response {topology ops compensation parts frequency} {
+    set elements [closed $topology $ops $compensation $parts x in]
+    lappend elements {v in ref 1.0}
+    set h [::leisize::circuit::node [::leisize::circuit::solve [::leisize::circuit::build $elements] \
+        $frequency] x]
+    set scale [expr {2.0 * acos(-1) * $frequency * [dict get $parts rin] * [dict get $parts cf]}]
+    lassign $h re im
+    set ratio [list [expr {$im * $scale}] [expr {-$re * $scale}]]
+    return [dict create lag [expr {-[::leisize::circuit::phase $ratio]}] \
+        error [expr {20.0 * log10([::leisize::circuit::magnitude $ratio])}]]
 }
 
 proc ::leisize::model::loopmagnitude {voltage current frequency} {

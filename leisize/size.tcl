@@ -71,26 +71,59 @@ namespace eval ::leisize::size {
 
     # rows that a sizing checks, in the order of the limits table, and the figure of each
     variable figures {gain gain_db ugf ugf_mhz pm pm_deg noise noise_nv idd idd_ma offset offset_mv}
+
+    # The loads of the specification's open-loop rows. The integrator's own load enters only
+    # its loop, its lag and its output noise.
+    variable loads {rload 5e3 cload 1e-12}
+
+    # plausible range of every value of the integrator file, so that a value in the wrong
+    # unit stops the sizing
+    variable ranges {
+        rin      {100     10e6    ohm}
+        rload    {100     10e6    ohm}
+        cf       {10e-15  100e-12 F}
+        cload    {10e-15  100e-12 F}
+        ibias    {100e-9  1e-3    A}
+        cutoff   {1e6     100e6   Hz}
+        gain100  {1       10      {}}
+        pm       {30      90      deg}
+        lag      {0.1     45      deg}
+        window   {0.001   1       V}
+        zero     {0.5     10      {}}
+    }
 }
 
 # ==== inputs ================================================================
 
 proc ::leisize::size::integrator {path} {
+    variable ranges
     set integrator [::leisize::sizing::readdict $path integrator "integrator file"]
-    foreach key {rin cf rload cload ibias} {
+    foreach key {rin cf cutoff rload cload ibias} {
         if {![dict exists $integrator $key]} {
             error "integrator file $path: missing key '$key'"
         }
-        foreach value [dict get $integrator $key] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "integrator file $path: '$key' holds '$value', not a positive number"
-            }
-        }
     }
-    foreach key {gain100 slow pm pmcorner window zero} {
+    foreach key {gain100 slow pm pmcorner window zero lag} {
         if {![dict exists $integrator targets $key]} {
             error "integrator file $path: missing key 'targets $key'"
         }
+    }
+    foreach key {rin cf cutoff rload cload ibias targets.gain100 targets.pm targets.lag
+            targets.window targets.zero} {
+        set name [lindex [split $key .] end]
+        lassign [dict get $ranges $name] low high unit
+        foreach value [dict get $integrator {*}[split $key .]] {
+            if {![string is double -strict $value]} {
+                error "integrator file $path: '[string map {. { }} $key]' holds '$value', not a number"
+            }
+            if {$value < $low || $value > $high} {
+                error "integrator file $path: '[string map {. { }} $key]' holds $value, outside\
+                    $low to $high[expr {$unit eq {} ? {} : " $unit"}]"
+            }
+        }
+    }
+    if {[llength [dict get $integrator cutoff]] != [llength [dict get $integrator cf]]} {
+        error "integrator file $path: 'cutoff' needs one frequency for each value of 'cf'"
     }
     return $integrator
 }
@@ -175,15 +208,16 @@ proc ::leisize::size::context {kit topology integratorpath {folder signoff}} {
         set fit [file join build tables $kit pelgrom.tsv]
         dict set context pelgrom $polarity [::leisize::pelgrom::load $fit $device]
     }
-    dict set context passives [passives $kit $corners]
+    dict set context passives [passives $kit $corners [file rootname [file tail $integratorpath]]]
     return $context
 }
 
-# one ngspice run of the passives deck for each corner
-proc ::leisize::size::passives {kit corners} {
+# One ngspice run of the passives deck for each corner. The folders are named after the
+# integrator file too, so that two sizings of one kit can run side by side.
+proc ::leisize::size::passives {kit corners name} {
     set jobs {}
     foreach corner $corners {
-        set folder [file join build runs size $kit passives_[dict get $corner name]]
+        set folder [file join build runs size $kit $name passives_[dict get $corner name]]
         ::leisize::spice::folder $kit $folder [::leisize::passives::deck $kit $corner]
         lappend jobs [dict create folder $folder kit $kit]
     }
@@ -301,7 +335,8 @@ proc ::leisize::size::window {context design corner gainlimit} {
 }
 
 proc ::leisize::size::windowplain {context design corner gainlimit} {
-    set rload [dict get $context integrator rload]
+    variable loads
+    set rload [dict get $loads rload]
     set vdd [dict get $corner vdd]
 
     # lower edge, from the tail's saturation voltage at its own bias
@@ -488,9 +523,9 @@ proc ::leisize::size::drain {table w l id vgs vsb} {
 
 # DC gain into rload from the small-signal model, for a topology without a closed form
 proc ::leisize::size::modelgain {context design ops} {
+    variable loads
     set system [::leisize::circuit::build [::leisize::model::openloop \
-        [::leisize::netlist::variant $design] $ops {cc 1e-12 rz 1e3} \
-        [dict get $context integrator rload] [dict get $context integrator cload]]]
+        [::leisize::netlist::variant $design] $ops {cc 1e-12 rz 1e3} {*}[dict values $loads]]]
     return [expr {20.0 * log10([::leisize::model::gain $system 10.0])}]
 }
 
@@ -595,6 +630,7 @@ proc ::leisize::size::parts {context corner cf} {
 # Every figure of one corner. What names the figures to compute: any of gain ugf pm noise
 # poles. With wiring 0 the cell is taken as a schematic, without the wiring estimate.
 proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {wiring 1}} {
+    variable loads
     set topology [::leisize::netlist::variant $design]
     set integrator [dict get $context integrator]
     set point [operating $context $design $corner [dict get $design vcm]]
@@ -605,13 +641,13 @@ proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {
 
     if {"gain" in $what} {
         set loaded [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
-            [dict get $integrator rload] [dict get $integrator cload]]]
+            {*}[dict values $loads]]]
         dict set result gain_db [expr {20.0 * log10([::leisize::model::gain $loaded 10.0])}]
     }
     if {"noise" in $what} {
         if {![info exists loaded]} {
             set loaded [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
-                [dict get $integrator rload] [dict get $integrator cload]]]
+                {*}[dict values $loads]]]
         }
         set sources [::leisize::model::sources $topology $ops {inn ref}]
         dict set result noise_nv [expr {[::leisize::model::noise $loaded $sources 1e6] * 1e9}]
@@ -619,7 +655,7 @@ proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {
     if {"poles" in $what} {
         if {![info exists loaded]} {
             set loaded [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
-                [dict get $integrator rload] [dict get $integrator cload]]]
+                {*}[dict values $loads]]]
         }
         # A response with no 135 deg of lag writes no poles, and leisize check then fails on
         # them, rather than the sizing stopping without a design.
@@ -631,7 +667,7 @@ proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {
     }
     if {"ugf" in $what} {
         set bare [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
-            0 [dict get $integrator cload]]]
+            0 [dict get $loads cload]]]
         if {[catch {::leisize::model::ugf $bare} ugf]} {
             set ugf 0.0
         }
@@ -640,9 +676,13 @@ proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {
     }
     if {"pm" in $what} {
         set cin [dict get $ops pair cgg]
-        foreach cf [dict get $integrator cf] {
+        foreach cf [dict get $integrator cf] cutoff [dict get $integrator cutoff] {
             set parts [parts $context $corner $cf]
             set key [cfname $cf]
+            set response [::leisize::model::response $topology $ops $comp $parts $cutoff]
+            dict set result lag_deg $key [dict get $response lag]
+            dict set result error_db $key [dict get $response error]
+
             # a loop that never falls through 0 dB has no margin to offer
             if {[catch {::leisize::model::margin $topology $ops $comp $parts} margin]} {
                 dict set result pm_deg $key 0.0
@@ -841,6 +881,7 @@ proc ::leisize::size::choices {first {stage full}} {
 # nulling zero above its floor. Returns the design and that phase margin.
 proc ::leisize::size::compensate {context design} {
     variable grids
+    variable loads
     set grid [dict get $grids [dict get $context first]]
     set integrator [dict get $context integrator]
     set topology [::leisize::netlist::variant $design]
@@ -882,7 +923,7 @@ proc ::leisize::size::compensate {context design} {
                 lassign $pair corner ops
                 set comp [compensation $context $trial $corner]
                 set system [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
-                    0 [dict get $integrator cload]]]
+                    0 [dict get $loads cload]]]
                 if {[::leisize::model::gain $system 100e6] < [dict get $targets gain100]} {
                     set holds 0
                     break
@@ -992,6 +1033,11 @@ proc ::leisize::size::checks {context evaluation} {
         }
     }
     dict for {corner values} [dict get $evaluation corners] {
+        if {[dict exists $values lag_deg]} {
+            dict for {cf value} [dict get $values lag_deg] {
+                lappend checks [check lag "$corner cf $cf" $value max [dict get $targets lag]]
+            }
+        }
         if {$corner in [dict get $targets slow] && [dict exists $values gain100]} {
             lappend checks [check gain100 $corner [dict get $values gain100] min [dict get $targets gain100]]
         }
@@ -1008,7 +1054,7 @@ proc ::leisize::size::checks {context evaluation} {
 # 100 MHz on its target, so the targets would tie every design on a margin near 0.
 proc ::leisize::size::key {checks} {
     set key {}
-    foreach name {window gain ugf pm noise idd offset gain100 pmtarget} {
+    foreach name {window gain ugf pm noise idd offset lag gain100 pmtarget} {
         set mine [lmap check $checks {
             if {[dict get $check row] ne $name} continue
             set check
@@ -1256,7 +1302,8 @@ proc ::leisize::size::ceiling {context corner} {
     set n [dict get $context tables $name nmos]
     set p [dict get $context tables $name pmos]
     set vdd [dict get $corner vdd]
-    set rload [dict get $context integrator rload]
+    variable loads
+    set rload [dict get $loads rload]
     set ibias [dict get $context integrator ibias]
     set budget [dict get [lsearch -inline -index 1 [dict get $context rows] idd] max]
     set knobs [dict get $grid knobs]
@@ -1335,12 +1382,13 @@ proc ::leisize::size::number {value} {
 
 proc ::leisize::size::figures {values} {
     set words {}
-    foreach key {gain_db ugf_mhz gain100 p1_mhz p2_mhz pm_deg crossover_mhz beta noise_nv output_nv idd_ma} {
+    foreach key {gain_db ugf_mhz gain100 p1_mhz p2_mhz pm_deg crossover_mhz beta lag_deg error_db
+            noise_nv output_nv idd_ma} {
         if {![dict exists $values $key]} {
             continue
         }
         set value [dict get $values $key]
-        if {$key in {pm_deg crossover_mhz beta output_nv}} {
+        if {$key in {pm_deg crossover_mhz beta lag_deg error_db output_nv}} {
             set value [list {*}[concat {*}[lmap {cf v} $value {list $cf [number $v]}]]]
         } else {
             set value [number $value]
@@ -1451,12 +1499,15 @@ proc ::leisize::size::report {context evaluation} {
     lappend lines [format "window %.3f V to %.3f V, %.0f mV wide" [dict get $window low] \
         [dict get $window high] [expr {[dict get $window width] * 1e3}]]
     set cfs [lmap cf [dict get $context integrator cf] {cfname $cf}]
-    lappend lines [format "%-17s %8s %8s %8s %8s %8s %8s %8s %8s %8s" corner gain_dB ugf_MHz \
-        "pm [lindex $cfs 0]" "pm [lindex $cfs end]" beta noise_nV out_nV idd_mA window_V]
+    lassign [list [lindex $cfs 0] [lindex $cfs end]] small large
+    lappend lines [format "%-17s %8s %8s %8s %8s %8s %8s %8s %8s %8s %8s %8s %8s %8s" corner \
+        gain_dB ugf_MHz "pm $small" "pm $large" "beta $small" "xo $small" "lag $small" "lag $large" \
+        "err $small" noise_nV out_nV idd_mA window_V]
     dict for {corner values} [dict get $evaluation corners] {
         set row [format %-17s $corner]
-        foreach key [list gain_db ugf_mhz "pm_deg [lindex $cfs 0]" "pm_deg [lindex $cfs end]" \
-                "beta [lindex $cfs end]" noise_nv "output_nv total" idd_ma] {
+        foreach key [list gain_db ugf_mhz "pm_deg $small" "pm_deg $large" "beta $small" \
+                "crossover_mhz $small" "lag_deg $small" "lag_deg $large" "error_db $small" noise_nv \
+                "output_nv total" idd_ma] {
             if {[dict exists $values {*}$key]} {
                 append row [format " %8.4g" [dict get $values {*}$key]]
             } else {
@@ -1466,8 +1517,10 @@ proc ::leisize::size::report {context evaluation} {
         append row [format " %.3f-%.3f" {*}[dict get $evaluation windows $corner]]
         lappend lines $row
     }
-    lappend lines "beta at the loop crossover, out_nV the integrator's output noise at 1 MHz\
-        with cf [lindex $cfs end]"
+    set cutoffs [lmap f [dict get $context integrator cutoff] {format %.3g [expr {$f / 1e6}]}]
+    lappend lines "beta and xo (MHz) are taken at the loop crossover, lag (deg) and err (dB)\
+        against an ideal integrator at [join $cutoffs { and }] MHz, and out_nV is the\
+        integrator's output noise at 1 MHz with cf $large"
     set first [dict get [lindex [dict get $context corners] 0] name]
     if {[dict exists $evaluation corners $first output_nv]} {
         set noise [dict get $evaluation corners $first output_nv]

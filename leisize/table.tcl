@@ -9,6 +9,29 @@ namespace eval ::leisize::table {
     variable columns {l vgs vds vsb id gm gds gmb cgg cgd cdd cdg vn10k vn100k vn1meg vn10meg}
     variable fields  {kit device model corner temp width fingers models
                       {grid l} {grid vgs} {grid vds} {grid vsb}}
+
+    # The interpolation of each column: the scale of its values, on which VGS, VDS and VSB
+    # are weighted linearly, and the scale of L between grid lengths
+    variable rules {
+        id      {log    log}
+        gm      {log    log}
+        gds     {log    log}
+        gmb     {log    log}
+        cgg     {linear linear}
+        cgd     {linear linear}
+        cdd     {linear linear}
+        cdg     {linear linear}
+        vn10k   {log    log}
+        vn100k  {log    log}
+        vn1meg  {log    log}
+        vn10meg {log    log}
+    }
+
+    # The threshold of a curve is the VGS where ID reaches 100 nA per square. Between
+    # grid points it is interpolated in 1/L and in sqrt(0.8 V + VSB).
+    variable square    100e-9
+    variable threshold inverse
+    variable potential 0.8
 }
 
 # ==== writing ===============================================================
@@ -76,6 +99,11 @@ proc ::leisize::table::load {path} {
         foreach value $values {
             if {![string is double -strict $value]} {
                 error "table $path: grid $axis holds '$value'"
+            }
+        }
+        foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            if {$high <= $low} {
+                error "table $path: grid $axis does not rise at $low, $high"
             }
         }
         dict set grid $axis $values
@@ -164,7 +192,64 @@ proc ::leisize::table::load {path} {
             incr index
         }
     }
-    return [dict create path $path header $header grid $grid curves $curves]
+    set table [dict create path $path header $header grid $grid curves $curves]
+    set step [step [dict get $grid vgs]]
+    if {$step eq ""} {
+        error "table $path: grid vgs is not evenly spaced"
+    }
+    dict set table step $step
+    dict set table thresholds [thresholds $table]
+    return $table
+}
+
+# The step of an evenly spaced grid, or "". The VGS grid must be evenly spaced, so that a
+# VGS finds its step without a search.
+proc ::leisize::table::step {values} {
+    set step [expr {([lindex $values end] - [lindex $values 0]) / ([llength $values] - 1.0)}]
+    set index 0
+    foreach value $values {
+        if {abs($value - [lindex $values 0] - $index * $step) > 1e-9 * max(1.0, abs($value))} {
+            return ""
+        }
+        incr index
+    }
+    return $step
+}
+
+# The threshold of every curve, or "" where ID does not cross 100 nA per square inside
+# the VGS grid
+proc ::leisize::table::thresholds {table} {
+    variable square
+    set width [lindex [dict get $table header width] 0]
+    if {![string is double -strict $width] || $width <= 0} {
+        error "table [dict get $table path]: width '[dict get $table header width]' is not a width"
+    }
+    set lengths [dict get $table grid l]
+    set grid [dict get $table grid vgs]
+    set result [dict create]
+    dict for {key columns} [dict get $table curves] {
+        set target [expr {$square * $width / [lindex $lengths [lindex $key 0]]}]
+        set curve [dict get $columns id]
+        set vt ""
+        if {[lindex $curve 0] < $target} {
+            for {set i 1} {$i < [llength $curve]} {incr i} {
+                set b [lindex $curve $i]
+                if {$b >= $target} {
+                    set a [lindex $curve $i-1]
+                    if {$a > 0} {
+                        set fraction [expr {log($target / $a) / log($b / $a)}]
+                    } else {
+                        set fraction [expr {($target - $a) / ($b - $a)}]
+                    }
+                    set v0 [lindex $grid $i-1]
+                    set vt [expr {$v0 + $fraction * ([lindex $grid $i] - $v0)}]
+                    break
+                }
+            }
+        }
+        dict set result $key $vt
+    }
+    return $result
 }
 
 # index of a grid value, or -1
@@ -181,153 +266,310 @@ proc ::leisize::table::nearest {values value} {
 
 # ==== lookup ================================================================
 
-# The bracketing indices of value on an axis and the weight of the upper one. Lengths are
-# interpolated in 1/L, which follows the drain current far better than L does.
-proc ::leisize::table::bracket {table axis value} {
+# A value on an axis must lie on the grid, within rounding
+proc ::leisize::table::inside {table axis value} {
     set values [dict get $table grid $axis]
     set first [lindex $values 0]
     set last [lindex $values end]
-    set tolerance [expr {1e-9 * max(1.0, abs($last))}]
+    set tolerance [expr {abs($last) > 1.0 ? 1e-9 * abs($last) : 1e-9}]
     if {$value < $first - $tolerance || $value > $last + $tolerance} {
         error "$axis $value is outside the grid of [dict get $table path] ($first to $last)"
     }
-    for {set i 0} {$i < [llength $values] - 2} {incr i} {
-        if {$value <= [lindex $values $i+1]} {
-            break
-        }
+    return $values
+}
+
+# The bracketing indices of a value on an axis and the weight of the upper one
+proc ::leisize::table::bracket {table axis value} {
+    set values [inside $table $axis $value]
+    set i [lsearch -sorted -real -bisect $values $value]
+    if {$i < 0} {
+        set i 0
+    } elseif {$i > [llength $values] - 2} {
+        set i [expr {[llength $values] - 2}]
     }
-    set low [lindex $values $i]
-    set high [lindex $values $i+1]
-    if {$axis eq "l"} {
-        set weight [expr {(1.0 / $value - 1.0 / $low) / (1.0 / $high - 1.0 / $low)}]
-    } else {
-        set weight [expr {($value - $low) / double($high - $low)}]
-    }
-    set weight [expr {min(1.0, max(0.0, $weight))}]
+    set weight [weight linear [lindex $values $i] [lindex $values $i+1] $value]
     return [list $i [expr {$i + 1}] $weight]
 }
 
-# one column at a point, interpolated over all four axes
-proc ::leisize::table::at {table column l vgs vds vsb} {
-    variable columns
-    if {$column ni [lrange $columns 4 end]} {
-        error "unknown table column '$column'"
+# the weight of high in value between low and high, on a linear, log or inverse scale
+proc ::leisize::table::weight {scale low high value} {
+    switch -- $scale {
+        linear  {set weight [expr {($value - $low) / double($high - $low)}]}
+        log     {set weight [expr {log(double($value) / $low) / log(double($high) / $low)}]}
+        inverse {set weight [expr {(1.0 / $value - 1.0 / $low) / (1.0 / $high - 1.0 / $low)}]}
+        default {error "unknown interpolation scale '$scale'"}
     }
-    lassign [bracket $table vgs $vgs] low high weight
-    set sum 0.0
-    foreach corner [around $table $l $vds $vsb] {
-        lassign $corner key factor
-        set curve [dict get $table curves $key $column]
-        set value [expr {(1.0 - $weight) * [lindex $curve $low] + $weight * [lindex $curve $high]}]
-        set sum [expr {$sum + $factor * $value}]
-    }
-    return $sum
+    return [expr {$weight < 0.0 ? 0.0 : $weight > 1.0 ? 1.0 : $weight}]
 }
 
-# The weighted curves of the grid around a length, vds and vsb, as {key factor} pairs
-proc ::leisize::table::around {table l vds vsb} {
-    set corners {{{} 1.0}}
-    foreach axis {l vds vsb} value [list $l $vds $vsb] {
-        lassign [bracket $table $axis $value] low high weight
+# The curves of the grid around a length, VDS and VSB, and the weight of the longer length
+# on each scale of L. Each curve is {key factor side shift offset}: its factor over VDS
+# and VSB, its side in L (1 for the longer length), the VGS shift that lines its threshold
+# up with the one at the point, and that shift in VGS steps. Without a threshold on every
+# curve the shifts are 0. The threshold moves by tens of mV from one grid length to the
+# next, which at one VGS changes a weak-inversion current far more than its 1/L does.
+proc ::leisize::table::place {table l vds vsb} {
+    variable threshold
+    variable potential
+    lassign [bracket $table l $l] low high linear
+    set inner {{{} 1.0 1.0}}
+    foreach axis {vds vsb} value [list $vds $vsb] {
+        lassign [bracket $table $axis $value] below above weight
+        set bend $weight
+        if {$axis eq "vsb"} {
+            set values [dict get $table grid vsb]
+            set bend [weight linear [expr {sqrt($potential + [lindex $values $below])}] \
+                [expr {sqrt($potential + [lindex $values $above])}] \
+                [expr {sqrt($potential + $value)}]]
+        }
         set next {}
-        foreach corner $corners {
-            lassign $corner key factor
+        foreach corner $inner {
+            lassign $corner key factor share
             if {$weight < 1.0} {
-                lappend next [list [concat $key $low] [expr {$factor * (1.0 - $weight)}]]
+                lappend next [list [concat $key $below] [expr {$factor * (1.0 - $weight)}] \
+                    [expr {$share * (1.0 - $bend)}]]
             }
             if {$weight > 0.0} {
-                lappend next [list [concat $key $high] [expr {$factor * $weight}]]
+                lappend next [list [concat $key $above] [expr {$factor * $weight}] \
+                    [expr {$share * $bend}]]
             }
         }
-        set corners $next
+        set inner $next
     }
-    return $corners
+
+    set lengths [dict get $table grid l]
+    set weights [dict create]
+    foreach scale {linear log inverse} {
+        dict set weights $scale [weight $scale [lindex $lengths $low] [lindex $lengths $high] $l]
+    }
+    set curves {}
+    set shares {}
+    set weight [dict get $weights $threshold]
+    foreach corner $inner {
+        lassign $corner key factor share
+        if {$linear < 1.0} {
+            lappend curves [list [list $low {*}$key] $factor 0]
+            lappend shares [expr {$share * (1.0 - $weight)}]
+        }
+        if {$linear > 0.0} {
+            lappend curves [list [list $high {*}$key] $factor 1]
+            lappend shares [expr {$share * $weight}]
+        }
+    }
+
+    # threshold at the point
+    set thresholds [dict get $table thresholds]
+    set vt 0.0
+    set aligned 1
+    foreach curve $curves share $shares {
+        set value [dict get $thresholds [lindex $curve 0]]
+        if {$value eq ""} {
+            set aligned 0
+            break
+        }
+        set vt [expr {$vt + $share * $value}]
+    }
+    set step [dict get $table step]
+    set result {}
+    foreach curve $curves {
+        set shift [expr {$aligned ? [dict get $thresholds [lindex $curve 0]] - $vt : 0.0}]
+        lappend result [list {*}$curve $shift [expr {$shift / $step}]]
+    }
+    return [list $result $weights]
 }
 
-# Every column at one point. A positive current, conductance or noise is interpolated on a
-# log scale, because in weak inversion ID doubles within one 25 mV step and gds falls by
-# decades between the first two VDS steps.
-proc ::leisize::table::point {table l vgs vds vsb} {
-    variable columns
-    set corners [around $table $l $vds $vsb]
-    lassign [bracket $table vgs $vgs] low high weight
+# The VGS step of each curve at its shifted VGS and the weight of the next step, as a flat
+# list. A shifted VGS past the grid is held at its end.
+proc ::leisize::table::positions {table curves vgs} {
+    set grid [dict get $table grid vgs]
+    set top [expr {[llength $grid] - 2}]
+    set origin [expr {($vgs - [lindex $grid 0]) / [dict get $table step]}]
     set result {}
-    foreach name [lrange $columns 4 end] {
-        set logscale [expr {$name ni {cgg cgd cdd cdg}}]
-        set sum 0.0
-        set logsum 0.0
-        foreach corner $corners {
-            lassign $corner key factor
-            set curve [dict get $table curves $key $name]
-            set a [lindex $curve $low]
-            set b [lindex $curve $high]
-            if {$logscale && $a > 0 && $b > 0} {
-                set value [expr {exp((1.0 - $weight) * log($a) + $weight * log($b))}]
-                set logsum [expr {$logsum + $factor * log($value)}]
+    foreach curve $curves {
+        set position [expr {$origin + [lindex $curve 4]}]
+        if {$position <= 0.0} {
+            lappend result 0 0.0
+        } elseif {$position >= $top + 1} {
+            lappend result $top 1.0
+        } else {
+            set i [expr {int($position + 1e-9)}]
+            if {$i > $top} {
+                lappend result $top 1.0
             } else {
-                set value [expr {(1.0 - $weight) * $a + $weight * $b}]
-                set logscale 0
+                set weight [expr {$position - $i}]
+                lappend result $i [expr {$weight < 0.0 ? 0.0 : $weight}]
             }
-            set sum [expr {$sum + $factor * $value}]
         }
-        dict set result $name [expr {$logscale ? exp($logsum) : $sum}]
     }
     return $result
 }
 
-# The VGS at which the table's device carries id, found on the log of the current by
-# bisection over the VGS steps, as the current rises with VGS
-proc ::leisize::table::gate {table id l vds vsb} {
-    set grid [dict get $table grid vgs]
-    set corners [around $table $l $vds $vsb]
-    set curves {}
-    foreach corner $corners {
-        lassign $corner key factor
-        lappend curves [dict get $table curves $key id] $factor
+# The curves of one column around a point, each with its factor by the column's scale of
+# L, as {values factor ...}
+proc ::leisize::table::terms {table curves weights column} {
+    variable rules
+    set lweight [dict get $weights [lindex [dict get $rules $column] 1]]
+    set data [dict get $table curves]
+    set result {}
+    foreach curve $curves {
+        lassign $curve key factor side
+        lappend result [dict get $data $key $column] \
+            [expr {$factor * ($side ? $lweight : 1.0 - $lweight)}]
     }
-    set top [expr {[llength $grid] - 1}]
-    set high [current $curves $top]
-    if {$id <= 0 || $id > $high} {
-        error "a current of [format %.4g $id] A is beyond the grid of [dict get $table path]\
-            at l $l, vds $vds, vsb $vsb (up to [format %.4g $high] A)"
-    }
-    set lower 0
-    set upper $top
-    while {$upper - $lower > 1} {
-        set middle [expr {($lower + $upper) / 2}]
-        if {[current $curves $middle] < $id} {
-            set lower $middle
-        } else {
-            set upper $middle
+    return $result
+}
+
+# One column from its terms at their positions, by the column's scale of values. On the
+# log scale the log of the value is interpolated, unless a value is not positive.
+proc ::leisize::table::combine {column terms positions} {
+    variable rules
+
+    # a grid point as written
+    if {[llength $terms] == 2} {
+        lassign $positions i weight
+        if {$weight == 0.0 || $weight == 1.0} {
+            return [expr {double([lindex $terms 0 [expr {$i + int($weight)}]])}]
         }
     }
-    set a [current $curves $lower]
-    set b [current $curves $upper]
-    if {$a <= 0 || $a >= $id} {
-        set fraction [expr {max(0.0, ($id - $a) / ($b - $a))}]
+
+    set scale [lindex [dict get $rules $column] 0]
+    if {$scale eq "log"} {
+        set sum 0.0
+        foreach {values factor} $terms {i weight} $positions {
+            set a [lindex $values $i]
+            set b [lindex $values [incr i]]
+            if {$a <= 0 || $b <= 0} {
+                set scale linear
+                break
+            }
+            set sum [expr {$sum + $factor * ((1.0 - $weight) * log($a) + $weight * log($b))}]
+        }
+        if {$scale eq "log"} {
+            return [expr {exp($sum)}]
+        }
+    }
+    set sum 0.0
+    foreach {values factor} $terms {i weight} $positions {
+        set a [lindex $values $i]
+        set b [lindex $values [incr i]]
+        set sum [expr {$sum + $factor * ((1.0 - $weight) * $a + $weight * $b)}]
+    }
+    return $sum
+}
+
+# one column at a point
+proc ::leisize::table::at {table column l vgs vds vsb} {
+    variable rules
+    if {![dict exists $rules $column]} {
+        error "unknown table column '$column'"
+    }
+    inside $table vgs $vgs
+    lassign [place $table $l $vds $vsb] curves weights
+    return [combine $column [terms $table $curves $weights $column] \
+        [positions $table $curves $vgs]]
+}
+
+# every column at a point
+proc ::leisize::table::point {table l vgs vds vsb} {
+    variable rules
+    inside $table vgs $vgs
+    lassign [place $table $l $vds $vsb] curves weights
+    set positions [positions $table $curves $vgs]
+    set result {}
+    foreach name [dict keys $rules] {
+        dict set result $name [combine $name [terms $table $curves $weights $name] $positions]
+    }
+    return $result
+}
+
+# The VGS at which the table's device carries id, as the current rises with VGS. Between
+# two VGS where a shifted curve passes one of its own steps, the log of the current is
+# linear in VGS, as point has it. The search starts in the span of those around the mean
+# of the curves' own VGS at id and walks from there.
+proc ::leisize::table::gate {table id l vds vsb} {
+    variable rules
+    if {$id <= 0} {
+        error "a current of [format %.4g $id] A is beyond the grid of [dict get $table path]"
+    }
+    lassign [place $table $l $vds $vsb] curves weights
+    set terms [terms $table $curves $weights id]
+    set grid [dict get $table grid vgs]
+    set first [lindex $grid 0]
+    set last [lindex $grid end]
+    set step [dict get $table step]
+
+    # first guess
+    set top [expr {[llength $grid] - 2}]
+    set guess 0.0
+    foreach {values factor} $terms curve $curves {
+        set index [lsearch -sorted -real -bisect $values $id]
+        set index [expr {$index < 0 ? 0 : $index > $top ? $top : $index}]
+        set a [lindex $values $index]
+        set b [lindex $values $index+1]
+        set fraction [expr {$a > 0 && $b > $a ? log($id / $a) / log($b / $a) : 0.0}]
+        set v [expr {$first + ($index + $fraction) * $step - [lindex $curve 3]}]
+        set guess [expr {$guess + $factor * $v}]
+    }
+    set guess [expr {$guess < $first ? $first : $guess > $last ? $last : $guess}]
+
+    # span that holds id
+    set v0 [knot $table $curves [expr {$guess + 1e-12}] -1]
+    set v1 [knot $table $curves $v0 1]
+    set a [combine id $terms [positions $table $curves $v0]]
+    set b [combine id $terms [positions $table $curves $v1]]
+    while {$a >= $id && $v0 > $first} {
+        set v1 $v0
+        set b $a
+        set v0 [knot $table $curves $v0 -1]
+        set a [combine id $terms [positions $table $curves $v0]]
+    }
+    while {$b < $id && $v1 < $last} {
+        set v0 $v1
+        set a $b
+        set v1 [knot $table $curves $v1 1]
+        set b [combine id $terms [positions $table $curves $v1]]
+    }
+    if {$b < $id} {
+        error "a current of [format %.4g $id] A is beyond the grid of [dict get $table path]\
+            at l $l, vds $vds, vsb $vsb (up to [format %.4g $b] A)"
+    }
+
+    # below the current at the first VGS step
+    if {$a >= $id} {
+        return $v0
+    }
+    if {[lindex [dict get $rules id] 0] ne "log" || $a <= 0} {
+        set fraction [expr {($id - $a) / ($b - $a)}]
     } else {
         set fraction [expr {log($id / $a) / log($b / $a)}]
     }
-    set v0 [lindex $grid $lower]
-    set v1 [lindex $grid $upper]
     return [expr {$v0 + $fraction * ($v1 - $v0)}]
 }
 
-# the current at one VGS step, combined over the weighted curves on a log scale as point does
-proc ::leisize::table::current {curves index} {
-    set sum 0.0
-    set logsum 0.0
-    set positive 1
-    foreach {curve factor} $curves {
-        set value [lindex $curve $index]
-        set sum [expr {$sum + $factor * $value}]
-        if {$value > 0} {
-            set logsum [expr {$logsum + $factor * log($value)}]
+# The nearest VGS above (direction 1) or below (-1) vgs at which a shifted curve passes one
+# of its own steps, held to the grid
+proc ::leisize::table::knot {table curves vgs direction} {
+    set grid [dict get $table grid vgs]
+    set first [lindex $grid 0]
+    set step [dict get $table step]
+    set origin [expr {($vgs - $first) / $step}]
+    set result [expr {$direction > 0 ? [lindex $grid end] : $first}]
+    foreach curve $curves {
+        set offset [lindex $curve 4]
+        set position [expr {$origin + $offset}]
+        if {$direction > 0} {
+            set knot [expr {$first + (floor($position + 1e-9) + 1 - $offset) * $step}]
+            if {$knot < $result} {
+                set result $knot
+            }
         } else {
-            set positive 0
+            set knot [expr {$first + (ceil($position - 1e-9) - 1 - $offset) * $step}]
+            if {$knot > $result} {
+                set result $knot
+            }
         }
     }
-    return [expr {$positive ? exp($logsum) : $sum}]
+    return $result
 }
 
 # ==== gm/ID inversion =======================================================
@@ -335,13 +577,17 @@ proc ::leisize::table::current {curves index} {
 # The VGS where gm/ID equals target, on the strong-inversion side of the curve
 proc ::leisize::table::vgs {table target l vds vsb} {
     set grid [dict get $table grid vgs]
+    lassign [place $table $l $vds $vsb] curves weights
+    set currents [terms $table $curves $weights id]
+    set conductances [terms $table $curves $weights gm]
     set curve {}
     foreach v $grid {
-        set id [at $table id $l $v $vds $vsb]
+        set positions [positions $table $curves $v]
+        set id [combine id $currents $positions]
         if {$id <= 0} {
             error "no drain current at vgs $v, l $l in [dict get $table path]"
         }
-        lappend curve [expr {[at $table gm $l $v $vds $vsb] / $id}]
+        lappend curve [expr {[combine gm $conductances $positions] / $id}]
     }
     set candidates {}
     for {set k 0} {$k < [llength $grid] - 1} {incr k} {

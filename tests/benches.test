@@ -7,14 +7,55 @@ namespace import -force ::tcltest::*
 
 namespace eval ::leisize::test {
     variable kitlib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    variable ihp [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 }
 
 # ==== harness ===============================================================
 
-# A bench runs with the macromodel in place of the op-amp, at tt and 27 C.
+# the library lines of a kit at tt: 0 for none, 1 for SKY130, or sg13g2
+proc ::leisize::test::kitlines {kit} {
+    variable kitlib
+    variable ihp
+    switch -- $kit {
+        0 {
+            return {}
+        }
+        1 {
+            return [list ".lib $kitlib tt"]
+        }
+        sg13g2 {
+            return [list ".lib [file join $ihp models cornerRES.lib] res_typ" \
+                ".lib [file join $ihp models cornerCAP.lib] cap_typ"]
+        }
+    }
+    error "no kit '$kit'"
+}
+
+# Runs deck.spice in its folder and returns its figures. SG13G2 needs the kit's own
+# .spiceinit, which loads the OSDI resistor model and reads PDK.
+proc ::leisize::test::simulate {folder kit} {
+    variable ihp
+    set handle [open [file join $folder .spiceinit] w]
+    if {$kit eq "sg13g2"} {
+        set source [open [file join $ihp .spiceinit]]
+        puts $handle [read $source]
+        close $source
+        puts $handle "set num_threads=1"
+        set environment "PDK=ihp-sg13g2 "
+    } else {
+        puts $handle "set ngbehavior=hsa\nset num_threads=1"
+        set environment ""
+    }
+    close $handle
+
+    catch {exec sh -c "cd '$folder' && ${environment}ngspice -b deck.spice >run.log 2>&1"}
+    return [figures [file join $folder run.log]]
+}
+
+# A bench runs with the macromodel in place of the op-amp, at tt and 27 C. The parameters
+# follow the bench's own as well, because the last .param of a name is the one that holds.
 proc ::leisize::test::bench {bench tag params {kit 0}} {
     variable root
-    variable kitlib
     set folder [file join $root build tests $bench-$tag]
     file mkdir $folder
 
@@ -22,24 +63,40 @@ proc ::leisize::test::bench {bench tag params {kit 0}} {
     set body [join [lrange [split [read $handle] \n] 1 end] \n]
     close $handle
 
-    set deck [file join $folder deck.spice]
-    set handle [open $deck w]
+    set handle [open [file join $folder deck.spice] w]
     puts $handle "* $bench with the macromodel ($tag)"
-    if {$kit} {
-        puts $handle ".lib $kitlib tt"
+    foreach line [kitlines $kit] {
+        puts $handle $line
     }
     puts $handle ".include [file join $root tests cases macromodel.spice]"
     puts $handle ".param $params"
-    puts $handle $body
+    puts $handle [regsub {\n\.end\s*$} $body "\n.param $params\n.end\n"]
     close $handle
 
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset num_threads=1"
+    return [simulate $folder $kit]
+}
+
+# A deck of tests/cases with the kit's library at tt. Its figures are kept for the session,
+# because loading the SKY130 library takes seconds.
+proc ::leisize::test::kitdeck {name kit} {
+    variable root
+    variable kitdecks
+    if {[info exists kitdecks($name)]} {
+        return $kitdecks($name)
+    }
+    set folder [file join $root build tests $name]
+    file mkdir $folder
+
+    set handle [open [file join $root tests cases $name.spice]]
+    set lines [split [read $handle] \n]
     close $handle
 
-    set log [file join $folder run.log]
-    catch {exec sh -c "cd '$folder' && ngspice -b deck.spice >run.log 2>&1"}
-    return [figures $log]
+    set handle [open [file join $folder deck.spice] w]
+    puts $handle [join [linsert $lines 1 {*}[kitlines $kit]] \n]
+    close $handle
+
+    set kitdecks($name) [simulate $folder $kit]
+    return $kitdecks($name)
 }
 
 # figures printed as 'name = number'; a name whose measure failed maps to 'failed'
@@ -82,6 +139,19 @@ proc ::leisize::test::twopole {a0 f1 f2 {tau 0}} {
         set phase [expr {$phase + $pi / 2 - atan(2 * $pi * $f * $tau)}]
     }
     return [list $f [expr {180 + $phase * 180 / $pi}]]
+}
+
+# Phase lag in degrees and gain error in dB of an integrator behind -1/(s r c) at f, for an
+# op-amp of gain a0/(1 + jf/f1) with cin from its inverting input to ground.
+proc ::leisize::test::integrator {a0 f1 r c cin f} {
+    set pi [expr {acos(-1)}]
+    set inverse_real [expr {1.0 / $a0}]
+    set inverse_imag [expr {$f / $f1 / $a0}]
+    set load_real [expr {1.0 + $cin / $c}]
+    set load_imag [expr {-1.0 / (2 * $pi * $f * $r * $c)}]
+    set real [expr {1.0 + $inverse_real * $load_real - $inverse_imag * $load_imag}]
+    set imag [expr {$inverse_real * $load_imag + $inverse_imag * $load_real}]
+    list [expr {atan2($imag, $real) * 180 / $pi}] [expr {-10 * log10($real ** 2 + $imag ** 2)}]
 }
 
 proc ::leisize::test::near {value expected tolerance} {
@@ -172,3 +242,71 @@ test bench-5.1 {every bench holds the common mode of the sizing file} -body {
 test bench-5.2 {every SG13G2 bench holds the common mode of its own sizing file} -body {
     ::leisize::test::mismatched miller_sg13g2.tcl [file join benches sg13g2]
 } -result {}
+
+# ==== integrator lag ========================================================
+
+# Lag and gain error of the formula with rin and the capacitance that its end adds at inn
+# from the kit's parts deck, and cf as drawn, which the MIM plate matches at tt.
+proc ::leisize::test::formula {parts kit a0 f1 cin cf cutoff} {
+    set part [kitdeck $parts $kit]
+    set total [expr {$cin + [dict get $part cend_ff] * 1e-15}]
+    integrator $a0 $f1 [dict get $part rin_ohm] $cf $total $cutoff
+}
+
+# lag and gain error of an integrator bench on a one-pole macromodel, then of the formula
+proc ::leisize::test::lag {bench parts tag a0 f1 cin cf cutoff kit} {
+    set figures [bench $bench $tag "a0=$a0 f1=$f1 f2=100g cin=$cin cf=$cf" $kit]
+    list [dict get $figures lag_deg] {*}[formula $parts $kit $a0 $f1 $cin $cf $cutoff] \
+        [dict get $figures gain_error_db]
+}
+
+# A lag within 0.1 deg and a gain error within 0.02 dB of the formula. The model's rout of
+# 10 ohm into the load adds about 0.05 deg that the formula leaves out.
+proc ::leisize::test::matches {figures} {
+    lassign $figures lag expected expected_error error
+    list [near $lag $expected 0.1] [near $error $expected_error 0.02]
+}
+
+test bench-6.1 {lag and gain error at 0.9 pF, read at 15 MHz, against the finite-gain formula} -body {
+    set figures [::leisize::test::lag integrator integrator_parts small 1000 1e5 0.9e-12 0.9e-12 15e6 1]
+    set lag [lindex $figures 0]
+
+    # twice the input capacitance, twice cf and a lead in place of the lag must each miss
+    set part [::leisize::test::kitdeck integrator_parts 1]
+    set cin [expr {0.9e-12 + [dict get $part cend_ff] * 1e-15}]
+    set double_cin [::leisize::test::formula integrator_parts 1 1000 1e5 [expr {2 * $cin}] 0.9e-12 15e6]
+    set double_cf [::leisize::test::formula integrator_parts 1 1000 1e5 0.9e-12 1.8e-12 15e6]
+    list {*}[::leisize::test::matches $figures] \
+         [::leisize::test::near $lag [lindex $double_cin 0] 0.1] \
+         [::leisize::test::near $lag [lindex $double_cf 0] 0.1] \
+         [::leisize::test::near [expr {-$lag}] [lindex $figures 1] 0.1]
+} -result {1 1 0 0 0}
+
+test bench-6.2 {lag and gain error at 6.3 pF, read at 6 MHz, against the finite-gain formula} -body {
+    ::leisize::test::matches [::leisize::test::lag integrator integrator_parts large \
+        1000 1e5 0.9e-12 6.3e-12 6e6 1]
+} -result {1 1}
+
+test bench-6.3 {a wideband op-amp of low gain leads the ideal integrator, so the lag is negative} -body {
+    set figures [::leisize::test::lag integrator integrator_parts lead 20 1e10 0.9e-12 0.9e-12 15e6 1]
+    list {*}[::leisize::test::matches $figures] [expr {[lindex $figures 0] < -2}]
+} -result {1 1 1}
+
+test bench-6.4 {an output just past 50 mV off vcm voids the lag in both senses, and 48 mV keeps it} -body {
+    set common {a0=1000 f1=100k f2=100g cin=0.9p}
+    set above [::leisize::test::bench integrator lag-above "$common vos=51m" 1]
+    set below [::leisize::test::bench integrator lag-below "$common vos=-52m" 1]
+    set inside [::leisize::test::bench integrator lag-inside "$common vos=48m" 1]
+    lassign [::leisize::test::formula integrator_parts 1 1000 1e5 0.9e-12 0.9e-12 15e6] expected
+    list [::leisize::test::near [dict get $above lag_deg] 90 0] \
+         [::leisize::test::near [dict get $below lag_deg] 90 0] \
+         [::leisize::test::near [dict get $inside lag_deg] $expected 0.1]
+} -result {1 1 1}
+
+test bench-6.5 {the SG13G2 bench's lag and gain error at both ends of cf against the formula} -body {
+    set small [::leisize::test::lag sg13g2/integrator integrator_parts_sg13g2 small \
+        1000 1e5 0.9e-12 0.9e-12 15e6 sg13g2]
+    set large [::leisize::test::lag sg13g2/integrator integrator_parts_sg13g2 large \
+        1000 1e5 0.9e-12 6.3e-12 6e6 sg13g2]
+    concat [::leisize::test::matches $small] [::leisize::test::matches $large]
+} -result {1 1 1 1}

@@ -112,6 +112,53 @@ test size-1.8 {the unity-gain frequency with the second pole} -body {
     ::leisize::test::near [::leisize::model::ugf $system] 268.1e6 0.02
 } -result 1
 
+# A one-pole op-amp: every device but the pair has a gm of 1 S, so A(s) = gm1/(s Cc) far above
+# its DC pole, and the pair has no capacitance of its own, so cpar is the input capacitance.
+proc ::leisize::test::onepole {gm1 cc cin cf} {
+    set ops [idealops]
+    dict set ops pair gm $gm1
+    dict set ops pair cgg 0.0
+    set comp [dict create cc $cc rz 1.0]
+    set parts [dict create rin 10e3 cf $cf cpar $cin rload 5e3 cload 1e-12]
+    list $ops $comp $parts
+}
+
+# The finite-GBW integrator -1/(s R C) / (1 + (1 + 1/(s R C) + Cin/C) s/wt) against the ideal
+# one: the lag in degrees and the gain error in dB
+proc ::leisize::test::finitegbw {wt r c cin frequency} {
+    set w [expr {2.0 * acos(-1) * $frequency}]
+    set re [expr {1.0 + 1.0 / ($wt * $r * $c)}]
+    set im [expr {$w / $wt * (1.0 + $cin / $c)}]
+    list [expr {atan2($im, $re) * 180.0 / acos(-1)}] [expr {-20.0 * log10(hypot($re, $im))}]
+}
+
+# gm1 of 1 mS on Cc of 1.2243 pF is a GBW of 130 MHz; at 15 MHz with cf 0.9 pF and 1 pF at inn
+# the formula gives 12.10 deg of lag and a gain 1.30 dB low.
+test size-1.9 {lag and gain error of a one-pole op-amp against the finite-GBW integrator} -body {
+    lassign [::leisize::test::onepole 1e-3 1.2243e-12 1e-12 0.9e-12] ops comp parts
+    set model [::leisize::model::response miller $ops $comp $parts 15e6]
+    lassign [::leisize::test::finitegbw [expr {2 * acos(-1) * 130e6}] 10e3 0.9e-12 1e-12 15e6] lag error
+    list [expr {abs([dict get $model lag] - $lag) < 0.2}] [expr {abs([dict get $model error] - $error) < 0.03}] \
+        [format %.2f $lag] [format %.2f $error]
+} -result {1 1 12.10 -1.30}
+
+# Twice the input capacitance or half the cf moves the lag by several degrees, so size-1.9
+# would see a factor of 2 in beta or cf, and a lag reported as a lead would fail it.
+test size-1.10 {the lag follows beta and cf} -body {
+    lassign [::leisize::test::onepole 1e-3 1.2243e-12 1e-12 0.9e-12] ops comp parts
+    set base [dict get [::leisize::model::response miller $ops $comp $parts 15e6] lag]
+    set cin2 [dict get [::leisize::model::response miller $ops $comp [dict replace $parts cpar 2e-12] 15e6] lag]
+    set cf2 [dict get [::leisize::model::response miller $ops $comp [dict replace $parts cf 0.45e-12] 15e6] lag]
+    list [expr {$cin2 - $base > 4.0}] [expr {$cf2 - $base > 4.0}]
+} -result {1 1}
+
+test size-1.11 {the loop crossover falls with beta} -body {
+    lassign [::leisize::test::onepole 1e-3 1.2243e-12 1e-12 0.9e-12] ops comp parts
+    set small [dict get [::leisize::model::margin miller $ops $comp $parts] frequency]
+    set large [dict get [::leisize::model::margin miller $ops $comp [dict replace $parts cpar 3e-12]] frequency]
+    expr {$large < 0.7 * $small}
+} -result 1
+
 # ==== checks and ranking ====================================================
 
 test size-2.1 {a gain just under its minimum is a miss} -body {
@@ -219,6 +266,56 @@ test size-3.4 {a garbled integrator file fails} -body {
 test size-3.5 {an integrator without a target fails} -body {
     ::leisize::size::integrator [file join $cases integrator_no_target.tcl]
 } -returnCodes error -result "integrator file [file join $cases integrator_no_target.tcl]: missing key 'targets zero'"
+
+# an integrator file in build/tests holding the reference integrator with one value changed
+proc ::leisize::test::integrator {name key value} {
+    variable root
+    set integrator [::leisize::size::integrator [file join $root designs integrator.tcl]]
+    set path [file join $root build tests integrators $name.tcl]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    dict set integrator {*}[split $key .] $value
+    puts $handle "set integrator \{\n$integrator\n\}"
+    close $handle
+    return $path
+}
+
+test size-3.11 {cf in bare picofarads fails with its range} -body {
+    ::leisize::size::integrator [file join $cases integrator_bare_pf.tcl]
+} -returnCodes error -match glob -result {integrator file *integrator_bare_pf.tcl: 'cf' holds 0.5, outside 10e-15 to 100e-12 F}
+
+test size-3.12 {a value just inside each range bound is read, one just past fails} -body {
+    set wrong {}
+    dict for {name range} $::leisize::size::ranges {
+        lassign $range low high
+        set key [expr {$name in {gain100 pm lag window zero} ? "targets.$name" : $name}]
+        set reference [dict get [::leisize::size::integrator designs/integrator.tcl] {*}[split $key .]]
+        foreach {bound step} [list $low -1e-3 $high 1e-3] {
+            foreach {side factor} [list inside [expr {1.0 - $step}] past [expr {1.0 + $step}]] {
+                set value [lreplace $reference 0 0 [expr {$bound * $factor}]]
+                set path [::leisize::test::integrator ${name}_$side $key $value]
+                set failed [catch {::leisize::size::integrator $path} message]
+                if {$failed != ($side eq "past")
+                        || ($failed && ![string match "*'[string map {. { }} $key]' holds *outside*" $message])} {
+                    lappend wrong "$name $side $bound: $message"
+                }
+            }
+        }
+    }
+    list [dict size $::leisize::size::ranges] $wrong
+} -result {11 {}}
+
+test size-3.13 {an integrator outside its ranges writes no sizing file} -body {
+    set out build/tests/bare_pf/miller_sky130.tcl
+    file delete $out
+    list [catch {::leisize::size::run sky130 miller $out [file join $cases integrator_bare_pf.tcl]}] \
+        [file exists $out]
+} -result {1 0}
+
+test size-3.14 {a value that is no number, and a cutoff for each cf} -body {
+    list [catch {::leisize::size::integrator [::leisize::test::integrator word rin 10k]} message] $message \
+        [catch {::leisize::size::integrator [::leisize::test::integrator short cutoff 15e6]} message] $message
+} -match glob -result {1 {*'rin' holds '10k', not a number} 1 {*'cutoff' needs one frequency for each value of 'cf'}}
 
 test size-3.6 {a missing table is a tool fault} -body {
     ::leisize::size::context sky130 miller designs/integrator.tcl [file join $cases limits_other]
@@ -345,6 +442,37 @@ test size-7.4 {an unreachable supply limit still writes a design, with the miss 
     set ::leisize::size::rounds $rounds
 } -result {1 1 0}
 
+# Review finding 13: make size sizes for tests/cases/integrator_high_r.tcl, whose smaller cf
+# lowers beta. Every corner and cf carries a lag, and a lag over the target is a listed miss.
+test size-7.5 {a sizing for twice rin and half the cf holds its lag target or lists the miss} -body {
+    set path build/tests/sizing/miller_sky130_high_r.tcl
+    set design [::leisize::sizing::load $path]
+    set target [dict get [::leisize::size::integrator tests/cases/integrator_high_r.tcl] targets lag]
+    set missed [lmap miss [dict get $design misses] {
+        if {[lindex $miss 0] ne "lag"} continue
+        lindex $miss 1
+    }]
+    set wrong {}
+    set worst 0.0
+    dict for {corner values} [dict get $design predicted] {
+        foreach cf {0.45p 3.15p} {
+            if {![dict exists $values lag_deg $cf]} {
+                lappend wrong "$corner cf $cf: no lag"
+                continue
+            }
+            set lag [dict get $values lag_deg $cf]
+            set worst [expr {max($worst, $lag)}]
+            if {($lag > $target) != ("$corner cf $cf" in $missed)} {
+                lappend wrong "$corner cf $cf: lag $lag"
+            }
+        }
+    }
+    if {$worst > $target} {
+        set ::leisize::test::misses(size-7.5) "lag [format %.1f $worst] deg over the target of $target"
+    }
+    list [dict size [dict get $design predicted]] $wrong
+} -result {13 {}}
+
 # ==== model against the sign-off ============================================
 
 # The hand sizing of commit 8152fd1 on its extracted layout at tt, as the datasheet "leisize
@@ -409,7 +537,7 @@ test size-8.5 {the plain stage's closed-form DC gain agrees with the nodal model
     set wrong {}
     foreach corner [dict get $context corners] {
         set ops [dict get [::leisize::size::operating $context $design $corner [dict get $design vcm]] ops]
-        set closed [::leisize::size::dcgain $ops [dict get $context integrator rload]]
+        set closed [::leisize::size::dcgain $ops [dict get $::leisize::size::loads rload]]
         set nodal [::leisize::size::modelgain $context $design $ops]
         if {abs($closed - $nodal) > 0.1} {
             lappend wrong "[dict get $corner name] [format %.3f $closed] against [format %.3f $nodal]"
@@ -417,3 +545,20 @@ test size-8.5 {the plain stage's closed-form DC gain agrees with the nodal model
     }
     set wrong
 } -result {}
+
+# review finding 14: the open-loop rows stay on the specification's loads, and the
+# integrator's 3 pF load moves only its own loop
+test size-8.6 {the rows of an integrator with a 3 pF load are read into 1 pF and 5 kohm} -body {
+    set context [::leisize::test::context sky130]
+    set heavy [dict set context integrator cload 3e-12]
+    set light [dict set context integrator cload 1e-12]
+    set corner [::leisize::test::corner $context slow_hot]
+    set design [::leisize::sizing::load designs/miller_sky130.tcl]
+    set a [::leisize::size::corner $heavy $design $corner]
+    set b [::leisize::size::corner $light $design $corner]
+    list [expr {[dict get $a ugf_mhz] == [dict get $b ugf_mhz]}] \
+        [expr {[dict get $a gain_db] == [dict get $b gain_db]}] \
+        [expr {[dict get $a gain100] == [dict get $b gain100]}] \
+        [expr {[dict get $a crossover_mhz 0.9p] < [dict get $b crossover_mhz 0.9p]}] \
+        [expr {[dict get $a lag_deg 0.9p] > [dict get $b lag_deg 0.9p]}]
+} -result {1 1 1 1 1}

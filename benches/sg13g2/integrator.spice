@@ -1,9 +1,14 @@
-* integrator.spice  loop-gain phase margin in the reference integrator, SG13G2
+* integrator.spice  phase margin and lag of the reference integrator, SG13G2
 * ---------------------------------------------------------------------------
 
 .param vcm  = 0.305
 .param vdd  = 1.2
 .param cf   = 0.9p
+
+* Each end of the cf range serves one end of the filter's trim, 15 MHz at 0.9 pF and 6 MHz
+* at 6.3 pF. The cutoff switches at 2.4 pF, midway between the ends on a log scale.
+.param fcut = {cf < 2.4p ? 15meg : 6meg}
+.csparam fcut = {fcut}
 
 * square cmim plate for cf at 1.5 fF/um2 and 0.04 fF/um of edge, in metres
 .param cside = {(sqrt(cf / 1.5e-15) - 0.053) * 1e-6}
@@ -16,10 +21,18 @@ iref  vdd   ibias 10u
 * dut
 xdut  vdd   0     ref   inn   x     ibias miller
 
-* input resistor and feedback capacitor
+* input source, input resistor and feedback capacitor
 * The rppd lengths give 10 kohm and 5 kohm at tt, from 70 ohm of heads and 256.9 ohm/um.
-xrin  ref   inn   0     rppd w=1u l=38.65u
+vin   in    ref   dc 0  ac 0
+xrin  in    inn   0     rppd w=1u l=38.65u
 xcf   inn   y     cap_cmim w={cside} l={cside}
+
+* ideal integrator from copies of rin and cf, each into an ammeter at vcm
+* The copy of cf faces as cf does, with the plate that cf has at inn on the ammeter.
+xrref in    rr    0     rppd w=1u l=38.65u
+vrref rr    ref   dc 0
+xcref cc    in    cap_cmim w={cside} l={cside}
+vcref cc    ref   dc 0
 
 * load: two following 10 kohm inputs
 xrl   x     ref   0     rppd w=1u l=19.19u
@@ -65,6 +78,23 @@ end
 print pm_deg
 let loop_ugf_mhz = loop_ugf_hz / 1e6
 print loop_ugf_mhz
+
+* run 3: closed integrator driven through rin, at the cutoff
+alter iz ac = 0
+alter vin ac = 1
+let fpoint = fcut
+ac lin 1 $&fpoint $&fpoint
+let ideal = -i(vrref) / i(vcref)
+let ratio = v(x) / v(in) / ideal
+let lag_deg = -ph(ratio) * 180 / pi
+let gain_error_db = db(ratio)
+
+* a railed output voids the lag
+if $railed
+  let lag_deg = 90
+end
+print lag_deg
+print gain_error_db
 .endc
 
 .end

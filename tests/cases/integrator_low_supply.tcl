@@ -5,6 +5,7 @@
 set integrator {
     rin     10e3
     cf      {0.9e-12 6.3e-12}
+    cutoff  {15e6    6e6}
     rload   5e3
     cload   1e-12
     ibias   10e-6
@@ -16,6 +17,7 @@ set integrator {
         pmcorner    fast_cold
         window      0.060
         zero        2.0
+        lag         15
     }
 
     limits {

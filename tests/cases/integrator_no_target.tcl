@@ -5,6 +5,7 @@
 set integrator {
     rin     10e3
     cf      {0.9e-12 6.3e-12}
+    cutoff  {15e6    6e6}
     rload   5e3
     cload   1e-12
     ibias   10e-6
@@ -15,5 +16,6 @@ set integrator {
         pm          63
         pmcorner    fast_cold
         window      0.060
+        lag         15
     }
 }

@@ -5,12 +5,16 @@
 * unless noisy2 = 1 adds the noise of r2 behind the first pole.
 * A small rout keeps the current injection of the loop probe finite.
 .param a0 = 1000  f1 = 100k  f2 = 200meg  vos = 0  rnoise = 5k  rsupply = 3.6k  rout = 10  noisy2 = 0
+.param cin = 0
 
 .subckt miller vdd vss inp inn out ibias
 
 * input offset and noise
 voff  inp   ip    {vos}
 rn    ip    ipn   {rnoise}
+
+* input capacitance
+cin   inn   vss   {cin}
 
 * first pole
 g1    vss   n1    ipn   inn   {a0 / 1k}

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# tables.tcl  generator of the small gm/ID tables in tests/cases
+# tables.tcl  generator of the synthetic gm/ID tables in tests/cases
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -64,9 +64,9 @@ foreach l [dict get $grid l] {
 
 # ==== broken copies of the small table =====================================
 
-proc rewrite {name command} {
+proc rewrite {from name command} {
     global here
-    set handle [open [file join $here small_table.tsv] r]
+    set handle [open [file join $here $from] r]
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle
     set lines [{*}$command $lines]
@@ -99,6 +99,77 @@ proc droplast {lines} {
     lrange $lines 0 end-1
 }
 
-rewrite garbled_table.tsv garble
-rewrite missing_column_table.tsv dropgm
-rewrite missing_row_table.tsv droplast
+rewrite small_table.tsv garbled_table.tsv garble
+rewrite small_table.tsv missing_column_table.tsv dropgm
+rewrite small_table.tsv missing_row_table.tsv droplast
+
+# ==== shifted ================================================================
+
+# Every column is a function of L and of x = vgs - vt, where vt = 0.3 + 0.02/l +
+# 0.25 (sqrt(0.8 + vsb) - sqrt(0.8)) moves with L and VSB as a threshold does. ID reaches
+# 100 nA per square at vt - 0.005 vds, so the table's own threshold is linear in 1/L, VDS
+# and sqrt(0.8 + VSB). The currents go as 1/L, gds as
+# 1/L^2, the capacitances as a + b L and the noise as sqrt(L), so a lookup that lines the
+# curves up on the threshold reads every column exactly, between grid points too.
+set grid {l {0.5 1} vds {0.3 0.9} vsb {0 0.3}}
+set vgs {}
+for {set i 0} {$i <= 12} {incr i} {
+    lappend vgs [format %.6g [expr {0.05 * $i}]]
+}
+dict set grid vgs $vgs
+set rows {}
+foreach l [dict get $grid l] {
+    foreach vsb [dict get $grid vsb] {
+        foreach vds [dict get $grid vds] {
+            foreach v $vgs {
+                set x [expr {$v - (0.3 + 0.02 / $l + 0.25 * (sqrt(0.8 + $vsb) - sqrt(0.8)))}]
+                set id [expr {1e-6 / $l * exp($x / 0.05) * exp(0.1 * $vds)}]
+                set gm [expr {$id / 0.05}]
+                set gds [expr {1e-8 / ($l * $l) * exp($x / 0.05)}]
+                set cgg [expr {1e-15 * (2 + 10 * $l) * (1 + $x)}]
+                set cdd [expr {1e-15 * (1 + 2 * $l)}]
+                set vn [expr {1e-8 * sqrt($l) * exp(-$x / 0.1)}]
+                lappend rows [list $l $v $vds $vsb $id $gm $gds [expr {0.2 * $gm}] $cgg \
+                    [expr {$cgg / 10}] $cdd [expr {$cgg / 4}] [expr {4 * $vn}] [expr {2 * $vn}] \
+                    $vn $vn]
+            }
+        }
+    }
+}
+::leisize::table::write [file join $here shifted_table.tsv] [header $grid] $rows $source
+
+# ==== broken copies of the shifted table ===================================
+
+# the lengths of the header in falling order
+proc falling {lines} {
+    lmap line $lines {
+        expr {[string match "# grid l *" $line] ? "# grid l    1 0.5" : $line}
+    }
+}
+
+proc widthless {lines} {
+    lmap line $lines {
+        expr {[string match "# width *" $line] ? "# width     wide" : $line}
+    }
+}
+
+# the second VGS step moved from 0.05 V to 0.06 V, in the header and in every row
+proc uneven {lines} {
+    lmap line $lines {
+        if {[string match "# grid vgs *" $line]} {
+            string map {" 0.05 " " 0.06 "} $line
+        } elseif {[string match "#*" $line]} {
+            set line
+        } else {
+            set fields [split $line \t]
+            if {[lindex $fields 1] eq "0.05"} {
+                lset fields 1 0.06
+            }
+            join $fields \t
+        }
+    }
+}
+
+rewrite shifted_table.tsv falling_table.tsv falling
+rewrite shifted_table.tsv widthless_table.tsv widthless
+rewrite shifted_table.tsv uneven_table.tsv uneven

@@ -1,0 +1,22 @@
+# ---------------------------------------------------------------------------
+# integrator_bare_pf.tcl  reference integrator with cf in bare picofarads
+# ---------------------------------------------------------------------------
+
+set integrator {
+    rin     10e3
+    cf      {0.5 3}
+    cutoff  {15e6    6e6}
+    rload   5e3
+    cload   1e-12
+    ibias   10e-6
+
+    targets {
+        gain100     1.1
+        slow        {slow_hot slow_cold}
+        pm          63
+        pmcorner    fast_cold
+        window      0.060
+        zero        2.0
+        lag         15
+    }
+}

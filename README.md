@@ -6,7 +6,9 @@ fourth-order Chebyshev I leapfrog filter (0.5 dB ripple, 10 MHz cutoff, a 4-bit 
 "A Fully Integrated Low Power Transmitter in an 802.11b Transceiver System" (Journal of
 Semiconductors, 2008, section 3). Every op-amp is sized for, and signed off in, one
 reference integrator with a 10 kohm input resistor, a feedback capacitor of 0.9 pF to
-6.3 pF, and a load of 5 kohm and 1 pF.
+6.3 pF, and a load of 5 kohm and 1 pF. Beside the specification's rows, the sizing and the
+sign-off hold the integrator's phase lag behind an ideal integrator to 15 deg at the cutoff
+that each end of the cf range serves (15 MHz and 6 MHz).
 
 The first block is the two-stage Miller op-amp on SKY130 at 1.8 V. `leisize size` writes
 its sizing file (designs/miller_sky130.tcl) from the gm/ID tables, for the reference
@@ -52,7 +54,7 @@ Other targets are listed in the following table.
 |-------------|-------------------------------------------------------------------|
 | setup       | installs missing Debian packages, or names them and stops         |
 | tables      | `leisize sweep` on every kit: gm/ID tables and Pelgrom fits       |
-| size        | `leisize size` on every kit, writing build/designs/miller_KIT.tcl |
+| size        | `leisize size` on every kit, writing build/designs/miller_KIT.tcl, and the sizing for the tests' own integrator in build/tests/sizing |
 | designs     | copies those sizing files over the committed ones in designs/     |
 | netlist     | writes build/cells/KIT/TOPOLOGY.spice from the sizing file        |
 | cells       | copies that netlist over the committed one in cells/              |
