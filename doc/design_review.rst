@@ -353,8 +353,8 @@ the part is not built, the row names the issue that builds it.
      - every value of the integrator file is held to a range (resistors 100 ohm to 10 Mohm,
        capacitors 10 fF to 100 pF, ibias 100 nA to 1 mA, cutoffs 1 MHz to 100 MHz, and the
        targets), and a value outside stops the sizing with the key, the value and the range
-     - tests/size.test: size-3.11 reads cf of 0.5 and 3 (tests/cases/integrator_bare_pf.tcl)
-       and fails with the range named; size-3.12 holds a value just inside and just past
+     - tests/size.test: size-3.11 reads cf of 0.5 and 3 in the reference integrator and fails
+       with the range named; size-3.12 holds a value just inside and just past
        both bounds of every range; size-3.13 finds no sizing file written
    * - 16
      - Lookups between grid lengths read ID and gm low

@@ -113,11 +113,9 @@ proc ::leisize::check::devices {design} {
     set lines {}
     foreach {instance role device drain gate source bulk} \
             [::leisize::netlist::instances [::leisize::netlist::variant $design]] {
-        set value [string map [list .xm. .xdut.$instance. MODEL [::leisize::kit::get $kit $device]] \
-            [::leisize::kit::get $kit opvalue]]
         foreach key {gm gds} {
-            set expression [::leisize::kit::get $kit op $key]
-            regsub -all {\[(\w+)\]} $expression [string map {QUANTITY \\1} $value] expression
+            set expression [::leisize::kit::opexpression $kit [::leisize::kit::get $kit $device] $key \
+                xdut.$instance]
             lappend lines "let ${key}_$instance = abs($expression)"
         }
         lappend lines "echo device $instance \$&gm_$instance \$&gds_$instance"

@@ -186,6 +186,15 @@ proc ::leisize::kit::model {kit device} {
     return [get $kit [dict get $devices $device]]
 }
 
+# The ngspice expression of one column of the kit's operating-point output for a device of
+# the given model at an instance path (xm, or xdut.xm1 inside the cell)
+proc ::leisize::kit::opexpression {kit model column {path xm}} {
+    set value [string map [list .xm. .$path. MODEL $model] [get $kit opvalue]]
+    set expression [get $kit op $column]
+    regsub -all {\[(\w+)\]} $expression [string map {QUANTITY \\1} $value] expression
+    return $expression
+}
+
 proc ::leisize::kit::polarity {kit device} {
     model $kit $device
     return [dict get [get $kit devices] $device]

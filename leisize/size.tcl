@@ -108,16 +108,15 @@ proc ::leisize::size::integrator {path} {
             error "integrator file $path: missing key 'targets $key'"
         }
     }
-    foreach key {rin cf cutoff rload cload ibias targets.gain100 targets.pm targets.lag
-            targets.window targets.zero} {
-        set name [lindex [split $key .] end]
-        lassign [dict get $ranges $name] low high unit
-        foreach value [dict get $integrator {*}[split $key .]] {
+    dict for {name range} $ranges {
+        lassign $range low high unit
+        set key [expr {[dict exists $integrator $name] ? $name : "targets $name"}]
+        foreach value [dict get $integrator {*}$key] {
             if {![string is double -strict $value]} {
-                error "integrator file $path: '[string map {. { }} $key]' holds '$value', not a number"
+                error "integrator file $path: '$key' holds '$value', not a number"
             }
             if {$value < $low || $value > $high} {
-                error "integrator file $path: '[string map {. { }} $key]' holds $value, outside\
+                error "integrator file $path: '$key' holds $value, outside\
                     $low to $high[expr {$unit eq {} ? {} : " $unit"}]"
             }
         }
@@ -521,7 +520,8 @@ proc ::leisize::size::drain {table w l id vgs vsb} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# DC gain into rload from the small-signal model, for a topology without a closed form
+# DC gain into the row's 5 kohm and 1 pF from the small-signal model, for a topology
+# without a closed form
 proc ::leisize::size::modelgain {context design ops} {
     variable loads
     set system [::leisize::circuit::build [::leisize::model::openloop \
@@ -876,7 +876,7 @@ proc ::leisize::size::choices {first {stage full}} {
 # ==== compensation ==========================================================
 
 # Cc, Rz and gm6 together: for each Rz on the grid, the largest Cc that keeps the gain into
-# cload at least gain100 at 100 MHz at the slow corners, and then the Rz with the best
+# 1 pF at least gain100 at 100 MHz at the slow corners, and then the Rz with the best
 # phase margin at the phase-margin corner with the largest cf, among those that keep the
 # nulling zero above its floor. Returns the design and that phase margin.
 proc ::leisize::size::compensate {context design} {

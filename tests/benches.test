@@ -7,7 +7,6 @@ namespace import -force ::tcltest::*
 
 namespace eval ::leisize::test {
     variable kitlib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    variable ihp [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 }
 
 # ==== harness ===============================================================
@@ -15,7 +14,6 @@ namespace eval ::leisize::test {
 # the library lines of a kit at tt: 0 for none, 1 for SKY130, or sg13g2
 proc ::leisize::test::kitlines {kit} {
     variable kitlib
-    variable ihp
     switch -- $kit {
         0 {
             return {}
@@ -24,8 +22,7 @@ proc ::leisize::test::kitlines {kit} {
             return [list ".lib $kitlib tt"]
         }
         sg13g2 {
-            return [list ".lib [file join $ihp models cornerRES.lib] res_typ" \
-                ".lib [file join $ihp models cornerCAP.lib] cap_typ"]
+            return [split [::leisize::kit::passives sg13g2 tt "" ""] \n]
         }
     }
     error "no kit '$kit'"
@@ -34,14 +31,15 @@ proc ::leisize::test::kitlines {kit} {
 # Runs deck.spice in its folder and returns its figures. SG13G2 needs the kit's own
 # .spiceinit, which loads the OSDI resistor model and reads PDK.
 proc ::leisize::test::simulate {folder kit} {
-    variable ihp
     set handle [open [file join $folder .spiceinit] w]
     if {$kit eq "sg13g2"} {
-        set source [open [file join $ihp .spiceinit]]
+        set source [open [::leisize::kit::spiceinit sg13g2]]
         puts $handle [read $source]
         close $source
         puts $handle "set num_threads=1"
-        set environment "PDK=ihp-sg13g2 "
+        set environment [join [lmap {name value} [::leisize::kit::get sg13g2 environment] {
+            string cat $name = $value " "
+        }] {}]
     } else {
         puts $handle "set ngbehavior=hsa\nset num_threads=1"
         set environment ""

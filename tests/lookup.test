@@ -47,14 +47,10 @@ proc ::leisize::test::midway {lengths} {
 
 # The let lines of the model's own operating point of the device xm, as direct has them
 proc ::leisize::test::oplets {kit device} {
-    set value [string map [list MODEL [::leisize::kit::model $kit $device]] \
-        [::leisize::kit::get $kit opvalue]]
-    set lets {}
-    dict for {column expression} [::leisize::kit::get $kit op] {
-        regsub -all {\[(\w+)\]} $expression [string map {QUANTITY \\1} $value] expression
-        lappend lets "    let $column = abs($expression)"
+    set model [::leisize::kit::model $kit $device]
+    lmap column [dict keys [::leisize::kit::get $kit op]] {
+        string cat "    let $column = abs(" [::leisize::kit::opexpression $kit $model $column] ")"
     }
-    return $lets
 }
 
 # The deck that biases a device at each length, each VSB of the kit's bias and each

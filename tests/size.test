@@ -274,29 +274,29 @@ proc ::leisize::test::integrator {name key value} {
     set path [file join $root build tests integrators $name.tcl]
     file mkdir [file dirname $path]
     set handle [open $path w]
-    dict set integrator {*}[split $key .] $value
+    dict set integrator {*}$key $value
     puts $handle "set integrator \{\n$integrator\n\}"
     close $handle
     return $path
 }
 
 test size-3.11 {cf in bare picofarads fails with its range} -body {
-    ::leisize::size::integrator [file join $cases integrator_bare_pf.tcl]
-} -returnCodes error -match glob -result {integrator file *integrator_bare_pf.tcl: 'cf' holds 0.5, outside 10e-15 to 100e-12 F}
+    ::leisize::size::integrator [::leisize::test::integrator bare_pf cf {0.5 3}]
+} -returnCodes error -match glob -result {integrator file *bare_pf.tcl: 'cf' holds 0.5, outside 10e-15 to 100e-12 F}
 
 test size-3.12 {a value just inside each range bound is read, one just past fails} -body {
     set wrong {}
     dict for {name range} $::leisize::size::ranges {
         lassign $range low high
-        set key [expr {$name in {gain100 pm lag window zero} ? "targets.$name" : $name}]
-        set reference [dict get [::leisize::size::integrator designs/integrator.tcl] {*}[split $key .]]
+        set key [expr {$name in {gain100 pm lag window zero} ? "targets $name" : $name}]
+        set reference [dict get [::leisize::size::integrator designs/integrator.tcl] {*}$key]
         foreach {bound step} [list $low -1e-3 $high 1e-3] {
             foreach {side factor} [list inside [expr {1.0 - $step}] past [expr {1.0 + $step}]] {
                 set value [lreplace $reference 0 0 [expr {$bound * $factor}]]
                 set path [::leisize::test::integrator ${name}_$side $key $value]
                 set failed [catch {::leisize::size::integrator $path} message]
                 if {$failed != ($side eq "past")
-                        || ($failed && ![string match "*'[string map {. { }} $key]' holds *outside*" $message])} {
+                        || ($failed && ![string match "*'$key' holds *outside*" $message])} {
                     lappend wrong "$name $side $bound: $message"
                 }
             }
@@ -308,7 +308,7 @@ test size-3.12 {a value just inside each range bound is read, one just past fail
 test size-3.13 {an integrator outside its ranges writes no sizing file} -body {
     set out build/tests/bare_pf/miller_sky130.tcl
     file delete $out
-    list [catch {::leisize::size::run sky130 miller $out [file join $cases integrator_bare_pf.tcl]}] \
+    list [catch {::leisize::size::run sky130 miller $out [::leisize::test::integrator bare_pf cf {0.5 3}]}] \
         [file exists $out]
 } -result {1 0}
 

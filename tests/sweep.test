@@ -29,13 +29,11 @@ proc ::leisize::test::direct {kit device l vgs vds vsb} {
     set sign [::leisize::kit::sign $kit $device]
     set width [dict get [::leisize::kit::get $kit sweep] width]
     set fingers [dict get [::leisize::kit::get $kit sweep] fingers]
-    set value [string map [list MODEL [::leisize::kit::model $kit $device]] \
-        [::leisize::kit::get $kit opvalue]]
     set lets {}
     set columns [dict keys [::leisize::kit::get $kit op]]
-    dict for {column expression} [::leisize::kit::get $kit op] {
-        regsub -all {\[(\w+)\]} $expression [string map {QUANTITY \\1} $value] expression
-        lappend lets "let $column = abs($expression)"
+    foreach column $columns {
+        lappend lets "let $column = abs([::leisize::kit::opexpression $kit \
+            [::leisize::kit::model $kit $device] $column])"
     }
     set echo "echo op [join [lmap column $columns {string cat {$&} $column}] { }]"
     set text "* direct.spice  one device at one bias
