@@ -49,14 +49,14 @@ CASES := build/tests/sizing/miller_sky130_high_r.tcl
 
 size: setup tables $(SIZED) $(CASES)
 
-build/designs/miller_%.tcl: build/tables/stamp designs/integrator.tcl $(wildcard leisize/*.tcl) \
+build/designs/miller_%.tcl: build/tables/stamp designs/integrator.tcl $(wildcard leisize/*.tcl leisize/size/*.tcl) \
 		leisize/decks/passives.spice $(wildcard signoff/*.toml)
 	@start=$$(date +%s); \
 	bin/leisize size $* miller -o $@ || exit 1; \
 	echo "size: miller_$* in $$(( $$(date +%s) - start )) s"
 
 build/tests/sizing/miller_sky130_high_r.tcl: build/tables/stamp tests/cases/integrator_high_r.tcl \
-		$(wildcard leisize/*.tcl) leisize/decks/passives.spice $(wildcard signoff/*.toml)
+		$(wildcard leisize/*.tcl leisize/size/*.tcl) leisize/decks/passives.spice $(wildcard signoff/*.toml)
 	@mkdir -p $(@D); start=$$(date +%s); \
 	bin/leisize size sky130 miller -i tests/cases/integrator_high_r.tcl -o $@ >$@.txt || exit 1; \
 	echo "size: miller_sky130 for tests/cases/integrator_high_r.tcl in $$(( $$(date +%s) - start )) s"

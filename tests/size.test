@@ -375,7 +375,7 @@ test size-4.3 {a passives run with a value that is not a number fails} -body {
 
 test size-6.1 {on the SG13G2 tables the plain first stage cannot hold the gain at slow_hot} -body {
     set context [::leisize::test::context sg13g2]
-    set ceiling [::leisize::size::ceiling $context [::leisize::test::corner $context slow_hot]]
+    set ceiling [::leisize::size::plain::ceiling $context [::leisize::test::corner $context slow_hot]]
     list [expr {$ceiling < 60}] [lindex [::leisize::size::first $context] 0]
 } -result {1 folded}
 
@@ -389,7 +389,7 @@ test size-6.3 {the SKY130 ceiling lies above the gains the sign-off measured} -b
     set context [::leisize::test::context sky130]
     set below {}
     foreach {name measured} $::leisize::test::signoffgain {
-        set ceiling [::leisize::size::ceiling $context [::leisize::test::corner $context $name]]
+        set ceiling [::leisize::size::plain::ceiling $context [::leisize::test::corner $context $name]]
         if {$ceiling < $measured} {
             lappend below "$name [format %.1f $ceiling] dB against $measured dB"
         }
@@ -424,9 +424,9 @@ test size-7.3 {the committed SG13G2 sizing is the one just written} -body {
 
 # review finding 11: the search runs on one point of the grid to keep the test short
 test size-7.4 {an unreachable supply limit still writes a design, with the miss listed} -setup {
-    set saved $::leisize::size::grids
+    set saved $::leisize::size::plain::grid
     set rounds $::leisize::size::rounds
-    dict set ::leisize::size::grids plain knobs {pairgmid 18 pairl 1 loadgmid 12 loadl 0.5
+    dict set ::leisize::size::plain::grid knobs {pairgmid 18 pairl 1 loadgmid 12 loadl 0.5
         tailunits 22 secondl 0.5 secondunits 55}
     set ::leisize::size::rounds 0
 } -body {
@@ -438,7 +438,7 @@ test size-7.4 {an unreachable supply limit still writes a design, with the miss 
     set misses [lmap miss [dict get $design misses] {lindex $miss 0}]
     list [file exists $out] [expr {"idd" in $misses}] [expr {"gain" in $misses}]
 } -cleanup {
-    set ::leisize::size::grids $saved
+    set ::leisize::size::plain::grid $saved
     set ::leisize::size::rounds $rounds
 } -result {1 1 0}
 
@@ -537,7 +537,7 @@ test size-8.5 {the plain stage's closed-form DC gain agrees with the nodal model
     set wrong {}
     foreach corner [dict get $context corners] {
         set ops [dict get [::leisize::size::operating $context $design $corner [dict get $design vcm]] ops]
-        set closed [::leisize::size::dcgain $ops [dict get $::leisize::size::loads rload]]
+        set closed [::leisize::size::plain::dcgain $ops [dict get $::leisize::size::loads rload]]
         set nodal [::leisize::size::modelgain $context $design $ops]
         if {abs($closed - $nodal) > 0.1} {
             lappend wrong "[dict get $corner name] [format %.3f $closed] against [format %.3f $nodal]"

@@ -1,0 +1,122 @@
+# ---------------------------------------------------------------------------
+# rank.tcl  checks of a design and their ranking
+# ---------------------------------------------------------------------------
+
+# ==== checks ================================================================
+
+# A check of one figure against a bound, with its margin relative to the bound
+proc ::leisize::size::check {row corner value bound limit} {
+    if {$bound eq "min"} {
+        set margin [expr {($value - $limit) / abs($limit)}]
+    } else {
+        set margin [expr {($limit - $value) / abs($limit)}]
+    }
+    return [dict create row $row corner $corner value $value bound $bound limit $limit margin $margin]
+}
+
+# the check with the least margin, the first of equals
+proc ::leisize::size::worst {checks} {
+    set result ""
+    foreach check $checks {
+        if {$result eq "" || [dict get $check margin] < [dict get $result margin]} {
+            set result $check
+        }
+    }
+    if {$result eq ""} {
+        error "no checks to pick the worst of"
+    }
+    return $result
+}
+
+# Every check of a design: the window, each row at each corner, and the sizing targets
+proc ::leisize::size::checks {context evaluation} {
+    set integrator [dict get $context integrator]
+    set targets [dict get $integrator targets]
+    set cfmax [cfname [tcl::mathfunc::max {*}[dict get $integrator cf]]]
+    set checks [list [check window common [dict get $evaluation window width] min \
+        [dict get $targets window]]]
+    foreach row [dict get $context rows] {
+        set name [dict get $row name]
+        set bound [expr {[dict exists $row min] ? "min" : "max"}]
+        set limit [dict get $row $bound]
+        if {$name eq "offset"} {
+            if {[dict exists $evaluation offset_mv]} {
+                lappend checks [check offset tt [dict get $evaluation offset_mv] $bound $limit]
+            }
+            continue
+        }
+        variable figures
+        set figure [dict get $figures $name]
+        dict for {corner values} [dict get $evaluation corners] {
+            if {![dict exists $values $figure]} {
+                continue
+            }
+            if {$name eq "pm"} {
+                dict for {cf value} [dict get $values pm_deg] {
+                    lappend checks [check pm "$corner cf $cf" $value $bound $limit]
+                }
+            } else {
+                lappend checks [check $name $corner [dict get $values $figure] $bound $limit]
+            }
+        }
+    }
+    dict for {corner values} [dict get $evaluation corners] {
+        if {[dict exists $values lag_deg]} {
+            dict for {cf value} [dict get $values lag_deg] {
+                lappend checks [check lag "$corner cf $cf" $value max [dict get $targets lag]]
+            }
+        }
+        if {$corner in [dict get $targets slow] && [dict exists $values gain100]} {
+            lappend checks [check gain100 $corner [dict get $values gain100] min [dict get $targets gain100]]
+        }
+        if {$corner eq [dict get $targets pmcorner] && [dict exists $values pm_deg $cfmax]} {
+            lappend checks [check pmtarget "$corner cf $cfmax" [dict get $values pm_deg $cfmax] min \
+                [dict get $targets pm]]
+        }
+    }
+    return $checks
+}
+
+# The ranking key: for each check name in order, the worst margin held at 0 once met, and
+# last the least margin of the window and the rows. The compensation holds the gain at
+# 100 MHz on its target, so the targets would tie every design on a margin near 0.
+proc ::leisize::size::key {checks} {
+    set key {}
+    foreach name {window gain ugf pm noise idd offset lag gain100 pmtarget} {
+        set mine [lmap check $checks {
+            if {[dict get $check row] ne $name} continue
+            set check
+        }]
+        if {[llength $mine] == 0} {
+            lappend key 0.0
+        } else {
+            lappend key [expr {min(0.0, [dict get [worst $mine] margin])}]
+        }
+    }
+    set rows [lmap check $checks {
+        if {[dict get $check row] in {gain100 pmtarget}} continue
+        set check
+    }]
+    lappend key [dict get [worst $rows] margin]
+    return $key
+}
+
+# 1 when key a ranks above key b
+proc ::leisize::size::better {a b} {
+    foreach x $a y $b {
+        if {$x > $y} {
+            return 1
+        }
+        if {$x < $y} {
+            return 0
+        }
+    }
+    return 0
+}
+
+proc ::leisize::size::misses {checks} {
+    return [lmap check $checks {
+        if {[dict get $check margin] >= 0} continue
+        set check
+    }]
+}
