@@ -24,10 +24,11 @@ setup:
 
 # ==== tables ================================================================
 
-# gm/ID tables and Pelgrom fits of every kit, built again when the tool, its decks or the
-# limits files change
-TABLE_SOURCES := $(addprefix leisize/,kit.tcl spice.tcl sweep.tcl table.tcl pelgrom.tcl) \
-                 $(addprefix leisize/decks/,sweep.spice pelgrom.spice) $(wildcard signoff/*.toml)
+# gm/ID tables, geometry corrections and Pelgrom fits of every kit, built again when the
+# tool, its decks or the limits files change
+TABLE_SOURCES := $(addprefix leisize/,kit.tcl spice.tcl sweep.tcl table.tcl pelgrom.tcl geometry.tcl) \
+                 $(addprefix leisize/decks/,sweep.spice pelgrom.spice geometry.spice) \
+                 $(wildcard signoff/*.toml)
 
 tables: setup build/tables/stamp
 

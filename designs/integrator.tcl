@@ -19,7 +19,6 @@ set integrator {
         pm          63
         pmcorner    fast_cold
         window      0.060
-        zero        2.0
         lag         15
     }
 }

@@ -8,15 +8,15 @@ set design {
     kit       sg13g2
     topology  miller
     first     folded
-    vcm       0.305
+    vcm       0.345
     ibias     1e-05
     devices {
-        pair   {w 56     l 0.6   nf 14}
+        pair   {w 104    l 0.3   nf 26}
         tail   {w 128    l 0.5   nf 32}
-        sink   {w 52     l 2     nf 13}
+        sink   {w 48     l 2     nf 12}
         ncas   {w 8      l 0.5   nf 2}
-        load   {w 16     l 0.7   nf 8}
-        pcas   {w 32     l 0.5   nf 16}
+        load   {w 12     l 0.7   nf 6}
+        pcas   {w 24     l 0.5   nf 12}
         second {w 52     l 0.25  nf 13}
         sink2  {w 140    l 2     nf 35}
         bias   {w 4      l 2     nf 1}
@@ -29,93 +29,81 @@ set design {
         pcdrop {w 2      l 1.6   nf 1}
         pcstack {w 4      l 0.5   nf 2}
     }
-    cc  {w 12.280 l 12.280 count 4}
-    rz  {w 1.0 l 4.220}
+    cc  {w 15.595 l 15.595 count 4}
+    rz  {w 1.0 l 4.180}
 
-    choice {pairgmid 12 pairl 0.6 tailunits 16 casunits 5 loadgmid 8 secondl 0.25 secondunits 35}
+    choice {pairgmid 18 pairl 0.3 tailunits 16 casunits 4 loadgmid 8 secondl 0.25 secondunits 35}
     ceiling_db {{tt 53.35} {slow_hot 51.84} {slow_cold 53.13} {fast_cold 54.41} {sf_cold 52.91} {fs_cold 53.27} {sf_hot 51.77} {fs_hot 52.3} {sf_hot_high 53.04} {fs_hot_high 53.57} {fast_hot 52.2} {fast_hot_high 53.46} {slow_hot_low_rc 51.84} {fast_cold_high_rc 54.41}}
     window {
-        tt         {0.194 0.550}
-        slow_hot   {0.234 0.394}
-        slow_cold  {0.156 0.372}
-        fast_cold  {0.153 0.719}
-        sf_cold    {0.156 0.463}
-        fs_cold    {0.153 0.416}
-        sf_hot     {0.231 0.466}
-        fs_hot     {0.231 0.413}
-        sf_hot_high {0.231 0.700}
-        fs_hot_high {0.231 0.647}
-        fast_hot   {0.228 0.487}
-        fast_hot_high {0.228 0.722}
-        slow_hot_low_rc {0.234 0.394}
-        fast_cold_high_rc {0.153 0.719}
+        tt         {0.200 0.613}
+        slow_hot   {0.238 0.463}
+        slow_cold  {0.163 0.450}
+        fast_cold  {0.163 0.775}
+        sf_cold    {0.163 0.512}
+        fs_cold    {0.163 0.463}
+        sf_hot     {0.238 0.538}
+        fs_hot     {0.238 0.487}
+        sf_hot_high {0.238 0.775}
+        fs_hot_high {0.238 0.725}
+        fast_hot   {0.238 0.562}
+        fast_hot_high {0.238 0.800}
+        slow_hot_low_rc {0.238 0.463}
+        fast_cold_high_rc {0.163 0.775}
     }
     predicted {
-        tt         {gain_db 68.47 ugf_mhz 140.2 gain100 1.389 pm_deg {0.9p 76.42 6.3p 64.81} crossover_mhz {0.9p 103.3 6.3p 122.9} beta {0.9p 0.7576 6.3p 0.9576} lag_deg {0.9p 7.677 6.3p 2.905} error_db {0.9p -1.177 6.3p -0.1502} noise_nv 12.98 output_nv {resistors 31.88 opamp 34.74 total 47.15} idd_ma 0.6296}
-        slow_hot   {gain_db 62.23 ugf_mhz 111 gain100 1.1 pm_deg {0.9p 81.84 6.3p 71.1} crossover_mhz {0.9p 82.08 6.3p 96.68} beta {0.9p 0.7819 6.3p 0.9631} lag_deg {0.9p 9.622 6.3p 3.763} error_db {0.9p -1.26 6.3p -0.1513} noise_nv 15.61 output_nv {resistors 29.97 opamp 35.27 total 46.29} idd_ma 0.6255}
-        slow_cold  {gain_db 65.39 ugf_mhz 153.1 gain100 1.41 pm_deg {0.9p 82.65 6.3p 72.49} crossover_mhz {0.9p 110 6.3p 132.1} beta {0.9p 0.7788 6.3p 0.9618} lag_deg {0.9p 7.835 6.3p 3.031} error_db {0.9p -1.076 6.3p -0.1323} noise_nv 11.64 output_nv {resistors 24.53 opamp 26.84 total 36.36} idd_ma 0.6015}
-        fast_cold  {gain_db 72.34 ugf_mhz 175.1 gain100 1.807 pm_deg {0.9p 69.41 6.3p 56.53} crossover_mhz {0.9p 129.4 6.3p 155.3} beta {0.9p 0.7274 6.3p 0.9504} lag_deg {0.9p 6.048 6.3p 2.2} error_db {0.9p -1.106 6.3p -0.1478} noise_nv 10.27 output_nv {resistors 33.1 opamp 33.42 total 47.04} idd_ma 0.6327}
-        sf_cold    {gain_db 67.53 ugf_mhz 160.4 gain100 1.546 pm_deg {0.9p 77.09 6.3p 65.69} crossover_mhz {0.9p 116.7 6.3p 140.3} beta {0.9p 0.7533 6.3p 0.9563} lag_deg {0.9p 7.035 6.3p 2.647} error_db {0.9p -1.103 6.3p -0.1424} noise_nv 11.03 output_nv {resistors 28.27 opamp 29.79 total 41.07} idd_ma 0.6091}
-        fs_cold    {gain_db 66.86 ugf_mhz 160.7 gain100 1.534 pm_deg {0.9p 78.61 6.3p 67.45} crossover_mhz {0.9p 116.7 6.3p 140.3} beta {0.9p 0.7583 6.3p 0.9575} lag_deg {0.9p 7.064 6.3p 2.678} error_db {0.9p -1.12 6.3p -0.145} noise_nv 11.4 output_nv {resistors 28.26 opamp 30.78 total 41.79} idd_ma 0.6175}
-        sf_hot     {gain_db 64.84 ugf_mhz 119.4 gain100 1.197 pm_deg {0.9p 77.43 6.3p 65.19} crossover_mhz {0.9p 88.05 6.3p 104.5} beta {0.9p 0.7569 6.3p 0.9579} lag_deg {0.9p 8.7 6.3p 3.313} error_db {0.9p -1.305 6.3p -0.1669} noise_nv 14.91 output_nv {resistors 34.53 opamp 39.42 total 52.41} idd_ma 0.6319}
-        fs_hot     {gain_db 63.22 ugf_mhz 118.5 gain100 1.185 pm_deg {0.9p 78.4 6.3p 66.23} crossover_mhz {0.9p 87.42 6.3p 103.6} beta {0.9p 0.7613 6.3p 0.9589} lag_deg {0.9p 8.769 6.3p 3.364} error_db {0.9p -1.327 6.3p -0.1709} noise_nv 15.35 output_nv {resistors 34.51 opamp 40.57 total 53.27} idd_ma 0.6396}
-        sf_hot_high {gain_db 67.86 ugf_mhz 123.8 gain100 1.247 pm_deg {0.9p 75.17 6.3p 62.97} crossover_mhz {0.9p 91.6 6.3p 108.5} beta {0.9p 0.7558 6.3p 0.9575} lag_deg {0.9p 8.371 6.3p 3.157} error_db {0.9p -1.241 6.3p -0.1568} noise_nv 14.33 output_nv {resistors 34.58 opamp 37.95 total 51.34} idd_ma 0.6375}
-        fs_hot_high {gain_db 68.1 ugf_mhz 124.3 gain100 1.248 pm_deg {0.9p 76.07 6.3p 64.02} crossover_mhz {0.9p 92.27 6.3p 109.1} beta {0.9p 0.7604 6.3p 0.9585} lag_deg {0.9p 8.374 6.3p 3.182} error_db {0.9p -1.255 6.3p -0.1587} noise_nv 14.71 output_nv {resistors 34.57 opamp 38.94 total 52.07} idd_ma 0.6454}
-        fast_hot   {gain_db 65.15 ugf_mhz 127.7 gain100 1.308 pm_deg {0.9p 74.03 6.3p 59.99} crossover_mhz {0.9p 93.52 6.3p 111.9} beta {0.9p 0.7324 6.3p 0.9526} lag_deg {0.9p 7.92 6.3p 2.952} error_db {0.9p -1.402 6.3p -0.1906} noise_nv 14.67 output_nv {resistors 40.35 opamp 46.56 total 61.61} idd_ma 0.6459}
-        fast_hot_high {gain_db 67.58 ugf_mhz 130.7 gain100 1.351 pm_deg {0.9p 71.84 6.3p 57.9} crossover_mhz {0.9p 96.25 6.3p 114.8} beta {0.9p 0.7311 6.3p 0.9522} lag_deg {0.9p 7.678 6.3p 2.834} error_db {0.9p -1.343 6.3p -0.1809} noise_nv 14.13 output_nv {resistors 40.39 opamp 44.91 total 60.4} idd_ma 0.6511}
-        slow_hot_low_rc {gain_db 62.23 ugf_mhz 119.2 gain100 1.212 pm_deg {0.9p 75.94 6.3p 61.5} crossover_mhz {0.9p 87.65 6.3p 104.6} beta {0.9p 0.7415 6.3p 0.9551} lag_deg {0.9p 8.437 6.3p 3.191} error_db {0.9p -1.509 6.3p -0.2067} noise_nv 15.61 output_nv {resistors 40.25 opamp 49.43 total 63.75} idd_ma 0.6255}
-        fast_cold_high_rc {gain_db 72.34 ugf_mhz 180.2 gain100 1.646 pm_deg {0.9p 76.05 6.3p 65.03} crossover_mhz {0.9p 129.7 6.3p 155.9} beta {0.9p 0.7675 6.3p 0.9591} lag_deg {0.9p 6.865 6.3p 2.591} error_db {0.9p -0.9233 6.3p -0.1112} noise_nv 10.27 output_nv {resistors 24.6 opamp 23.78 total 34.21} idd_ma 0.6327}
+        tt         {gain_db 71.72 ugf_mhz 173.3 gain100 1.512 crossings 1 pm_deg {0.9p 87.74 6.3p 73.51} crossover_mhz {0.9p 112.5 6.3p 145.3} beta {0.9p 0.7894 6.3p 0.9645} lag_deg {0.9p 7.908 6.3p 3.024} error_db {0.9p -1.266 6.3p -0.1637} noise_nv 9.643 output_nv {resistors 31.85 opamp 25.79 total 40.98} idd_ma 0.6168}
+        slow_hot   {gain_db 64.94 ugf_mhz 137.2 gain100 1.24 crossings 1 pm_deg {0.9p 93.56 6.3p 81.51} crossover_mhz {0.9p 88.77 6.3p 112.8} beta {0.9p 0.8122 6.3p 0.9693} lag_deg {0.9p 9.794 6.3p 3.92} error_db {0.9p -1.382 6.3p -0.1703} noise_nv 11.54 output_nv {resistors 29.95 opamp 26.06 total 39.7} idd_ma 0.6124}
+        slow_cold  {gain_db 70.14 ugf_mhz 241.3 gain100 1.694 crossings 1 pm_deg {0.9p 87.98 6.3p 71.01} crossover_mhz {0.9p 153 6.3p 199.1} beta {0.9p 0.8097 6.3p 0.968} lag_deg {0.9p 7.575 6.3p 2.998} error_db {0.9p -1.118 6.3p -0.1404} noise_nv 8.361 output_nv {resistors 24.54 opamp 19.29 total 31.21} idd_ma 0.5915}
+        fast_cold  {gain_db 75.72 ugf_mhz 208.7 gain100 1.904 crossings 1 pm_deg {0.9p 79.82 6.3p 63.11} crossover_mhz {0.9p 139.1 6.3p 180.2} beta {0.9p 0.7598 6.3p 0.9579} lag_deg {0.9p 6.33 6.3p 2.277} error_db {0.9p -1.158 6.3p -0.1559} noise_nv 7.604 output_nv {resistors 33.07 opamp 24.73 total 41.3} idd_ma 0.6208}
+        sf_cold    {gain_db 72.09 ugf_mhz 222.5 gain100 1.753 crossings 1 pm_deg {0.9p 86.28 6.3p 70.01} crossover_mhz {0.9p 142.5 6.3p 186.8} beta {0.9p 0.7859 6.3p 0.9633} lag_deg {0.9p 6.996 6.3p 2.661} error_db {0.9p -1.146 6.3p -0.1495} noise_nv 8.02 output_nv {resistors 28.27 opamp 21.67 total 35.62} idd_ma 0.5989}
+        fs_cold    {gain_db 71.42 ugf_mhz 229.4 gain100 1.757 crossings 1 pm_deg {0.9p 87.35 6.3p 71.27} crossover_mhz {0.9p 146.5 6.3p 192.1} beta {0.9p 0.7906 6.3p 0.9642} lag_deg {0.9p 6.927 6.3p 2.662} error_db {0.9p -1.151 6.3p -0.1505} noise_nv 8.228 output_nv {resistors 28.27 opamp 22.23 total 35.96} idd_ma 0.6065}
+        sf_hot     {gain_db 68.25 ugf_mhz 136.2 gain100 1.278 crossings 1 pm_deg {0.9p 89.56 6.3p 76.36} crossover_mhz {0.9p 89.98 6.3p 114.3} beta {0.9p 0.7889 6.3p 0.965} lag_deg {0.9p 9.067 6.3p 3.505} error_db {0.9p -1.429 6.3p -0.1851} noise_nv 11.12 output_nv {resistors 34.49 opamp 29.38 total 45.31} idd_ma 0.6184}
+        fs_hot     {gain_db 66.25 ugf_mhz 136.5 gain100 1.277 crossings 1 pm_deg {0.9p 90.29 6.3p 77.38} crossover_mhz {0.9p 90.45 6.3p 114.5} beta {0.9p 0.7928 6.3p 0.9658} lag_deg {0.9p 9.03 6.3p 3.518} error_db {0.9p -1.438 6.3p -0.187} noise_nv 11.38 output_nv {resistors 34.48 opamp 30.06 total 45.74} idd_ma 0.6256}
+        sf_hot_high {gain_db 70.87 ugf_mhz 139.1 gain100 1.314 crossings 1 pm_deg {0.9p 87.15 6.3p 73.36} crossover_mhz {0.9p 92.26 6.3p 117.4} beta {0.9p 0.787 6.3p 0.9645} lag_deg {0.9p 8.897 6.3p 3.382} error_db {0.9p -1.373 6.3p -0.1762} noise_nv 10.8 output_nv {resistors 34.52 opamp 28.56 total 44.81} idd_ma 0.6235}
+        fs_hot_high {gain_db 71.05 ugf_mhz 143.1 gain100 1.335 crossings 1 pm_deg {0.9p 87.7 6.3p 74.15} crossover_mhz {0.9p 95 6.3p 120.6} beta {0.9p 0.7914 6.3p 0.9653} lag_deg {0.9p 8.748 6.3p 3.355} error_db {0.9p -1.367 6.3p -0.1753} noise_nv 11.01 output_nv {resistors 34.53 opamp 29.12 total 45.17} idd_ma 0.6308}
+        fast_hot   {gain_db 68.41 ugf_mhz 136.9 gain100 1.333 crossings 1 pm_deg {0.9p 86.09 6.3p 71.33} crossover_mhz {0.9p 91.73 6.3p 116.6} beta {0.9p 0.7651 6.3p 0.9605} lag_deg {0.9p 8.388 6.3p 3.15} error_db {0.9p -1.527 6.3p -0.2085} noise_nv 10.98 output_nv {resistors 40.28 opamp 34.81 total 53.24} idd_ma 0.6317}
+        fast_hot_high {gain_db 70.72 ugf_mhz 138.4 gain100 1.361 crossings 1 pm_deg {0.9p 83.85 6.3p 68.68} crossover_mhz {0.9p 93.04 6.3p 118.3} beta {0.9p 0.763 6.3p 0.9599} lag_deg {0.9p 8.275 6.3p 3.054} error_db {0.9p -1.474 6.3p -0.1997} noise_nv 10.67 output_nv {resistors 40.32 opamp 33.88 total 52.67} idd_ma 0.6366}
+        slow_hot_low_rc {gain_db 64.94 ugf_mhz 128.5 gain100 1.26 crossings 1 pm_deg {0.9p 87.12 6.3p 72.48} crossover_mhz {0.9p 87.21 6.3p 109.7} beta {0.9p 0.7732 6.3p 0.9626} lag_deg {0.9p 8.704 6.3p 3.317} error_db {0.9p -1.603 6.3p -0.22} noise_nv 11.54 output_nv {resistors 40.22 opamp 36.51 total 54.32} idd_ma 0.6124}
+        fast_cold_high_rc {gain_db 75.72 ugf_mhz 247.3 gain100 1.883 crossings 1 pm_deg {0.9p 79.27 6.3p 61.43} crossover_mhz {0.9p 166.5 6.3p 210.1} beta {0.9p 0.7974 6.3p 0.9654} lag_deg {0.9p 7.069 6.3p 2.688} error_db {0.9p -0.9994 6.3p -0.1236} noise_nv 7.604 output_nv {resistors 24.59 opamp 17.6 total 30.23} idd_ma 0.6208}
     }
     schematic {
-        tt         {gain_db 68.47 ugf_mhz 149.2 gain100 1.467 p1_mhz 0.05019 p2_mhz 306.4 pm_deg {0.9p 78.48 6.3p 68.06} crossover_mhz {0.9p 110.1 6.3p 129} beta {0.9p 0.7584 6.3p 0.9576} lag_deg {0.9p 7.181 6.3p 2.756} error_db {0.9p -1.132 6.3p -0.1447} noise_nv 12.98 output_nv {resistors 31.91 opamp 34.76 total 47.18} idd_ma 0.6296}
-        slow_hot   {gain_db 62.23 ugf_mhz 118.2 gain100 1.162 p1_mhz 0.07847 p2_mhz 297.2 pm_deg {0.9p 83.4 6.3p 73.6} crossover_mhz {0.9p 87.65 6.3p 101.9} beta {0.9p 0.7828 6.3p 0.9631} lag_deg {0.9p 9.019 6.3p 3.571} error_db {0.9p -1.211 6.3p -0.1463} noise_nv 15.61 output_nv {resistors 30 opamp 35.29 total 46.32} idd_ma 0.6255}
-        slow_cold  {gain_db 65.39 ugf_mhz 162.9 gain100 1.477 p1_mhz 0.06753 p2_mhz 367.1 pm_deg {0.9p 84.33 6.3p 75.28} crossover_mhz {0.9p 117.3 6.3p 138.4} beta {0.9p 0.7794 6.3p 0.9618} lag_deg {0.9p 7.359 6.3p 2.878} error_db {0.9p -1.031 6.3p -0.1273} noise_nv 11.64 output_nv {resistors 24.55 opamp 26.85 total 36.39} idd_ma 0.6015}
-        fast_cold  {gain_db 72.34 ugf_mhz 186.8 gain100 1.911 p1_mhz 0.04326 p2_mhz 311.2 pm_deg {0.9p 72.19 6.3p 60.92} crossover_mhz {0.9p 137.6 6.3p 162.6} beta {0.9p 0.728 6.3p 0.9504} lag_deg {0.9p 5.645 6.3p 2.086} error_db {0.9p -1.063 6.3p -0.1421} noise_nv 10.27 output_nv {resistors 33.13 opamp 33.44 total 47.07} idd_ma 0.6327}
-        sf_cold    {gain_db 67.53 ugf_mhz 170.7 gain100 1.628 p1_mhz 0.06133 p2_mhz 343.2 pm_deg {0.9p 79.06 6.3p 68.92} crossover_mhz {0.9p 124.3 6.3p 147} beta {0.9p 0.7539 6.3p 0.9563} lag_deg {0.9p 6.59 6.3p 2.512} error_db {0.9p -1.059 6.3p -0.1369} noise_nv 11.03 output_nv {resistors 28.3 opamp 29.81 total 41.1} idd_ma 0.6091}
-        fs_cold    {gain_db 66.86 ugf_mhz 170.9 gain100 1.614 p1_mhz 0.06538 p2_mhz 354.5 pm_deg {0.9p 80.45 6.3p 70.47} crossover_mhz {0.9p 124.4 6.3p 147.2} beta {0.9p 0.7589 6.3p 0.9575} lag_deg {0.9p 6.619 6.3p 2.541} error_db {0.9p -1.074 6.3p -0.1393} noise_nv 11.4 output_nv {resistors 28.29 opamp 30.8 total 41.82} idd_ma 0.6175}
-        sf_hot     {gain_db 64.84 ugf_mhz 127.1 gain100 1.268 p1_mhz 0.0668 p2_mhz 269.4 pm_deg {0.9p 79.16 6.3p 68.03} crossover_mhz {0.9p 93.94 6.3p 110} beta {0.9p 0.758 6.3p 0.9579} lag_deg {0.9p 8.133 6.3p 3.143} error_db {0.9p -1.255 6.3p -0.1611} noise_nv 14.91 output_nv {resistors 34.57 opamp 39.45 total 52.45} idd_ma 0.6319}
-        fs_hot     {gain_db 63.22 ugf_mhz 125.9 gain100 1.255 p1_mhz 0.07925 p2_mhz 275 pm_deg {0.9p 79.99 6.3p 68.91} crossover_mhz {0.9p 93.43 6.3p 109.2} beta {0.9p 0.7624 6.3p 0.9589} lag_deg {0.9p 8.198 6.3p 3.19} error_db {0.9p -1.276 6.3p -0.1649} noise_nv 15.35 output_nv {resistors 34.55 opamp 40.6 total 53.32} idd_ma 0.6396}
-        sf_hot_high {gain_db 67.86 ugf_mhz 132 gain100 1.323 p1_mhz 0.04956 p2_mhz 264.6 pm_deg {0.9p 77.28 6.3p 66.29} crossover_mhz {0.9p 97.73 6.3p 114.2} beta {0.9p 0.7568 6.3p 0.9575} lag_deg {0.9p 7.819 6.3p 2.994} error_db {0.9p -1.195 6.3p -0.1515} noise_nv 14.33 output_nv {resistors 34.61 opamp 37.97 total 51.38} idd_ma 0.6375}
-        fs_hot_high {gain_db 68.1 ugf_mhz 132.2 gain100 1.322 p1_mhz 0.04781 p2_mhz 270.6 pm_deg {0.9p 78.06 6.3p 67.17} crossover_mhz {0.9p 98.44 6.3p 114.8} beta {0.9p 0.7613 6.3p 0.9585} lag_deg {0.9p 7.824 6.3p 3.018} error_db {0.9p -1.208 6.3p -0.1532} noise_nv 14.71 output_nv {resistors 34.61 opamp 38.96 total 52.11} idd_ma 0.6454}
-        fast_hot   {gain_db 65.15 ugf_mhz 136 gain100 1.391 p1_mhz 0.07342 p2_mhz 237.9 pm_deg {0.9p 75.85 6.3p 63.1} crossover_mhz {0.9p 99.87 6.3p 117.8} beta {0.9p 0.7337 6.3p 0.9526} lag_deg {0.9p 7.381 6.3p 2.797} error_db {0.9p -1.348 6.3p -0.1836} noise_nv 14.67 output_nv {resistors 40.39 opamp 46.6 total 61.67} idd_ma 0.6459}
-        fast_hot_high {gain_db 67.58 ugf_mhz 139.7 gain100 1.439 p1_mhz 0.05806 p2_mhz 230.9 pm_deg {0.9p 74.01 6.3p 61.39} crossover_mhz {0.9p 102.8 6.3p 121.1} beta {0.9p 0.7323 6.3p 0.9522} lag_deg {0.9p 7.15 6.3p 2.685} error_db {0.9p -1.293 6.3p -0.1744} noise_nv 14.13 output_nv {resistors 40.44 opamp 44.94 total 60.46} idd_ma 0.6511}
-        slow_hot_low_rc {gain_db 62.23 ugf_mhz 126.9 gain100 1.29 p1_mhz 0.09496 p2_mhz 228.1 pm_deg {0.9p 77.43 6.3p 64.22} crossover_mhz {0.9p 93.86 6.3p 110.4} beta {0.9p 0.7431 6.3p 0.9552} lag_deg {0.9p 7.861 6.3p 3.023} error_db {0.9p -1.451 6.3p -0.1991} noise_nv 15.61 output_nv {resistors 40.31 opamp 49.48 total 63.82} idd_ma 0.6255}
-        fast_cold_high_rc {gain_db 72.34 ugf_mhz 193.1 gain100 1.725 p1_mhz 0.03572 p2_mhz 376.5 pm_deg {0.9p 78.97 6.3p 69.51} crossover_mhz {0.9p 137.4 6.3p 162.6} beta {0.9p 0.7678 6.3p 0.9591} lag_deg {0.9p 6.442 6.3p 2.46} error_db {0.9p -0.8873 6.3p -0.1072} noise_nv 10.27 output_nv {resistors 24.62 opamp 23.78 total 34.23} idd_ma 0.6327}
+        tt         {gain_db 71.72 ugf_mhz 192.8 gain100 1.59 crossings 1 p1_mhz 0.03286 p2_mhz 344.3 pm_deg {0.9p 90.69 6.3p 78.37} crossover_mhz {0.9p 123.9 6.3p 156.2} beta {0.9p 0.7905 6.3p 0.9645} lag_deg {0.9p 7.303 6.3p 2.863} error_db {0.9p -1.213 6.3p -0.1574} noise_nv 9.643 output_nv {resistors 31.88 opamp 25.8 total 41.01} idd_ma 0.6168}
+        slow_hot   {gain_db 64.94 ugf_mhz 151.6 gain100 1.303 crossings 1 p1_mhz 0.05454 p2_mhz 331.7 pm_deg {0.9p 96.04 6.3p 85.5} crossover_mhz {0.9p 97.6 6.3p 121.1} beta {0.9p 0.8134 6.3p 0.9693} lag_deg {0.9p 9.077 6.3p 3.716} error_db {0.9p -1.324 6.3p -0.1641} noise_nv 11.54 output_nv {resistors 29.98 opamp 26.07 total 39.73} idd_ma 0.6124}
+        slow_cold  {gain_db 70.14 ugf_mhz 274.2 gain100 1.76 crossings 1 p1_mhz 0.03912 p2_mhz 399.8 pm_deg {0.9p 90.5 6.3p 76.02} crossover_mhz {0.9p 169.9 6.3p 214.4} beta {0.9p 0.8102 6.3p 0.968} lag_deg {0.9p 7.035 6.3p 2.842} error_db {0.9p -1.068 6.3p -0.1345} noise_nv 8.361 output_nv {resistors 24.56 opamp 19.29 total 31.23} idd_ma 0.5915}
+        fast_cold  {gain_db 75.72 ugf_mhz 234.3 gain100 2.01 crossings 1 p1_mhz 0.02809 p2_mhz 351.9 pm_deg {0.9p 83.42 6.3p 68.95} crossover_mhz {0.9p 153.4 6.3p 194.9} beta {0.9p 0.7607 6.3p 0.9579} lag_deg {0.9p 5.822 6.3p 2.154} error_db {0.9p -1.112 6.3p -0.1498} noise_nv 7.604 output_nv {resistors 33.1 opamp 24.74 total 41.33} idd_ma 0.6208}
+        sf_cold    {gain_db 72.09 ugf_mhz 250.8 gain100 1.833 crossings 1 p1_mhz 0.03574 p2_mhz 386.3 pm_deg {0.9p 89.22 6.3p 75.21} crossover_mhz {0.9p 157.6 6.3p 201.1} beta {0.9p 0.7866 6.3p 0.9633} lag_deg {0.9p 6.471 6.3p 2.52} error_db {0.9p -1.097 6.3p -0.1434} noise_nv 8.02 output_nv {resistors 28.29 opamp 21.68 total 35.64} idd_ma 0.5989}
+        fs_cold    {gain_db 71.42 ugf_mhz 258.3 gain100 1.835 crossings 1 p1_mhz 0.03853 p2_mhz 399.1 pm_deg {0.9p 90.14 6.3p 76.33} crossover_mhz {0.9p 162.2 6.3p 206.6} beta {0.9p 0.7913 6.3p 0.9643} lag_deg {0.9p 6.409 6.3p 2.522} error_db {0.9p -1.101 6.3p -0.1443} noise_nv 8.228 output_nv {resistors 28.29 opamp 22.23 total 35.98} idd_ma 0.6065}
+        sf_hot     {gain_db 68.25 ugf_mhz 149.2 gain100 1.35 crossings 1 p1_mhz 0.04226 p2_mhz 315.9 pm_deg {0.9p 92.11 6.3p 80.57} crossover_mhz {0.9p 98.59 6.3p 122.4} beta {0.9p 0.7904 6.3p 0.965} lag_deg {0.9p 8.37 6.3p 3.319} error_db {0.9p -1.371 6.3p -0.1783} noise_nv 11.12 output_nv {resistors 34.53 opamp 29.4 total 45.35} idd_ma 0.6184}
+        fs_hot     {gain_db 66.25 ugf_mhz 149.5 gain100 1.348 crossings 1 p1_mhz 0.05298 p2_mhz 323 pm_deg {0.9p 92.78 6.3p 81.47} crossover_mhz {0.9p 99.2 6.3p 122.7} beta {0.9p 0.7944 6.3p 0.9658} lag_deg {0.9p 8.336 6.3p 3.331} error_db {0.9p -1.379 6.3p -0.1801} noise_nv 11.38 output_nv {resistors 34.52 opamp 30.07 total 45.78} idd_ma 0.6256}
+        sf_hot_high {gain_db 70.87 ugf_mhz 153.4 gain100 1.393 crossings 1 p1_mhz 0.03248 p2_mhz 304.1 pm_deg {0.9p 90.04 6.3p 78.02} crossover_mhz {0.9p 101.2 6.3p 126} beta {0.9p 0.7885 6.3p 0.9645} lag_deg {0.9p 8.205 6.3p 3.203} error_db {0.9p -1.319 6.3p -0.17} noise_nv 10.8 output_nv {resistors 34.56 opamp 28.57 total 44.84} idd_ma 0.6235}
+        fs_hot_high {gain_db 71.05 ugf_mhz 157.7 gain100 1.412 crossings 1 p1_mhz 0.03204 p2_mhz 309.8 pm_deg {0.9p 90.56 6.3p 78.77} crossover_mhz {0.9p 104.3 6.3p 129.5} beta {0.9p 0.7928 6.3p 0.9653} lag_deg {0.9p 8.069 6.3p 3.177} error_db {0.9p -1.313 6.3p -0.169} noise_nv 11.01 output_nv {resistors 34.57 opamp 29.13 total 45.2} idd_ma 0.6308}
+        fast_hot   {gain_db 68.41 ugf_mhz 149.1 gain100 1.415 crossings 1 p1_mhz 0.04691 p2_mhz 298.2 pm_deg {0.9p 88.57 6.3p 75.59} crossover_mhz {0.9p 100.4 6.3p 124.7} beta {0.9p 0.7671 6.3p 0.9605} lag_deg {0.9p 7.71 6.3p 2.979} error_db {0.9p -1.466 6.3p -0.2006} noise_nv 10.98 output_nv {resistors 40.33 opamp 34.83 total 53.29} idd_ma 0.6317}
+        fast_hot_high {gain_db 70.72 ugf_mhz 151.5 gain100 1.451 crossings 1 p1_mhz 0.0372 p2_mhz 287.4 pm_deg {0.9p 86.64 6.3p 73.33} crossover_mhz {0.9p 101.9 6.3p 126.8} beta {0.9p 0.765 6.3p 0.96} lag_deg {0.9p 7.599 6.3p 2.888} error_db {0.9p -1.417 6.3p -0.1923} noise_nv 10.67 output_nv {resistors 40.37 opamp 33.9 total 52.72} idd_ma 0.6366}
+        slow_hot_low_rc {gain_db 64.94 ugf_mhz 139.6 gain100 1.34 crossings 1 p1_mhz 0.06628 p2_mhz 291 pm_deg {0.9p 89.43 6.3p 76.49} crossover_mhz {0.9p 95.6 6.3p 117.4} beta {0.9p 0.7756 6.3p 0.9626} lag_deg {0.9p 7.996 6.3p 3.137} error_db {0.9p -1.538 6.3p -0.2117} noise_nv 11.54 output_nv {resistors 40.27 opamp 36.54 total 54.38} idd_ma 0.6124}
+        fast_cold_high_rc {gain_db 75.72 ugf_mhz 285.8 gain100 1.965 crossings 1 p1_mhz 0.02311 p2_mhz 386.5 pm_deg {0.9p 82.96 6.3p 67.56} crossover_mhz {0.9p 184.9 6.3p 228.7} beta {0.9p 0.7978 6.3p 0.9654} lag_deg {0.9p 6.556 6.3p 2.548} error_db {0.9p -0.9571 6.3p -0.1188} noise_nv 7.604 output_nv {resistors 24.61 opamp 17.59 total 30.25} idd_ma 0.6208}
     }
     operating {
-        pair    {id 8.656e-05 gm 0.0009972 gds 1.031e-05}
-        tail    {id 0.0001731 gm 0.002227 gds 3.387e-05}
-        sink    {id 0.0001235 gm 0.001303 gds 5.372e-05}
-        ncas    {id 3.698e-05 gm 0.0004907 gds 2.484e-05}
-        load    {id 3.698e-05 gm 0.0003328 gds 8.835e-06}
-        pcas    {id 3.734e-05 gm 0.0004955 gds 1.238e-05}
-        second  {id 0.0003406 gm 0.003032 gds 5.255e-05}
-        sink2   {id 0.0003406 gm 0.003573 gds 0.0001279}
-        bias    {id 9.999e-06 gm 0.000104 gds 3.337e-06}
-        pbias   {id 1.096e-05 gm 0.0001102 gds 2.469e-06}
-        pdiode  {id 1.096e-05 gm 0.0001409 gds 1.792e-06}
-        ncbias  {id 1.108e-05 gm 0.0001424 gds 1.556e-06}
-        ncstack {id 1.042e-05 gm 0.0001675 gds 8.701e-06}
-        ncdrop  {id 1.108e-05 gm 3.897e-05 gds 1.708e-05}
-        pcbias  {id 9.937e-06 gm 0.0001035 gds 3.408e-06}
-        pcdrop  {id 9.938e-06 gm 2.945e-05 gds 1.94e-05}
-        pcstack {id 1.013e-05 gm 0.000101 gds 1.309e-06}
+        pair    {id 8.678e-05 gm 0.001546 gds 2.15e-05}
+        tail    {id 0.0001736 gm 0.002243 gds 3.148e-05}
+        sink    {id 0.0001149 gm 0.001208 gds 4.714e-05}
+        ncas    {id 2.816e-05 gm 0.0004096 gds 2.154e-05}
+        load    {id 2.816e-05 gm 0.0002567 gds 6.773e-06}
+        pcas    {id 2.846e-05 gm 0.0003824 gds 8.701e-06}
+        second  {id 0.000345 gm 0.00306 gds 5.474e-05}
+        sink2   {id 0.000345 gm 0.003595 gds 0.0001222}
+        bias    {id 9.999e-06 gm 0.0001037 gds 3.319e-06}
+        pbias   {id 1.093e-05 gm 0.0001098 gds 2.459e-06}
+        pdiode  {id 1.093e-05 gm 0.0001412 gds 1.784e-06}
+        ncbias  {id 1.103e-05 gm 0.0001425 gds 1.576e-06}
+        ncstack {id 1.043e-05 gm 0.0001672 gds 8.687e-06}
+        ncdrop  {id 1.104e-05 gm 3.873e-05 gds 1.629e-05}
+        pcbias  {id 9.968e-06 gm 0.0001035 gds 3.355e-06}
+        pcdrop  {id 9.968e-06 gm 3.041e-05 gds 1.998e-05}
+        pcstack {id 1.016e-05 gm 0.0001031 gds 1.3e-06}
     }
-    offset_mv 0.9507
+    offset_mv 0.7445
+    loop      {crossover_mhz 87.21 corner slow_hot_low_rc cf 0.9p idd_ma 0.6366 mhz_per_ma 137}
     skipped   0
     misses {
-        {pm {fast_cold cf 6.3p} value 56.53 min 60 margin -5.8%}
-        {pm {fast_hot cf 6.3p} value 59.99 min 60 margin -0.0%}
-        {pm {fast_hot_high cf 6.3p} value 57.9 min 60 margin -3.5%}
-        {noise {tt} value 12.98 max 12 margin -8.2%}
-        {noise {slow_hot} value 15.61 max 12 margin -30.1%}
-        {noise {sf_hot} value 14.91 max 12 margin -24.3%}
-        {noise {fs_hot} value 15.35 max 12 margin -28.0%}
-        {noise {sf_hot_high} value 14.33 max 12 margin -19.4%}
-        {noise {fs_hot_high} value 14.71 max 12 margin -22.6%}
-        {noise {fast_hot} value 14.67 max 12 margin -22.2%}
-        {noise {fast_hot_high} value 14.13 max 12 margin -17.7%}
-        {noise {slow_hot_low_rc} value 15.61 max 12 margin -30.1%}
-        {pmtarget {fast_cold cf 6.3p} value 56.53 min 63 margin -10.3%}
     }
 }

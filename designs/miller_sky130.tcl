@@ -8,75 +8,76 @@ set design {
     kit       sky130
     topology  miller
     first     plain
-    vcm       0.890
+    vcm       0.880
     ibias     1e-05
     devices {
-        pair   {w 170    l 1     nf 34}
+        pair   {w 140    l 0.5   nf 28}
         load   {w 140    l 0.5   nf 14}
         tail   {w 110    l 1     nf 22}
         bias   {w 5      l 1     nf 1}
-        second {w 530    l 0.4   nf 53}
-        sink   {w 325    l 1     nf 65}
+        second {w 450    l 0.4   nf 45}
+        sink   {w 275    l 1     nf 55}
     }
-    cc  {w 16.370 l 16.370 count 4}
-    rz  {w 2.85 l 2.380}
+    cc  {w 14.060 l 14.060 count 4}
+    rz  {w 2.85 l 3.070}
 
-    choice {pairgmid 19 pairl 1 loadgmid 14 loadl 0.5 tailunits 22 secondl 0.4 secondunits 65}
+    choice {pairgmid 20 pairl 0.5 loadgmid 14 loadl 0.5 tailunits 22 secondl 0.4 secondunits 55}
     ceiling_db {{tt 70.92} {slow_hot 70.08} {slow_cold 71.2} {fast_cold 71.05} {sf_cold 70.87} {fs_cold 70.72} {sf_hot 69.73} {fs_hot 69.57} {sf_hot_high 70.36} {fs_hot_high 70.19} {fast_hot 69.23} {slow_hot_low_rc 70.08} {fast_cold_high_rc 71.05}}
     window {
-        tt         {0.805 1.304}
-        slow_hot   {0.813 1.129}
-        slow_cold  {0.818 1.041}
-        fast_cold  {0.787 1.459}
-        sf_cold    {0.781 0.957}
-        fs_cold    {0.825 1.130}
-        sf_hot     {0.767 1.051}
-        fs_hot     {0.823 1.215}
-        sf_hot_high {0.765 1.448}
-        fs_hot_high {0.821 1.594}
-        fast_hot   {0.777 1.137}
-        slow_hot_low_rc {0.813 1.129}
-        fast_cold_high_rc {0.787 1.459}
+        tt         {0.814 1.235}
+        slow_hot   {0.821 1.034}
+        slow_cold  {0.836 0.998}
+        fast_cold  {0.801 1.417}
+        sf_cold    {0.795 0.910}
+        fs_cold    {0.845 1.090}
+        sf_hot     {0.770 0.940}
+        fs_hot     {0.831 1.096}
+        sf_hot_high {0.766 1.364}
+        fs_hot_high {0.828 1.501}
+        fast_hot   {0.780 1.013}
+        slow_hot_low_rc {0.821 1.034}
+        fast_cold_high_rc {0.801 1.417}
     }
     predicted {
-        tt         {gain_db 66.91 ugf_mhz 139 gain100 1.329 pm_deg {0.9p 89.06 6.3p 75.53} crossover_mhz {0.9p 70.64 6.3p 112.3} beta {0.9p 0.4948 6.3p 0.8742} lag_deg {0.9p 10.64 6.3p 3.014} error_db {0.9p -1.131 6.3p -0.1523} noise_nv 8.493 output_nv {resistors 31.87 opamp 22.98 total 39.29} idd_ma 0.8765}
-        slow_hot   {gain_db 64.88 ugf_mhz 112.8 gain100 1.101 pm_deg {0.9p 91.79 6.3p 80.28} crossover_mhz {0.9p 59.54 6.3p 92.35} beta {0.9p 0.5275 6.3p 0.8879} lag_deg {0.9p 12.8 6.3p 3.804} error_db {0.9p -1.178 6.3p -0.145} noise_nv 9.513 output_nv {resistors 28.92 opamp 20.8 total 35.63} idd_ma 0.8766}
-        slow_cold  {gain_db 66.16 ugf_mhz 172.2 gain100 1.437 pm_deg {0.9p 94.32 6.3p 83.18} crossover_mhz {0.9p 77.56 6.3p 131.2} beta {0.9p 0.5117 6.3p 0.8809} lag_deg {0.9p 10.26 6.3p 2.969} error_db {0.9p -0.9759 6.3p -0.1286} noise_nv 7.412 output_nv {resistors 24.13 opamp 17.08 total 29.57} idd_ma 0.8698}
-        fast_cold  {gain_db 68.52 ugf_mhz 177.1 gain100 1.683 pm_deg {0.9p 86.87 6.3p 71.09} crossover_mhz {0.9p 85.09 6.3p 140.2} beta {0.9p 0.4562 6.3p 0.8562} lag_deg {0.9p 8.631 6.3p 2.325} error_db {0.9p -1.117 6.3p -0.1625} noise_nv 7.453 output_nv {resistors 34.5 opamp 26.15 total 43.29} idd_ma 0.875}
-        sf_cold    {gain_db 64.03 ugf_mhz 171.6 gain100 1.536 pm_deg {0.9p 90.25 6.3p 76.8} crossover_mhz {0.9p 79.04 6.3p 132.7} beta {0.9p 0.48 6.3p 0.8672} lag_deg {0.9p 9.624 6.3p 2.648} error_db {0.9p -1.02 6.3p -0.1433} noise_nv 7.318 output_nv {resistors 28.53 opamp 20.36 total 35.05} idd_ma 0.8765}
-        fs_cold    {gain_db 66.94 ugf_mhz 168.1 gain100 1.517 pm_deg {0.9p 90.43 6.3p 77.44} crossover_mhz {0.9p 79.47 6.3p 131.5} beta {0.9p 0.4848 6.3p 0.8694} lag_deg {0.9p 9.594 6.3p 2.673} error_db {0.9p -1.037 6.3p -0.1435} noise_nv 7.449 output_nv {resistors 28.54 opamp 20.7 total 35.25} idd_ma 0.868}
-        sf_hot     {gain_db 64.01 ugf_mhz 120.1 gain100 1.179 pm_deg {0.9p 88.58 6.3p 74.37} crossover_mhz {0.9p 62.67 6.3p 98.08} beta {0.9p 0.4987 6.3p 0.8763} lag_deg {0.9p 11.85 6.3p 3.382} error_db {0.9p -1.227 6.3p -0.1623} noise_nv 9.429 output_nv {resistors 34.19 opamp 24.77 total 42.22} idd_ma 0.8819}
-        fs_hot     {gain_db 65.05 ugf_mhz 117.8 gain100 1.159 pm_deg {0.9p 88.77 6.3p 74.54} crossover_mhz {0.9p 61.55 6.3p 96.16} beta {0.9p 0.4992 6.3p 0.8765} lag_deg {0.9p 12.04 6.3p 3.44} error_db {0.9p -1.253 6.3p -0.1644} noise_nv 9.529 output_nv {resistors 34.18 opamp 25.02 total 42.36} idd_ma 0.8753}
-        sf_hot_high {gain_db 66.41 ugf_mhz 121.4 gain100 1.19 pm_deg {0.9p 88.59 6.3p 74.6} crossover_mhz {0.9p 63.81 6.3p 99.42} beta {0.9p 0.5008 6.3p 0.8771} lag_deg {0.9p 11.67 6.3p 3.345} error_db {0.9p -1.214 6.3p -0.1595} noise_nv 9.485 output_nv {resistors 34.21 opamp 24.92 total 42.32} idd_ma 0.882}
-        fs_hot_high {gain_db 66.53 ugf_mhz 118.6 gain100 1.166 pm_deg {0.9p 88.82 6.3p 74.71} crossover_mhz {0.9p 62.11 6.3p 96.94} beta {0.9p 0.5003 6.3p 0.877} lag_deg {0.9p 11.95 6.3p 3.419} error_db {0.9p -1.245 6.3p -0.1628} noise_nv 9.561 output_nv {resistors 34.19 opamp 25.11 total 42.42} idd_ma 0.8754}
-        fast_hot   {gain_db 64.52 ugf_mhz 127.8 gain100 1.275 pm_deg {0.9p 86.09 6.3p 68.41} crossover_mhz {0.9p 65.26 6.3p 103.6} beta {0.9p 0.4685 6.3p 0.8632} lag_deg {0.9p 11.05 6.3p 3.033} error_db {0.9p -1.362 6.3p -0.1913} noise_nv 9.44 output_nv {resistors 41.29 opamp 31.19 total 51.75} idd_ma 0.8808}
-        slow_hot_low_rc {gain_db 64.88 ugf_mhz 125 gain100 1.251 pm_deg {0.9p 86.06 6.3p 67.85} crossover_mhz {0.9p 63.98 6.3p 101.2} beta {0.9p 0.4686 6.3p 0.8634} lag_deg {0.9p 11.25 6.3p 3.098} error_db {0.9p -1.418 6.3p -0.1986} noise_nv 9.51 output_nv {resistors 41.58 opamp 31.82 total 52.36} idd_ma 0.8766}
-        fast_cold_high_rc {gain_db 68.52 ugf_mhz 184.9 gain100 1.482 pm_deg {0.9p 95.03 6.3p 84.19} crossover_mhz {0.9p 81.64 6.3p 139.5} beta {0.9p 0.5139 6.3p 0.8818} lag_deg {0.9p 9.869 6.3p 2.873} error_db {0.9p -0.9262 6.3p -0.1221} noise_nv 7.454 output_nv {resistors 23.97 opamp 16.99 total 29.37} idd_ma 0.875}
+        tt         {gain_db 64.04 ugf_mhz 186.1 gain100 1.795 crossings 1 pm_deg {0.9p 79.45 6.3p 67.79} crossover_mhz {0.9p 124.3 6.3p 162.9} beta {0.9p 0.6943 6.3p 0.9416} lag_deg {0.9p 6.472 6.3p 2.131} error_db {0.9p -0.8281 6.3p -0.1123} noise_nv 10.15 output_nv {resistors 32.03 opamp 27.35 total 42.12} idd_ma 0.7735}
+        slow_hot   {gain_db 61.85 ugf_mhz 154.5 gain100 1.457 crossings 1 pm_deg {0.9p 83.6 6.3p 73.31} crossover_mhz {0.9p 104.1 6.3p 135.3} beta {0.9p 0.7218 6.3p 0.9485} lag_deg {0.9p 7.965 6.3p 2.717} error_db {0.9p -0.8386 6.3p -0.1053} noise_nv 10.96 output_nv {resistors 29.07 opamp 23.8 total 37.57} idd_ma 0.7737}
+        slow_cold  {gain_db 63.19 ugf_mhz 242.6 gain100 1.91 crossings 1 pm_deg {0.9p 85.68 6.3p 72.43} crossover_mhz {0.9p 147.4 6.3p 205.6} beta {0.9p 0.7098 6.3p 0.9452} lag_deg {0.9p 6.255 6.3p 2.115} error_db {0.9p -0.7072 6.3p -0.09524} noise_nv 9.473 output_nv {resistors 24.23 opamp 21.65 total 32.5} idd_ma 0.7659}
+        fast_cold  {gain_db 65.84 ugf_mhz 231.3 gain100 2.303 crossings 1 pm_deg {0.9p 76.41 6.3p 63.2} crossover_mhz {0.9p 151.4 6.3p 202.1} beta {0.9p 0.6595 6.3p 0.9322} lag_deg {0.9p 5.147 6.3p 1.634} error_db {0.9p -0.8411 6.3p -0.1215} noise_nv 9.508 output_nv {resistors 34.69 opamp 33.31 total 48.09} idd_ma 0.7712}
+        sf_cold    {gain_db 61.01 ugf_mhz 231.9 gain100 2.073 crossings 1 pm_deg {0.9p 81.23 6.3p 68.78} crossover_mhz {0.9p 146.5 6.3p 198.9} beta {0.9p 0.6835 6.3p 0.9385} lag_deg {0.9p 5.692 6.3p 1.87} error_db {0.9p -0.7575 6.3p -0.1088} noise_nv 9.294 output_nv {resistors 28.66 opamp 25.7 total 38.5} idd_ma 0.7727}
+        fs_cold    {gain_db 64 ugf_mhz 222.2 gain100 2.02 crossings 1 pm_deg {0.9p 81.35 6.3p 69.19} crossover_mhz {0.9p 142.1 6.3p 192.2} beta {0.9p 0.6861 6.3p 0.9393} lag_deg {0.9p 5.852 6.3p 1.915} error_db {0.9p -0.7766 6.3p -0.1083} noise_nv 9.558 output_nv {resistors 28.66 opamp 26.43 total 38.99} idd_ma 0.7617}
+        sf_hot     {gain_db 60.8 ugf_mhz 159.6 gain100 1.579 crossings 1 pm_deg {0.9p 79.25 6.3p 67.61} crossover_mhz {0.9p 108.2 6.3p 139.9} beta {0.9p 0.6974 6.3p 0.9426} lag_deg {0.9p 7.265 6.3p 2.409} error_db {0.9p -0.9001 6.3p -0.1215} noise_nv 10.84 output_nv {resistors 34.38 opamp 28.37 total 44.57} idd_ma 0.7793}
+        fs_hot     {gain_db 62.17 ugf_mhz 156.5 gain100 1.554 crossings 1 pm_deg {0.9p 79.41 6.3p 67.76} crossover_mhz {0.9p 106.3 6.3p 137.7} beta {0.9p 0.6978 6.3p 0.9428} lag_deg {0.9p 7.388 6.3p 2.444} error_db {0.9p -0.9141 6.3p -0.1218} noise_nv 11.02 output_nv {resistors 34.37 opamp 28.83 total 44.86} idd_ma 0.7723}
+        sf_hot_high {gain_db 63.68 ugf_mhz 162.1 gain100 1.602 crossings 1 pm_deg {0.9p 79.06 6.3p 67.5} crossover_mhz {0.9p 110.2 6.3p 142.3} beta {0.9p 0.6989 6.3p 0.943} lag_deg {0.9p 7.163 6.3p 2.371} error_db {0.9p -0.885 6.3p -0.1171} noise_nv 10.89 output_nv {resistors 34.4 opamp 28.51 total 44.68} idd_ma 0.7794}
+        fs_hot_high {gain_db 64.07 ugf_mhz 158.2 gain100 1.569 crossings 1 pm_deg {0.9p 79.38 6.3p 67.79} crossover_mhz {0.9p 107.6 6.3p 139.3} beta {0.9p 0.6988 6.3p 0.943} lag_deg {0.9p 7.32 6.3p 2.419} error_db {0.9p -0.9045 6.3p -0.1192} noise_nv 11.06 output_nv {resistors 34.39 opamp 28.95 total 44.95} idd_ma 0.7725}
+        fast_hot   {gain_db 61.4 ugf_mhz 165.1 gain100 1.723 crossings 1 pm_deg {0.9p 75.18 6.3p 61.37} crossover_mhz {0.9p 111.8 6.3p 145} beta {0.9p 0.6701 6.3p 0.9358} lag_deg {0.9p 6.712 6.3p 2.151} error_db {0.9p -1.021 6.3p -0.1449} noise_nv 10.89 output_nv {resistors 41.55 opamp 35.98 total 54.97} idd_ma 0.7781}
+        slow_hot_low_rc {gain_db 61.85 ugf_mhz 160.5 gain100 1.683 crossings 1 pm_deg {0.9p 74.86 6.3p 60.8} crossover_mhz {0.9p 109.2 6.3p 141.1} beta {0.9p 0.6717 6.3p 0.9363} lag_deg {0.9p 6.851 6.3p 2.201} error_db {0.9p -1.062 6.3p -0.15} noise_nv 10.95 output_nv {resistors 41.85 opamp 36.67 total 55.65} idd_ma 0.7737}
+        fast_cold_high_rc {gain_db 65.84 ugf_mhz 266.5 gain100 1.99 crossings 1 pm_deg {0.9p 85.8 6.3p 71.35} crossover_mhz {0.9p 158.2 6.3p 223.8} beta {0.9p 0.7096 6.3p 0.9451} lag_deg {0.9p 6.016 6.3p 2.029} error_db {0.9p -0.6673 6.3p -0.08867} noise_nv 9.509 output_nv {resistors 24.06 opamp 21.48 total 32.26} idd_ma 0.7712}
     }
     schematic {
-        tt         {gain_db 66.91 ugf_mhz 151.2 gain100 1.408 p1_mhz 0.0597 p2_mhz 358.6 pm_deg {0.9p 90.84 6.3p 78.98} crossover_mhz {0.9p 77.56 6.3p 121.2} beta {0.9p 0.4955 6.3p 0.8743} lag_deg {0.9p 9.716 6.3p 2.832} error_db {0.9p -1.069 6.3p -0.1466} noise_nv 8.492 output_nv {resistors 31.9 opamp 22.98 total 39.31} idd_ma 0.8765}
-        slow_hot   {gain_db 64.88 ugf_mhz 121.9 gain100 1.164 p1_mhz 0.05917 p2_mhz 340.8 pm_deg {0.9p 93.56 6.3p 83.58} crossover_mhz {0.9p 65.2 6.3p 99.42} beta {0.9p 0.5281 6.3p 0.888} lag_deg {0.9p 11.75 6.3p 3.58} error_db {0.9p -1.113 6.3p -0.1402} noise_nv 9.512 output_nv {resistors 28.95 opamp 20.79 total 35.64} idd_ma 0.8766}
-        slow_cold  {gain_db 66.16 ugf_mhz 190.2 gain100 1.505 p1_mhz 0.06532 p2_mhz 418.4 pm_deg {0.9p 96.22 6.3p 86.66} crossover_mhz {0.9p 85.01 6.3p 141.7} beta {0.9p 0.5121 6.3p 0.8809} lag_deg {0.9p 9.429 6.3p 2.797} error_db {0.9p -0.9196 6.3p -0.1237} noise_nv 7.412 output_nv {resistors 24.15 opamp 17.08 total 29.58} idd_ma 0.8698}
-        fast_cold  {gain_db 68.52 ugf_mhz 193.8 gain100 1.782 p1_mhz 0.06497 p2_mhz 383.7 pm_deg {0.9p 88.58 6.3p 74.62} crossover_mhz {0.9p 93.6 6.3p 151.6} beta {0.9p 0.4569 6.3p 0.8562} lag_deg {0.9p 7.838 6.3p 2.179} error_db {0.9p -1.056 6.3p -0.1558} noise_nv 7.453 output_nv {resistors 34.54 opamp 26.16 total 43.33} idd_ma 0.875}
-        sf_cold    {gain_db 64.03 ugf_mhz 188.3 gain100 1.619 p1_mhz 0.09496 p2_mhz 401.6 pm_deg {0.9p 91.96 6.3p 80.16} crossover_mhz {0.9p 86.71 6.3p 143.4} beta {0.9p 0.4805 6.3p 0.8672} lag_deg {0.9p 8.797 6.3p 2.489} error_db {0.9p -0.9619 6.3p -0.1376} noise_nv 7.318 output_nv {resistors 28.56 opamp 20.36 total 35.07} idd_ma 0.8765}
-        fs_cold    {gain_db 66.94 ugf_mhz 183.9 gain100 1.598 p1_mhz 0.06705 p2_mhz 403.7 pm_deg {0.9p 92.21 6.3p 80.87} crossover_mhz {0.9p 87.18 6.3p 142.1} beta {0.9p 0.4853 6.3p 0.8695} lag_deg {0.9p 8.77 6.3p 2.513} error_db {0.9p -0.9793 6.3p -0.1378} noise_nv 7.449 output_nv {resistors 28.56 opamp 20.7 total 35.27} idd_ma 0.868}
-        sf_hot     {gain_db 64.01 ugf_mhz 130.2 gain100 1.255 p1_mhz 0.07455 p2_mhz 320 pm_deg {0.9p 90.25 6.3p 77.71} crossover_mhz {0.9p 68.82 6.3p 105.8} beta {0.9p 0.4995 6.3p 0.8763} lag_deg {0.9p 10.82 6.3p 3.175} error_db {0.9p -1.16 6.3p -0.1565} noise_nv 9.428 output_nv {resistors 34.23 opamp 24.77 total 42.25} idd_ma 0.8819}
-        fs_hot     {gain_db 65.05 ugf_mhz 127.5 gain100 1.234 p1_mhz 0.06508 p2_mhz 315.4 pm_deg {0.9p 90.41 6.3p 77.84} crossover_mhz {0.9p 67.53 6.3p 103.7} beta {0.9p 0.5 6.3p 0.8766} lag_deg {0.9p 11 6.3p 3.23} error_db {0.9p -1.185 6.3p -0.1586} noise_nv 9.528 output_nv {resistors 34.22 opamp 25.02 total 42.39} idd_ma 0.8753}
-        sf_hot_high {gain_db 66.41 ugf_mhz 131.6 gain100 1.266 p1_mhz 0.05707 p2_mhz 326.7 pm_deg {0.9p 90.32 6.3p 78.03} crossover_mhz {0.9p 70.07 6.3p 107.2} beta {0.9p 0.5016 6.3p 0.8772} lag_deg {0.9p 10.65 6.3p 3.141} error_db {0.9p -1.149 6.3p -0.1539} noise_nv 9.484 output_nv {resistors 34.24 opamp 24.92 total 42.35} idd_ma 0.882}
-        fs_hot_high {gain_db 66.53 ugf_mhz 128.5 gain100 1.241 p1_mhz 0.05516 p2_mhz 320.2 pm_deg {0.9p 90.5 6.3p 78.08} crossover_mhz {0.9p 68.2 6.3p 104.5} beta {0.9p 0.5011 6.3p 0.877} lag_deg {0.9p 10.91 6.3p 3.211} error_db {0.9p -1.178 6.3p -0.1571} noise_nv 9.56 output_nv {resistors 34.23 opamp 25.11 total 42.45} idd_ma 0.8754}
-        fast_hot   {gain_db 64.52 ugf_mhz 138.9 gain100 1.364 p1_mhz 0.07961 p2_mhz 277.8 pm_deg {0.9p 87.58 6.3p 71.75} crossover_mhz {0.9p 71.92 6.3p 112.1} beta {0.9p 0.4695 6.3p 0.8632} lag_deg {0.9p 10.03 6.3p 2.839} error_db {0.9p -1.289 6.3p -0.1839} noise_nv 9.439 output_nv {resistors 41.35 opamp 31.2 total 51.8} idd_ma 0.8808}
-        slow_hot_low_rc {gain_db 64.88 ugf_mhz 136 gain100 1.341 p1_mhz 0.07509 p2_mhz 263.7 pm_deg {0.9p 87.52 6.3p 71.15} crossover_mhz {0.9p 70.45 6.3p 109.5} beta {0.9p 0.4698 6.3p 0.8635} lag_deg {0.9p 10.22 6.3p 2.9} error_db {0.9p -1.344 6.3p -0.191} noise_nv 9.509 output_nv {resistors 41.64 opamp 31.84 total 52.42} idd_ma 0.8766}
-        fast_cold_high_rc {gain_db 68.52 ugf_mhz 205.8 gain100 1.55 p1_mhz 0.05114 p2_mhz 441 pm_deg {0.9p 97.06 6.3p 87.83} crossover_mhz {0.9p 89.65 6.3p 151} beta {0.9p 0.5143 6.3p 0.8818} lag_deg {0.9p 9.056 6.3p 2.706} error_db {0.9p -0.8717 6.3p -0.1173} noise_nv 7.454 output_nv {resistors 23.98 opamp 16.98 total 29.38} idd_ma 0.875}
+        tt         {gain_db 63.88 ugf_mhz 224.3 gain100 2.019 crossings 1 p1_mhz 0.1235 p2_mhz 406.5 pm_deg {0.9p 82.88 6.3p 72.66} crossover_mhz {0.9p 148.6 6.3p 193.2} beta {0.9p 0.6941 6.3p 0.9413} lag_deg {0.9p 5.581 6.3p 1.896} error_db {0.9p -0.7479 6.3p -0.1038} noise_nv 9.915 output_nv {resistors 32.08 opamp 26.73 total 41.76} idd_ma 0.8134}
+        slow_hot   {gain_db 61.55 ugf_mhz 185.2 gain100 1.63 crossings 1 p1_mhz 0.125 p2_mhz 386.8 pm_deg {0.9p 87.18 6.3p 78.18} crossover_mhz {0.9p 123.9 6.3p 159.9} beta {0.9p 0.7215 6.3p 0.9482} lag_deg {0.9p 6.944 6.3p 2.436} error_db {0.9p -0.7631 6.3p -0.09906} noise_nv 10.74 output_nv {resistors 29.1 opamp 23.33 total 37.3} idd_ma 0.8119}
+        slow_cold  {gain_db 62.9 ugf_mhz 339.7 gain100 2.185 crossings 1 p1_mhz 0.1414 p2_mhz 479.1 pm_deg {0.9p 88.43 6.3p 73.37} crossover_mhz {0.9p 192.2 6.3p 273.1} beta {0.9p 0.7092 6.3p 0.9449} lag_deg {0.9p 5.28 6.3p 1.836} error_db {0.9p -0.6203 6.3p -0.08621} noise_nv 9.023 output_nv {resistors 24.27 opamp 20.63 total 31.85} idd_ma 0.8309}
+        fast_cold  {gain_db 65.86 ugf_mhz 280.9 gain100 2.601 crossings 1 p1_mhz 0.1301 p2_mhz 439.6 pm_deg {0.9p 79.69 6.3p 68.07} crossover_mhz {0.9p 182.2 6.3p 241.2} beta {0.9p 0.6597 6.3p 0.932} lag_deg {0.9p 4.377 6.3p 1.44} error_db {0.9p -0.7527 6.3p -0.1104} noise_nv 9.225 output_nv {resistors 34.74 opamp 32.35 total 47.47} idd_ma 0.8154}
+        sf_cold    {gain_db 60.77 ugf_mhz 285.3 gain100 2.304 crossings 1 p1_mhz 0.2001 p2_mhz 458.1 pm_deg {0.9p 84.63 6.3p 73.16} crossover_mhz {0.9p 175.5 6.3p 237.7} beta {0.9p 0.6835 6.3p 0.9384} lag_deg {0.9p 4.93 6.3p 1.673} error_db {0.9p -0.6861 6.3p -0.1009} noise_nv 9.07 output_nv {resistors 28.7 opamp 25.09 total 38.12} idd_ma 0.8082}
+        fs_cold    {gain_db 63.86 ugf_mhz 294.2 gain100 2.352 crossings 1 p1_mhz 0.1431 p2_mhz 470.4 pm_deg {0.9p 84.79 6.3p 73.06} crossover_mhz {0.9p 181.8 6.3p 247.7} beta {0.9p 0.6855 6.3p 0.9389} lag_deg {0.9p 4.852 6.3p 1.637} error_db {0.9p -0.6736 6.3p -0.0964} noise_nv 9.054 output_nv {resistors 28.72 opamp 25.07 total 38.12} idd_ma 0.8366}
+        sf_hot     {gain_db 60.48 ugf_mhz 181.2 gain100 1.726 crossings 1 p1_mhz 0.1571 p2_mhz 355.4 pm_deg {0.9p 82.36 6.3p 72.31} crossover_mhz {0.9p 123.4 6.3p 157.3} beta {0.9p 0.6974 6.3p 0.9424} lag_deg {0.9p 6.466 6.3p 2.214} error_db {0.9p -0.8395 6.3p -0.116} noise_nv 10.8 output_nv {resistors 34.41 opamp 28.26 total 44.53} idd_ma 0.7905}
+        fs_hot     {gain_db 61.95 ugf_mhz 186.3 gain100 1.762 crossings 1 p1_mhz 0.1353 p2_mhz 366.5 pm_deg {0.9p 82.76 6.3p 72.78} crossover_mhz {0.9p 126.7 6.3p 162.3} beta {0.9p 0.6976 6.3p 0.9424} lag_deg {0.9p 6.36 6.3p 2.169} error_db {0.9p -0.8257 6.3p -0.113} noise_nv 10.75 output_nv {resistors 34.43 opamp 28.15 total 44.48} idd_ma 0.8176}
+        sf_hot_high {gain_db 63.43 ugf_mhz 184.3 gain100 1.751 crossings 1 p1_mhz 0.1135 p2_mhz 360.5 pm_deg {0.9p 82.24 6.3p 72.28} crossover_mhz {0.9p 125.9 6.3p 160.1} beta {0.9p 0.6989 6.3p 0.9427} lag_deg {0.9p 6.375 6.3p 2.178} error_db {0.9p -0.8252 6.3p -0.1115} noise_nv 10.86 output_nv {resistors 34.43 opamp 28.43 total 44.65} idd_ma 0.7906}
+        fs_hot_high {gain_db 63.96 ugf_mhz 188.7 gain100 1.78 crossings 1 p1_mhz 0.1083 p2_mhz 371.6 pm_deg {0.9p 82.8 6.3p 72.88} crossover_mhz {0.9p 128.5 6.3p 164.5} beta {0.9p 0.6986 6.3p 0.9426} lag_deg {0.9p 6.299 6.3p 2.146} error_db {0.9p -0.8164 6.3p -0.1103} noise_nv 10.79 output_nv {resistors 34.44 opamp 28.27 total 44.56} idd_ma 0.8178}
+        fast_hot   {gain_db 61.15 ugf_mhz 188.4 gain100 1.907 crossings 1 p1_mhz 0.1665 p2_mhz 310.8 pm_deg {0.9p 78 6.3p 66.03} crossover_mhz {0.9p 128.6 6.3p 164.1} beta {0.9p 0.6704 6.3p 0.9355} lag_deg {0.9p 5.893 6.3p 1.956} error_db {0.9p -0.9455 6.3p -0.1365} noise_nv 10.81 output_nv {resistors 41.61 opamp 35.72 total 54.84} idd_ma 0.7965}
+        slow_hot_low_rc {gain_db 61.55 ugf_mhz 187.5 gain100 1.907 crossings 1 p1_mhz 0.1589 p2_mhz 305.2 pm_deg {0.9p 77.69 6.3p 65.63} crossover_mhz {0.9p 128.7 6.3p 163.7} beta {0.9p 0.6721 6.3p 0.936} lag_deg {0.9p 5.891 6.3p 1.96} error_db {0.9p -0.9652 6.3p -0.139} noise_nv 10.74 output_nv {resistors 41.93 opamp 35.99 total 55.26} idd_ma 0.8119}
+        fast_cold_high_rc {gain_db 65.86 ugf_mhz 362.3 gain100 2.223 crossings 1 p1_mhz 0.1022 p2_mhz 490.5 pm_deg {0.9p 88.58 6.3p 72.57} crossover_mhz {0.9p 200.6 6.3p 287.2} beta {0.9p 0.7093 6.3p 0.9449} lag_deg {0.9p 5.186 6.3p 1.799} error_db {0.9p -0.5966 6.3p -0.08129} noise_nv 9.226 output_nv {resistors 24.09 opamp 20.84 total 31.86} idd_ma 0.8154}
     }
     operating {
-        pair    {id 0.0001034 gm 0.001983 gds 1.231e-05}
-        load    {id 0.0001034 gm 0.001454 gds 9.914e-06}
-        tail    {id 0.0002067 gm 0.002894 gds 7.252e-05}
-        bias    {id 1e-05 gm 0.0001406 gds 8.161e-07}
-        second  {id 0.0006598 gm 0.008442 gds 9.144e-05}
-        sink    {id 0.0006598 gm 0.009244 gds 4.741e-05}
+        pair    {id 0.0001083 gm 0.002179 gds 2.16e-05}
+        load    {id 0.0001083 gm 0.001502 gds 1.023e-05}
+        tail    {id 0.0002166 gm 0.002974 gds 8.899e-05}
+        bias    {id 1e-05 gm 0.0001373 gds 8.702e-07}
+        second  {id 0.0005868 gm 0.00737 gds 7.986e-05}
+        sink    {id 0.0005868 gm 0.008084 gds 4.191e-05}
     }
-    offset_mv 0.8152
+    offset_mv 0.909
+    loop      {crossover_mhz 104.1 corner slow_hot cf 0.9p idd_ma 0.7794 mhz_per_ma 133.6}
     skipped   0
     misses {
     }

@@ -41,21 +41,22 @@ The findings of the first review are listed in the following table, in order of 
      - gm1/(2 pi Cc) set to 100 MHz gives 79 to 96 MHz into 1 pF
      - high
      - Cc, Rz and gm6 sized together on the full circuit; ugf measured with 1 pF alone
-     - leisize size sets Cc at every point of its search to the largest that holds a gain
+     - leisize size bounds Cc at every point of its search by the largest that holds a gain
        of 1.1 at 100 MHz at slow_hot and slow_cold on the full small-signal model, and
        predicts the ugf at every corner; tests/size.test (size-1.8) holds the model's ugf
        with a second pole to the hand calculation, and size-8.1 the model of the hand sizing
-       to its extracted ugf; the openloop bench ugf row at every
-       corner on the extracted netlist; leisize check holds the predicted ugf within 10% of
-       ngspice on the netlist of each kit at tt (tests/check.test, check-5.1 and check-5.2)
+       to its extracted ugf; the openloop bench ugf row at every corner on the extracted
+       netlist; leisize check holds the predicted ugf within 10% of ngspice on the netlist
+       of each kit at tt (tests/check.test, check-5.1 and check-5.2), and check-7.1 and
+       check-7.2 within 5% at tt, slow_cold and fs_cold
    * - 3
      - PM closes only through the nulling zero
      - At fast_cold and cf of 6.3 pF, PM is 30 to 47 deg with Rz of 0
      - high
      - Rz is a sized variable, with 63 deg aimed at fast_cold
-     - leisize size picks Rz from four multiples of 1/gm6 for the best phase margin at
-       fast_cold with cf of 6.3 pF, with the nulling zero held above twice the ugf row, and
-       predicts the margin at every corner and both cf values with the bench's loop probe;
+     - leisize size searches Rz over four multiples of 1/gm6 together with Cc for the phase
+       margin at the binding corners and both cf values, with 63 deg aimed at fast_cold with
+       cf of 6.3 pF, and predicts the margin at every corner with the bench's loop probe;
        tests/size.test (size-8.2) finds the hand sizing's margin at fast_cold with cf of
        6.3 pF more than 10 deg lower with Rz of 0; integrator bench at cf of 0.9 pF and
        6.3 pF; the half_miller_cap fault
@@ -256,6 +257,19 @@ in the datasheet "leisize gm/ID tables and Pelgrom coefficients".
        0.35 um, because the threshold moves tens of mV from one grid length to the next;
        tests/lookup.test (lookup-2.1 to lookup-2.4) with its listed misses, and
        tests/table.test (section 4) on synthetic tables
+   * - 5
+     - one table device per kit, scaled by width
+     - a source-driven twin adds the bulk and source charges (cbg, cbd, cgs, cds, css) to
+       every table, and a geometry sweep after the tables measures drawn shapes against the
+       table's own (finger width, finger count, length and VGS at every corner), written
+       to build/tables/KIT/geometry.tsv as ratios of the currents and conductances and
+       differences of the charges per um
+     - SG13G2 overlap charge per um falls with the finger count (cgd 11% to 21% high on 13
+       to 35 fingers), SG13G2 fingers of 2 um and 4 um carry 5% more and 5% less current
+       than the table's, and SKY130 picks its width bin by total width, so a one-finger
+       5 um bias diode carries 4% to 8% less than the mirror it feeds; tests/geometry.test
+       holds two drawn devices to ngspice, and tests/check.test (check-7.1, check-7.2) the
+       model's unity-gain frequency
 
 6 Changes to the plan in leisize size
 =====================================
@@ -273,11 +287,14 @@ in the datasheet "leisize sizing of the two-stage Miller op-amp".
      - Reason and coverage
    * - 1
      - table columns id, gm, gds, gmb, cgg, cgd, cdd and noise
-     - a column cdg holds the drain's transcapacitance from the gate, and the small-signal
-       model adds jw(cgd - cdg) vgs to every drain current
-     - without it the model put the phase margin of the hand-sized miller_sky130 9 deg to
-       10 deg above its schematic at tt and fast_cold; tests/sweep.test (sweep-5.2 to
-       sweep-5.5) holds cdg to the model's operating point
+     - the tables also hold cdg and the bulk and source charges, and the small-signal model
+       stamps every device's full charge matrix (four terminals against gate, drain and
+       bulk) after the geometry corrections of its drawn shape
+     - without cdg the model put the phase margin of the hand-sized miller_sky130 9 deg to
+       10 deg above its schematic; with the four gate and drain charges alone the model's
+       unity-gain frequency sat up to 8.6% (SG13G2) and 11.5% (SKY130) below ngspice, and
+       with the full matrix and the corrections within -3.1% to +1.1% at every corner;
+       tests/sweep.test (sweep-5.2 to sweep-5.5), tests/check.test (check-7.1, check-7.2)
    * - 2
      - VDS grid of five points
      - nine points, 50 mV apart up to 0.3 V
@@ -292,25 +309,36 @@ in the datasheet "leisize sizing of the two-stage Miller op-amp".
    * - 4
      - Cc, Rz and gm6 solved on the full small-signal model
      - the model carries a wiring estimate (0.3 fF per um of device width on each node, 5% of
-       Cc across Cc) fitted to the extracted hand layout, and Rz keeps the nulling zero above
-       twice the ugf row
-     - the extracted unity-gain frequency sat 12% below the schematic's; with Rz of 4.5/gm6
-       the zero fell below the crossover, the phase margin passed 90 deg and the gain ran
-       flat through 0 dB; tests/size.test (size-8.1) holds the model of the hand sizing to
-       its extracted figures
+       Cc across Cc) fitted to the extracted hand layout; the floor on the nulling zero is
+       dropped, and the open-loop gain must fall through 0 dB once at every corner
+     - the extracted unity-gain frequency sat 12% below the schematic's; tests/size.test
+       (size-8.1) holds the model of the hand sizing to its extracted figures. The floor
+       rejected the best margin of a passing SG13G2 design (size-5.5), and a zero far below
+       the crossover is rejected by the phase margin row (size-5.2); a second fall through
+       0 dB is a miss (size-5.1)
    * - 5
      - the sizing steps repeated over a small grid
-     - the first stages are screened on the locked corners with one second stage, the four
-       best are searched at every corner, and the best design is refined a knob at a time
+     - the first stages are screened on the locked corners with one second stage, the three
+       best (two on the folded stage) are searched at every corner, and the best design is
+       refined a knob at a time, the pair's length among the knobs
      - a full search of every point at every corner takes about 15 minutes on SKY130; the
-       screening carries the compensation's phase margin so that a first stage with no
-       margin is not kept
+       screening carries the compensation's phase margin and loop crossover so that a
+       first stage with no margin is not kept, and ``make -j2 size`` stays within 5 minutes
+       on two cores
    * - 6
      - the folded first stage of the schematic study
      - its bias network is kept with fixed sizes, the triode device of the nmos cascode bias
        drawn at L of 8 um rather than 12 um
      - the tables end at L of 8 um; the network takes no knob of the grid, so its operating
        point is solved once for each corner
+   * - 7
+     - one operating point for the layout and the schematic
+     - on SKY130 the predictions for the layout take every finger as a device of its own,
+       as the extraction gives it, and the schematic set takes the device with its finger
+       count, as the netlist draws it
+     - the extracted SKY130 netlist holds one 5 um device per finger, so the width-bin shift
+       of a multi-finger schematic device is absent from the layout; with the schematic's
+       shapes the sizing read the supply current 7% above the extracted 0.778 mA
 
 7 Findings of the review after the first sizing
 ===============================================
@@ -369,9 +397,21 @@ the part is not built, the row names the issue that builds it.
        "leisize gm/ID tables and Pelgrom coefficients", section 6
    * - 17
      - The search cannot reach a passing SG13G2 design
-     - pair length a knob, Cc and Rz searched together, ranking by the sum of misses
-     - not built yet (issue 17); the schematic sign-off of miller_sg13g2 measures the
-       present design's misses (noise at every corner at 85 C, 14.1 nV/rtHz at worst)
+     - the pair's length is a knob on both first stages (0.5 um to 2 um on SKY130, 0.25 um
+       to 1 um on SG13G2); for each Rz the largest Cc that holds gain100 bounds Cc, the Rz
+       with the best phase margin there is kept, and Cc is brought down to the least that
+       holds the phase margin at the binding pairs of corner and cf, with one falling 0 dB
+       crossing of the open-loop gain and no floor on the zero; designs that meet every row
+       and target rank first, then the smaller sum of relative misses, then the wider loop
+       crossover per mA; the model stamps the full charge matrix and corrects every device
+       for its drawn shape
+     - tests/size.test: size-2.8, size-2.9 and size-2.14 rank met against missed, two
+       missed designs by their sums and two met designs by their loop per mA, each in both
+       orders; size-5.5 shows the zero floor rejecting the best margin of a passing folded
+       case that the compensation keeps; size-7.6 ranks the search's SG13G2 design at least
+       as high as that case (tests/cases/folded_short_pair_sg13g2.tcl, a 0.4 um pair that
+       meets every row in the model); the schematic sign-off of miller_sg13g2 in the working
+       tree of issue 17 meets every row at all 14 corners
    * - 18
      - A loop target defined two ways
      - the loop-gain rule is dropped, and the lag from the closed-loop response driven
@@ -393,9 +433,13 @@ the part is not built, the row names the issue that builds it.
        of ugf and 3.7 deg of phase margin (cf 6.3 pF) below the set without it
    * - 20
      - Margins over the rows dropped with the old compensation rule
-     - a gain of 1.1 at 100 MHz at the slow corners and 63 deg at fast_cold stay as margins
-     - the sizing keeps both targets (designs/integrator.tcl); their sign-off on a
-       regenerated design comes with issue 17
+     - a gain of 1.1 at 100 MHz at the slow corners and 63 deg at fast_cold stay as
+       targets, and the compensation holds both
+     - the sign-off of the regenerated miller_sky130 on its extracted layout (working tree
+       of issue 17, SIGNOFF PASS): 64.6 deg at fast_cold with cf of 6.3 pF against the
+       predicted 63.2 deg, and 152.8 MHz at slow_hot against the predicted 154.5 MHz; the
+       binding row is the phase margin at slow_hot_low_rc, 61.2 deg extracted against
+       60.8 deg predicted
    * - 21
      - SG13G2 crossings arrive after the sizing
      - the crossings stand in signoff/miller_sg13g2.toml from its first version

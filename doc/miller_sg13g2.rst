@@ -19,11 +19,10 @@ nulling resistor Rz, from the first-stage output to the output.
 ``leisize netlist`` writes cells/sg13g2/miller.spice from them. CI writes both again and
 the sign-off holds the committed files equal to them. The sizing is described in the
 datasheet "leisize sizing of the two-stage Miller op-amp". The design was sized again
-after three changes to the sizing: the lookups between the tables' grid lengths line the
-curves up on their threshold and interpolate each column on the scale in which it is nearly
-linear, the rows are judged on the specification's loads, and the integrator's phase lag at
-the cutoff that each cf serves is a sizing target. It replaces the design of commit
-13ee667.
+when the sizing came to rank designs by the sum of their misses and, once every row holds,
+by the loop crossover in the integrator per mA, with the pair's length as a knob, Cc and Rz
+searched together, and the geometry of every drawn device in the model. It replaces the
+design of commit 9b41c53, and it meets every row on the schematic at all 14 corners.
 
 The layout is not drawn yet, so the sign-off holds every row on the schematic, and each
 row stays open in signoff/pending.
@@ -54,27 +53,30 @@ inputs and the output at vcm.
 ========  ==============  ========  ========  ====  ========  =====
 Role      Instance        W (um)    L (um)    ng    Current   gm/ID
 ========  ==============  ========  ========  ====  ========  =====
-pair      xpa xpb         56        0.6       14    87 uA     11.5
-tail      xtl             128       0.5       32    173 uA    12.9
-sink      xsa xsb         52        2.0       13    124 uA    10.6
-ncas      xca xcb         8         0.5       2     37 uA     13.3
-load      xla xlb         16        0.7       8     37 uA     9.0
-pcas      xqa xqb         32        0.5       16    37 uA     13.3
-second    xm2             52        0.25      13    341 uA    8.9
-sink2     xs2             140       2.0       35    341 uA    10.5
+pair      xpa xpb         104       0.3       26    87 uA     17.8
+tail      xtl             128       0.5       32    174 uA    12.9
+sink      xsa xsb         48        2.0       12    115 uA    10.5
+ncas      xca xcb         8         0.5       2     28 uA     14.5
+load      xla xlb         12        0.7       6     28 uA     9.1
+pcas      xqa xqb         24        0.5       12    28 uA     13.4
+second    xm2             52        0.25      13    345 uA    8.9
+sink2     xs2             140       2.0       35    345 uA    10.4
 bias      xbr             4         2.0       1     10 uA     10.4
 ========  ==============  ========  ========  ====  ========  =====
 
-The grid point that the search chose is a pair at a gm/ID of 12 and L of 0.6 um, a tail of
-16 bias units with a cascode branch of 5, a load at a gm/ID of 8, and a second stage at L
-of 0.25 um with a sink of 35 units. The bias network of the tail and the two cascode gates
-(xbn1, xbp1, xbp2, xbc1, xbc2, xbn2, xbq1 and xbq2) has fixed sizes, given in the sizing
-file.
+The grid point that the search chose is a pair at a gm/ID of 18 and L of 0.3 um, half the
+length of the design it replaces, a tail of 16 bias units with a cascode branch of 4, a
+load at a gm/ID of 8, and a second stage at L of 0.25 um with a sink of 35 units. The bias
+network of the tail and the two cascode gates (xbn1, xbp1, xbp2, xbc1, xbc2, xbn2, xbq1
+and xbq2) has fixed sizes, given in the sizing file.
 
-Cc is four cap_cmim units of 12.28 um by 12.28 um, 0.91 pF at tt from the measured
-densities of 1.500 fF/um2 and 0.040 fF/um of edge. Rz is an rppd of 1 um by 4.220 um,
-about 1.15 kohm at tt from 70 ohm plus 256.9 ohm per um of length. The common-mode
-reference vcm is 0.305 V.
+Cc is four cap_cmim units of 15.595 um by 15.595 um, 1.47 pF at tt from the measured
+densities of 1.500 fF/um2 and 0.040 fF/um of edge, 1.6 times the Cc of the replaced design.
+Rz is an rppd of 1 um by 4.180 um, about 1.14 kohm at tt. Among the Rz on the grid, 3.5/gm6
+gave the best phase margin at the largest Cc that holds the gain of 1.1 at 100 MHz at the
+slow corners, and Cc was brought down to the least that holds 63 deg at fast_cold with cf
+of 6.3 pF (63.1 deg in the prediction with the wiring estimate). The common-mode reference
+vcm is 0.345 V.
 
 4 Common-mode window
 ====================
@@ -86,23 +88,23 @@ from the sizing file, are listed in the following table.
 ==========  =========  =========
 Corner      Low (V)    High (V)
 ==========  =========  =========
-tt          0.194      0.550
-slow_hot    0.234      0.394
-slow_cold   0.156      0.372
-fast_cold   0.153      0.719
-sf_cold     0.156      0.463
-fs_cold     0.153      0.416
+tt          0.200      0.613
+slow_hot    0.238      0.463
+slow_cold   0.163      0.450
+fast_cold   0.163      0.775
+sf_cold     0.163      0.512
+fs_cold     0.163      0.463
 ==========  =========  =========
 
-Over the 14 corners of the sign-off the common window is 0.234 V to 0.372 V, 138 mV wide.
-vcm is placed at its centre, 0.303 V, and rounded to the 5 mV step of the sizing file.
-slow_hot and slow_hot_low_rc set the lower edge, and slow_cold the upper.
+Over the 14 corners of the sign-off the common window is 0.238 V to 0.450 V, 212 mV wide.
+vcm is placed at its centre, 0.344 V, and rounded to the 5 mV step of the sizing file. The
+corners at 85 C set the lower edge, and slow_cold the upper.
 
 5 Performance on the schematic
 ==============================
 
 The figures below come from ``signoff run signoff/miller_sg13g2.toml`` in the working tree
-of issue 16 on commit 13ee667. The run simulated the schematic at every corner, because the
+of issue 17 on commit a204c63. The run simulated the schematic at every corner, because the
 cell has no layout yet, and ended in SIGNOFF OPEN. The first six corners are those of the
 specification. The others are crossings of its ranges that the project adds: sf and fs at
 85 C at both supply limits, ff at 85 C at both supply limits with best-case passives, and
@@ -112,32 +114,30 @@ table.
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 Corner               Gain (dB)  UGF (MHz)  PM 0.9p   PM 6.3p   Noise       IDD (mA)  DC (mV)   Vos (mV)
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
-tt                   68.78      156.9      79.5      69.0      12.77       0.629     0.08      -0.08
-slow_hot             62.88      123.2      84.5      74.9      15.34       0.625     0.04      -0.04
-slow_cold            66.75      178.3      85.2      76.0      11.40       0.601     0.10      -0.10
-fast_cold            72.59      198.5      72.7      60.9      10.10       0.632     0.11      -0.11
-sf_cold              68.76      185.1      80.0      69.7      10.82       0.609     0.11      -0.11
-fs_cold              68.08      184.6      81.4      71.4      11.18       0.618     0.09      -0.09
-sf_hot               65.47      132.6      80.0      69.0      14.64       0.632     0.06      -0.06
-fs_hot               63.93      131.2      81.0      70.2      15.09       0.639     0.04      -0.04
-sf_hot_high          68.39      136.9      77.7      66.8      14.08       0.637     0.09      -0.09
-fs_hot_high          68.47      138.1      79.0      68.2      14.45       0.644     0.07      -0.07
-fast_hot             65.75      141.2      76.4      63.7      14.41       0.645     0.06      -0.06
-fast_hot_high        68.16      143.0      74.0      61.4      13.89       0.650     0.09      -0.09
-slow_hot_low_rc      62.88      131.9      78.3      65.4      15.34       0.625     0.04      -0.04
-fast_cold_high_rc    72.59      209.1      79.3      69.0      10.10       0.632     0.11      -0.11
+tt                   72.01      195.0      90.3      77.9      9.46        0.617     0.06      -0.06
+slow_hot             66.22      155.0      95.8      85.2      11.32       0.612     0.02      -0.02
+slow_cold            71.38      285.2      89.3      74.5      8.18        0.591     0.05      -0.05
+fast_cold            75.94      235.6      82.9      68.3      7.47        0.621     0.09      -0.09
+sf_cold              72.61      255.8      88.7      74.5      7.87        0.598     0.07      -0.07
+fs_cold              72.07      264.5      89.6      75.6      8.07        0.607     0.05      -0.05
+sf_hot               68.63      150.4      91.9      80.3      10.93       0.618     0.04      -0.04
+fs_hot               67.01      151.3      92.6      81.3      11.18       0.625     0.02      -0.02
+sf_hot_high          71.22      152.8      89.5      77.5      10.61       0.624     0.07      -0.07
+fs_hot_high          71.35      159.0      90.4      78.5      10.82       0.631     0.05      -0.05
+fast_hot             68.80      150.1      88.2      75.2      10.79       0.632     0.04      -0.04
+fast_hot_high        71.05      149.2      85.7      72.5      10.49       0.637     0.08      -0.08
+slow_hot_low_rc      66.22      141.8      89.2      76.3      11.32       0.612     0.02      -0.02
+fast_cold_high_rc    75.94      286.6      82.3      66.8      7.47        0.621     0.09      -0.09
 Limit                60 min     100 min    60 min    60 min    12 max      1.0 max   50 max    +-1.0
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 
 Noise is the input-referred density at 1 MHz in nV/rtHz. DC is the distance of the
 integrator's output from vcm, and Vos the offset of the unity-gain follower without
-mismatch, held to +-1 mV by the project's own row sys_offset. The offset is 0.915 mV sigma
+mismatch, held to +-1 mV by the project's own row sys_offset. The offset is 0.767 mV sigma
 over 30 mismatch samples at tt, against a limit of 2.0 mV.
 
-Noise is the one row that misses. It exceeds 12 nV/rtHz at tt and at every corner at 85 C,
-by up to 27.9% at slow_hot and slow_hot_low_rc. The phase margin at fast_cold with cf of
-6.3 pF holds by 0.9 deg, and ff at 85 C and 1.32 V comes within 1.4 deg. Making the pair
-larger for noise costs phase margin there.
+Every row holds at every corner on the schematic. The noise at slow_hot and
+slow_hot_low_rc (11.32 nV/rtHz) is the closest to its limit, 5.7% under it.
 
 The integrator bench also drives the closed integrator through rin and compares its
 response with that of an ideal integrator built from copies of the same resistor and
@@ -150,58 +150,51 @@ run are listed in the following table.
 Corner               Lag 0.9p    Lag 6.3p    Error 0.9p   Loop 0.9p   Loop 6.3p
                      (deg)       (deg)       (dB)         (MHz)       (MHz)
 ===================  ==========  ==========  ===========  ==========  ==========
-tt                   7.1         2.71        -1.12        114.7       135.2
-slow_hot             8.9         3.51        -1.19        90.7        105.7
-slow_cold            7.1         2.78        -1.00        125.6       149.7
-fast_cold            5.5         2.05        -1.04        145.1       172.9
-sf_cold              6.4         2.44        -1.03        132.5       158.2
-fs_cold              6.4         2.47        -1.04        132.2       157.7
-sf_hot               8.0         3.09        -1.24        97.5        114.5
-fs_hot               8.1         3.14        -1.26        96.7        113.3
-sf_hot_high          7.7         2.95        -1.18        101.2       118.4
-fs_hot_high          7.7         2.97        -1.19        102.1       119.5
-fast_hot             7.3         2.75        -1.33        103.5       122.3
-fast_hot_high        7.1         2.65        -1.27        105.6       124.2
-slow_hot_low_rc      7.7         2.97        -1.43        97.2        114.5
-fast_cold_high_rc    6.3         2.42        -0.87        146.5       175.1
+tt                   7.3         2.84        -1.20        125.1       157.9
+slow_hot             9.0         3.68        -1.31        99.2        123.4
+slow_cold            6.9         2.78        -1.05        177.4       223.2
+fast_cold            5.8         2.14        -1.10        154.5       196.1
+sf_cold              6.4         2.49        -1.08        160.6       205.1
+fs_cold              6.3         2.49        -1.09        165.9       211.6
+sf_hot               8.3         3.30        -1.36        99.2        123.3
+fs_hot               8.3         3.31        -1.37        100.1       124.0
+sf_hot_high          8.2         3.18        -1.31        101.2       125.8
+fs_hot_high          8.0         3.16        -1.30        104.8       130.4
+fast_hot             7.7         2.96        -1.45        101.0       125.5
+fast_hot_high        7.6         2.87        -1.40        101.2       125.4
+slow_hot_low_rc      7.9         3.11        -1.52        96.8        119.1
+fast_cold_high_rc    6.5         2.53        -0.95        186.1       229.7
 Limit                15 max      15 max
 ===================  ==========  ==========  ===========  ==========  ==========
 
-The lag is largest at slow_hot with cf of 0.9 pF (8.86 deg), where the loop crossover is
-lowest (90.7 MHz). With cf of 0.9 pF the schematic set of the sizing file reads the lag
-0.09 deg to 0.25 deg high and the loop crossover 3% to 7% low against this run.
+The lag is largest at slow_hot with cf of 0.9 pF (9.01 deg). The loop crossover is lowest
+at slow_hot_low_rc (96.1 MHz), so the design gives 151 MHz of loop crossover per mA of its
+largest supply current (0.637 mA) on the schematic, against 137 MHz per mA in the
+prediction with the wiring estimate.
 
 The worst figure of each row is listed in the following table beside the prediction of the
 sizing file without the wiring estimate (its schematic set) and with it (its predicted
 set, which is meant for the extracted layout).
 
-==========  =========================  =========  =========  =========  =========
-Row         Corner                     Schematic  Model      Model      Limit
-                                                  schematic  wiring
-==========  =========================  =========  =========  =========  =========
-gain        slow_hot                   62.88      62.23      62.23      60 min
-ugf         slow_hot                   123.2      118.2      111.0      100 min
-pm          fast_cold, cf 6.3 pF       60.9       60.9       56.5       60 min
-noise       slow_hot                   15.34      15.61      15.61      12 max
-idd         fast_hot_high              0.650      0.651      0.651      1.0 max
-offset      tt, sigma of 30 samples    0.915      0.951      0.951      2.0 max
-int_lag     slow_hot, cf 0.9 pF        8.86       9.02       9.62       15 max
-==========  =========================  =========  =========  =========  =========
+==========  ===========================  =========  =========  =========  =========
+Row         Corner                       Schematic  Model      Model      Limit
+                                                    schematic  wiring
+==========  ===========================  =========  =========  =========  =========
+gain        slow_hot                     66.22      64.94      64.94      60 min
+ugf         slow_hot_low_rc              141.8      139.6      128.5      100 min
+pm          fast_cold_high_rc, cf 6.3 p  66.8       67.6       61.4       60 min
+noise       slow_hot                     11.32      11.54      11.54      12 max
+idd         fast_hot_high                0.637      0.637      0.637      1.0 max
+offset      tt, sigma of 30 samples      0.767      0.745      0.745      2.0 max
+int_lag     slow_hot, cf 0.9 pF          9.01       9.08       9.79       15 max
+==========  ===========================  =========  =========  =========  =========
 
-The misses that the sizing file lists for the phase margin (56.5 deg at fast_cold,
-57.9 deg at fast_hot_high and 59.99 deg at fast_hot, all with cf of 6.3 pF) are those of
-the set with the wiring estimate, which moves the margin by 3.1 deg to 4.4 deg at these
-corners. At fast_cold the same set also falls short of the sizing target of 63 deg. On the
-schematic the margin holds at all three corners. Whether it holds on the extracted layout
-is not known until the layout exists.
-
-The design of commit 13ee667 that this one replaces drew 0.869 mA at worst, and its noise
-at slow_hot was 14.10 nV/rtHz, in its schematic sign-off at commit 8a0e91b. The new design
-draws 0.650 mA at worst, 25% less, and its noise at slow_hot is 15.34 nV/rtHz, 9% more. Its
-tail has 16 bias units against 18 and its second stage 35 against 55, and its pair is
-predicted to carry 87 uA at tt against 97 uA. The search still ranks the rows in the
-order of the limits table, so a smaller miss of the phase margin counts ahead of any change
-of the noise miss. The ranking by the sum of misses is not built yet.
+The design of commit 9b41c53 that this one replaces drew 0.650 mA at worst and missed the
+noise row at every corner at 85 C (15.34 nV/rtHz at slow_hot) in its schematic sign-off of
+issue 16. The new design draws 0.637 mA and meets the noise row with its pair of 104 um by
+0.3 um against 56 um by 0.6 um, at the same tail current. The phase margin at fast_cold
+with cf of 6.3 pF is 68.3 deg on the schematic against 60.9 deg, because Cc is 1.6 times
+larger, and the unity-gain frequency at slow_hot is 155.0 MHz against 123.2 MHz.
 
 6 Predictions against ngspice
 =============================
@@ -248,16 +241,15 @@ result of the run of section 5.
 ===================  ===============================  =================  ======================================
 Fault                Change                           Item               Result
 ===================  ===============================  =================  ======================================
-quarter_input_pair   input pair W divided by 4        noise/schematic    not caught, because the row already
-                                                                         fails without it
-half_miller_cap      every Cc unit's length halved    pm/schematic       25.4 deg at fast_cold with cf of
+quarter_input_pair   input pair W divided by 4        noise/schematic    13.7 to 19.7 nV/rtHz, caught at
+                                                                         every corner
+half_miller_cap      every Cc unit's length halved    pm/schematic       35.5 deg at fast_cold with cf of
                                                                          6.3 pF, caught
 ===================  ===============================  =================  ======================================
 
-With the quartered pair the noise rises to 28.8 nV/rtHz at slow_hot, against 15.3 nV/rtHz
-without it, and to 18.9 nV/rtHz at its lowest corner, so the fault is strong. Its catch
-shows nothing while the noise row fails, and signoff/pending says so. With the halved Cc
-units the phase margin is 25.4 deg to 49.6 deg, below 60 deg at every corner and cf.
+With the halved Cc units the phase margin falls below 60 deg at 27 of the 28 pairs of
+corner and cf. Now that the noise row holds, the quartered pair is caught at every corner,
+and its pending row is gone.
 
 8 Limitations
 =============

@@ -17,8 +17,9 @@ netlist writer and the layout script both read, and CI writes them again and hol
 committed file equal to them. The sizing is described in the datasheet "leisize sizing of
 the two-stage Miller op-amp". Its gain-ceiling check keeps the plain first stage, whose
 best gain into 5 kohm on the SKY130 tables is 69.2 dB to 71.2 dB over the corners. The
-design was sized again when the tables' lookup between grid lengths and the integrator's
-phase lag were added to the sizing, and it replaces the design of commit 13ee667.
+design was sized again when the sizing came to rank designs that meet every row by the loop
+crossover in the integrator per mA, with the pair's length as a knob and Cc and Rz searched
+together, and it replaces the design of commit 9b41c53.
 
 2 Pins
 ======
@@ -40,40 +41,45 @@ ibias  input      10 uA bias reference into a diode-connected nfet
 =======
 
 The device sizes are listed in the following table. W is the total width over all fingers.
-The currents and gm/ID are those that leisize predicts at tt with the inputs at vcm.
+The currents and gm/ID are those that leisize predicts at tt with the inputs at vcm, for the
+schematic.
 
 ========  ========  =========  ========  ====  ========  =====
 Role      Instance  W (um)     L (um)    nf    Current   gm/ID
 ========  ========  =========  ========  ====  ========  =====
-pair      xm1 xm2   170        1.0       34    103 uA    19.2
-load      xm3 xm4   140        0.5       14    103 uA    14.1
-tail      xm5       110        1.0       22    207 uA    14.0
-bias      xm8       5          1.0       1     10 uA     14.1
-second    xm6       530        0.4       53    660 uA    12.8
-sink      xm7       325        1.0       65    660 uA    14.0
+pair      xm1 xm2   140        0.5       28    108 uA    20.1
+load      xm3 xm4   140        0.5       14    108 uA    13.9
+tail      xm5       110        1.0       22    217 uA    13.7
+bias      xm8       5          1.0       1     10 uA     13.7
+second    xm6       450        0.4       45    587 uA    12.6
+sink      xm7       275        1.0       55    587 uA    13.8
 ========  ========  =========  ========  ====  ========  =====
 
-Cc is four cap_mim_m3_1 units of 16.370 um by 16.370 um (2.18 pF at tt, 1.92 pF to
-2.46 pF over the corners). Rz is a res_high_po_2p85 of 2.380 um length (414 ohm at tt,
-350 ohm to 480 ohm over the corners). The common-mode reference vcm is 0.890 V.
+Cc is four cap_mim_m3_1 units of 14.060 um by 14.060 um (1.62 pF at tt, 1.42 pF to
+1.83 pF over the corners). Rz is a res_high_po_2p85 of 3.070 um length (493 ohm at tt,
+415 ohm to 572 ohm over the corners). The common-mode reference vcm is 0.880 V.
 
 4 Sizing
 ========
 
-The grid point that leisize chose is a pair at a gm/ID of 19 and L of 1 um sized at tt, a
-load at a gm/ID of 14 and L of 0.5 um, a tail of 22 bias units (220 uA nominal), and a
-second stage at L of 0.4 um with a sink of 65 units. The second stage is drawn at the
-load's current density, so x2 sits where x1 does and the systematic offset stays near zero.
-For each Rz on the grid, Cc was made as large as holds an open-loop gain of 1.1 at 100 MHz
-at slow_hot and slow_cold into 1 pF, and an Rz of 3.5/gm6 (gm6 is 8.4 mS at tt) gave the
-best phase margin at fast_cold with cf of 6.3 pF, with its nulling zero at 246 MHz at tt,
-above the floor of 200 MHz.
+The grid point that leisize chose is a pair at a gm/ID of 20 and L of 0.5 um, the shortest
+pair length that the SKY130 lookups hold, sized at tt, a load at a gm/ID of 14 and L of
+0.5 um, a tail of 22 bias units (220 uA nominal), and a second stage at L of 0.4 um with a
+sink of 55 units. The second stage is drawn at the load's current density, so x2 sits where
+x1 does and the systematic offset stays near zero. Of the Rz on the grid, 3.5/gm6 (gm6 is
+7.1 mS at tt) gave the best phase margin at the largest Cc that holds an open-loop gain of
+1.1 at 100 MHz at the slow corners, and Cc was then brought down to the least that holds
+63 deg at fast_cold with cf of 6.3 pF. The nulling zero sits at 280 MHz at tt.
 
-The design has the largest least margin of those the search reached. Its smallest margins
-in the prediction are the gain at sf_cold (64.0 dB, 7%) and the unity-gain frequency at
-slow_hot (112.8 MHz, 13%). The integrator's predicted lag is 12.8 deg at slow_hot with cf
-of 0.9 pF, against the target of 15 deg. The predictions of every corner are written into
-the sizing file and held against the sign-off in section 6.
+Among the designs that meet every row and target, this one has the widest loop crossover in
+the integrator per mA: 104.1 MHz at slow_hot with cf of 0.9 pF over a largest supply
+current of 0.779 mA, 133.6 MHz per mA in the prediction. Its smallest margins in the
+prediction are the phase margin with cf of 6.3 pF at slow_hot_low_rc (60.8 deg, 1.3%), the
+phase-margin target at fast_cold (63.2 deg) and the gain at sf_cold (61.0 dB, 1.7%). The
+gain at 100 MHz is 1.46 at slow_hot, so the unity-gain frequency has room, and the
+predicted lag is 8.0 deg at slow_hot with cf of 0.9 pF, against the target of 15 deg. The
+predictions of every corner are written into the sizing file and held against the sign-off
+in section 6.
 
 5 Common-mode window
 ====================
@@ -85,24 +91,24 @@ windows of the locked corners, from the sizing file, are listed in the following
 ==========  =========  =========
 Corner      Low (V)    High (V)
 ==========  =========  =========
-tt          0.805      1.304
-slow_hot    0.813      1.129
-slow_cold   0.818      1.041
-fast_cold   0.787      1.459
-sf_cold     0.781      0.957
-fs_cold     0.825      1.130
+tt          0.814      1.235
+slow_hot    0.821      1.034
+slow_cold   0.836      0.998
+fast_cold   0.801      1.417
+sf_cold     0.795      0.910
+fs_cold     0.845      1.090
 ==========  =========  =========
 
-Over all 13 corners of the sign-off the common window is 0.825 V to 0.957 V, 132 mV wide,
-and vcm is placed at its centre, 0.890 V. The sf_cold corner (fast nfet, slow pfet) sets the
+Over all 13 corners of the sign-off the common window is 0.845 V to 0.910 V, 64 mV wide,
+and vcm is placed at its centre, 0.880 V. The sf_cold corner (fast nfet, slow pfet) sets the
 upper edge, and fs_cold (fast pfet, slow nfet at -40 C) the lower.
 
 6 Performance
 =============
 
 The figures below come from ``signoff run signoff/miller_sky130.toml`` on the extracted
-layout of the working tree of issue 16 on top of commit 13ee667, which ended in SIGNOFF
-PASS on eight cores. The first six corners are those of the specification. The others are
+layout of the working tree of issue 17 on top of commit a204c63, which ended in SIGNOFF
+PASS on four cores. The first six corners are those of the specification. The others are
 crossings of the specification's ranges that the project adds to its own configuration: sf
 and fs at 85 C and both supply limits, ff at 85 C and 1.62 V with low passives, and each
 process extreme with the opposite passives. The binding rows are listed in the following
@@ -112,26 +118,26 @@ integrator's output from vcm, and the systematic offset.
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 Corner               Gain (dB)  UGF (MHz)  PM 0.9p   PM 6.3p   Noise       IDD (mA)  DC (mV)   Vos (mV)
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
-tt                   66.17      130.8      88.9      75.0      8.49        0.876     0.09      -0.09
-slow_hot             64.40      107.4      91.1      79.3      9.47        0.877     0.14      -0.14
-slow_cold            65.40      156.3      93.5      82.1      7.42        0.869     0.18      -0.18
-fast_cold            67.49      164.5      87.4      71.2      7.49        0.875     0.05      -0.05
-sf_cold              63.17      160.1      90.1      76.6      7.33        0.876     0.25      -0.25
-fs_cold              66.18      154.5      90.1      76.7      7.47        0.867     0.10      -0.10
-sf_hot               63.55      115.1      88.6      74.1      9.39        0.882     0.17      -0.17
-fs_hot               64.51      111.9      88.5      73.8      9.49        0.875     0.07      -0.07
-sf_hot_high          65.75      116.0      88.7      74.4      9.45        0.882     0.08      -0.08
-fs_hot_high          65.77      112.5      88.6      74.1      9.52        0.875     0.01      -0.01
-fast_hot             63.93      121.5      86.6      68.4      9.41        0.881     0.09      -0.09
-slow_hot_low_rc      64.40      118.6      86.3      67.4      9.46        0.877     0.14      -0.14
-fast_cold_high_rc    67.49      165.9      94.5      83.6      7.49        0.875     0.05      -0.05
+tt                   64.03      182.7      79.8      68.4      10.09       0.774     0.10      -0.10
+slow_hot             62.29      152.8      83.1      73.0      10.89       0.774     0.15      -0.15
+slow_cold            63.43      231.8      85.2      72.1      9.28        0.766     0.21      -0.21
+fast_cold            65.20      224.9      77.5      64.6      9.42        0.772     0.06      -0.06
+sf_cold              61.07      227.5      81.7      69.7      9.22        0.773     0.29      -0.29
+fs_cold              63.99      216.0      81.4      69.4      9.36        0.763     0.12      -0.12
+sf_hot               60.95      158.7      79.6      68.2      10.83       0.780     0.19      -0.19
+fs_hot               62.23      153.6      79.2      67.8      10.94       0.773     0.08      -0.08
+sf_hot_high          63.68      160.9      79.5      68.3      10.91       0.780     0.09      -0.09
+fs_hot_high          63.89      155.2      79.3      68.0      10.99       0.773     0.01      -0.01
+fast_hot             61.09      162.8      76.0      62.5      10.89       0.779     0.10      -0.10
+slow_hot_low_rc      62.29      157.9      75.1      61.2      10.89       0.774     0.15      -0.15
+fast_cold_high_rc    65.20      255.6      86.0      72.3      9.42        0.772     0.06      -0.06
 Limit                60 min     100 min    60 min    60 min    12 max      1.0 max   50 max    +-1.0
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 
 Noise is the input-referred density at 1 MHz in nV/rtHz. Vos is the distance of the output
 from vcm in the unity-gain follower of the offset bench, without mismatch, and is held to
 +-1 mV by the project's own row sys_offset. In the transmitter it reaches the mixer as
-carrier leakage. The offset is 0.656 mV sigma over 30 mismatch samples at tt, against a
+carrier leakage. The offset is 0.847 mV sigma over 30 mismatch samples at tt, against a
 limit of 2.0 mV.
 
 The integrator bench also drives the closed integrator through rin and compares its
@@ -145,49 +151,59 @@ the following table.
 Corner               Lag 0.9p    Lag 6.3p    Error 0.9p   Loop 0.9p   Loop 6.3p
                      (deg)       (deg)       (dB)         (MHz)       (MHz)
 ===================  ==========  ==========  ===========  ==========  ==========
-tt                   11.3        3.11        -1.15        66.6        110.3
-slow_hot             13.4        3.87        -1.18        57.1        91.7
-slow_cold            10.8        3.05        -0.98        73.6        129.1
-fast_cold            9.3         2.43        -1.16        78.7        136.1
-sf_cold              10.1        2.73        -1.04        74.9        130.4
-fs_cold              10.2        2.77        -1.06        74.6        128.7
-sf_hot               12.5        3.46        -1.24        59.7        96.9
-fs_hot               12.7        3.53        -1.27        58.5        95.1
-sf_hot_high          12.3        3.43        -1.23        60.5        98.0
-fs_hot_high          12.6        3.51        -1.26        58.9        95.7
-fast_hot             11.8        3.13        -1.40        61.3        101.7
-slow_hot_low_rc      12.0        3.19        -1.45        60.3        99.7
-fast_cold_high_rc    10.5        2.97        -0.94        76.6        135.8
+tt                   6.5         2.14        -0.82        124.8       163.6
+slow_hot             7.9         2.69        -0.81        105.9       137.3
+slow_cold            6.2         2.12        -0.69        147.8       205.5
+fast_cold            5.2         1.66        -0.86        149.4       200.2
+sf_cold              5.7         1.88        -0.75        147.0       199.4
+fs_cold              5.8         1.92        -0.77        142.9       193.6
+sf_hot               7.2         2.40        -0.89        109.3       141.1
+fs_hot               7.4         2.44        -0.90        107.0       138.5
+sf_hot_high          7.1         2.37        -0.88        111.0       143.3
+fs_hot_high          7.3         2.42        -0.90        108.3       140.1
+fast_hot             6.7         2.16        -1.03        111.7       145.2
+slow_hot_low_rc      6.8         2.20        -1.06        109.6       142.0
+fast_cold_high_rc    6.0         2.04        -0.66        157.6       221.9
 Limit                15 max      15 max
 ===================  ==========  ==========  ===========  ==========  ==========
 
 The worst figure of each row is listed in the following table beside the prediction that
-leisize wrote into the sizing file, and beside the worst figure of the design of commit
-13ee667 that this one replaces, as the sign-off of commit 1970405 measured it (the lag
-of that design was measured with the present integrator bench on its extracted layout, by
-``signoff sim`` in a worktree of commit 13ee667).
+leisize wrote into the sizing file (at the same corner), and beside the worst figure of the
+design of commit 9b41c53 that this one replaces, as the sign-off of issue 16 measured it.
 
 ==========  ===========================  =========  =========  ===========  =========
 Row         Corner                       Sign-off   leisize    Replaced     Limit
 ==========  ===========================  =========  =========  ===========  =========
-gain        sf_cold                      63.17      64.03      64.18        60 min
-ugf         slow_hot                     107.4      112.8      109.0        100 min
-pm          slow_hot_low_rc, cf 6.3 pF   67.4       67.9       64.5         60 min
-noise       fs_hot_high                  9.52       9.56       9.52         12 max
-idd         sf_hot_high                  0.882      0.882      0.870        1.0 max
-offset      tt, sigma of 30 samples      0.656      0.815      0.740        2.0 max
-int_lag     slow_hot, cf 0.9 pF          13.4       12.8       13.3         15 max
+gain        sf_hot (dB)                  60.95      60.80      63.17        60 min
+ugf         slow_hot (MHz)               152.8      154.5      107.4        100 min
+pm          slow_hot_low_rc, cf 6.3 pF   61.2       60.8       67.4         60 min
+noise       fs_hot_high (nV/rtHz)        10.99      11.06      9.52         12 max
+idd         sf_hot_high (mA)             0.780      0.779      0.882        1.0 max
+offset      tt, sigma of 30 samples      0.847      0.909      0.656        2.0 max
+int_lag     slow_hot, cf 0.9 pF          7.87       7.97       13.4         15 max
 ==========  ===========================  =========  =========  ===========  =========
 
-The loop crossover in the integrator with cf of 0.9 pF is 57.1 MHz at its worst corner
-(slow_hot), against 58.6 MHz for the replaced design at the same corner, and the largest
-supply current is 0.882 mA against 0.870 mA, so the new design gives 64.7 MHz of loop
-crossover per mA against 67.3 MHz. The new design gains 2.9 deg of phase margin and
-0.08 mV of offset margin, and loses 1.0 dB of gain at sf_cold and 1.6 MHz of unity-gain
-frequency. The sizing predicted its gain at sf_cold 0.9 dB high. leisize check finds the
-gds of the second-stage device, at L of 0.4 um between the tables' grid lengths, 13% low
-at tt (section 10). The search still ranks by the least margin and does not ask for less
-current once the rows hold.
+The loop crossover in the integrator with cf of 0.9 pF is 105.9 MHz at its worst corner
+(slow_hot), against 57.1 MHz for the replaced design at the same corner, and the largest
+supply current is 0.780 mA against 0.882 mA, so the design gives 135.8 MHz of loop
+crossover per mA against 64.7 MHz. The supply current and the unity-gain frequency at
+slow_hot are listed in the following table beside those of the replaced design and of the
+hand sizing of commit 8152fd1, whose sign-off at commit 9f19dd2 measured 131.9 MHz at
+slow_hot and 0.778 mA at sf_hot and sf_hot_high.
+
+==================  ==================  ==================  ==================
+Design              Largest IDD (mA)    UGF slow_hot (MHz)  Loop per mA (MHz)
+==================  ==================  ==================  ==================
+this design         0.780               152.8               135.8
+replaced (9b41c53)  0.882               107.4               64.7
+hand sizing         0.778               131.9               not measured
+==================  ==================  ==================  ==================
+
+The design spends the margins that the ranking does not value. The phase margin at
+slow_hot_low_rc (1.2 deg over the row), the phase margin at fast_cold (64.6 deg over the
+target of 63 deg) and the gain at sf_hot (0.95 dB) are where it binds. The model held each
+binding row within 1.4 deg and 0.3 dB of the extracted figure, on the conservative side
+for the phase margin.
 
 7 Wire resistance
 =================
@@ -222,8 +238,8 @@ offset sigma at sf_cold with wire resistance is 0.678 mV.
 ========
 
 layout/miller.tcl draws the cell in Magic with the kit's device generators from the same
-sizing file. The script reports 87.66 um by 113.16 um, the sign-off gives an area of
-9,931 um2, and the extracted cell carries 898 fF of wiring capacitance.
+sizing file. The script reports 63.57 um by 163.62 um, the sign-off gives an area of
+10,409 um2, and the extracted cell carries 793 fF of wiring capacitance.
 
 The input pair is placed in two rows in two-dimensional common centroid. The unit is two
 fingers around a shared drain, the lower row runs ABBA and the upper row is its
@@ -250,41 +266,41 @@ section 6.
 ===================  ================================  ==========  ==============================
 Fault                Change                            Row         Result
 ===================  ================================  ==========  ==============================
-quarter_input_pair   input pair W divided by 4         noise       12.9 to 16.4 nV/rtHz, caught
-half_miller_cap      every Cc unit's length halved     pm          37.4 deg at slow_hot_low_rc
+quarter_input_pair   input pair W divided by 4         noise       16.6 to 19.2 nV/rtHz, caught
+half_miller_cap      every Cc unit's length halved     pm          31.2 deg at slow_hot_low_rc
                                                                    with cf of 6.3 pF, caught
-uneven_load_mirror   xm4 with 15 fingers against 14    sys_offset  -3.2 to -4.3 mV, caught
+uneven_load_mirror   xm4 with 15 fingers against 14    sys_offset  -3.1 to -4.1 mV, caught
 ===================  ================================  ==========  ==============================
 
 10 Predictions against ngspice
 ==============================
 
 ``leisize check designs/miller_sky130.tcl`` runs the written netlist at tt and compares each
-prediction that the sizing made without the wiring estimate. On the design of section 3 it
-gave the figures listed in the following table, where the device rows give the largest
-deviation over the instances.
+prediction that the sizing made without the wiring estimate. On the design of section 3, in
+the test run of the working tree of issue 17 (tests/check.test, check-5.1), it gave the
+figures listed in the following table, where the device rows give the largest deviation
+over the instances.
 
 ===========================  ===========  ==========  ==========  ==========
 Figure                       Predicted    ngspice     Deviation   Tolerance
 ===========================  ===========  ==========  ==========  ==========
-first pole                   59.7 kHz     61.3 kHz    -2.6%       20%
-second pole                  358.6 MHz    397.0 MHz   -9.7%       20%
-ugf into 1 pF                151.2 MHz    157.2 MHz   -3.8%       10%
-input noise at 1 MHz         8.49         8.40        +1.1%       15%
-integrator noise, cf 6.3 pF  39.31        39.18       +0.3%       15%
-pm, cf 0.9 pF                90.8 deg     91.0 deg    -0.2 deg    5 deg
-pm, cf 6.3 pF                79.0 deg     79.0 deg    -0.0 deg    5 deg
-offset sigma                 0.815 mV     0.798 mV    +2.1%       25%
-gm, worst (xm6)              8.44 mS      8.89 mS     -5.0%       5%
-gds, worst (xm6)             91.4 uS      105.1 uS    -13.0%      20%
+first pole                   123.5 kHz    123.4 kHz   +0.1%       20%
+second pole                  406.5 MHz    412.3 MHz   -1.4%       20%
+ugf into 1 pF                224.3 MHz    226.3 MHz   -0.9%       10%
+input noise at 1 MHz         9.92         9.90        +0.2%       15%
+integrator noise, cf 6.3 pF  41.76        41.71       +0.1%       15%
+pm, cf 0.9 pF                82.9 deg     83.2 deg    -0.3 deg    5 deg
+pm, cf 6.3 pF                72.7 deg     73.0 deg    -0.3 deg    5 deg
+offset sigma                 0.909 mV     0.909 mV    -0.0%       25%
+gm, worst (xm6)              7.37 mS      7.53 mS     -2.1%       5%
+gds, worst (xm6)             79.9 uS      88.6 uS     -9.9%       20%
 ===========================  ===========  ==========  ==========  ==========
 
-The gm of the second-stage device xm6 is predicted 5.0% low, just outside its 5%
-tolerance, and is listed as a miss of the check and in signoff/pending. Its length of
-0.4 um lies between the tables' grid lengths of 0.25 um and 0.5 um, where the lookup of
-pfet_01v8 misses its bounds (datasheet "leisize gm/ID tables and Pelgrom coefficients",
-section 6). The input pair's gm, 5.7% low on the design this one replaced, is now 4.2%
-low. Every other prediction is within its tolerance.
+Every prediction is within its tolerance, and the check ends in CHECK PASS. The gm of the
+second-stage device xm6, 5.0% low on the design this one replaces, is 2.1% low now that
+the model corrects the bias diode and the mirrors for their drawn shapes. Its length of
+0.4 um still lies between the tables' grid lengths of 0.25 um and 0.5 um, where the pfet's
+gds is read 9.9% low.
 
 11 Limitations
 ==============

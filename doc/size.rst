@@ -23,13 +23,24 @@ resistors and load enter only its loop, that is the phase margin, the loop cross
 phase lag and the output noise. The integrator's phase lag behind an ideal integrator at
 the cutoff that each cf serves is held to its target at every corner.
 
-The tool always writes the best design it found. Designs are ranked by the window first and
-then by the rows in the order of the limits table (gain, ugf, pm, noise, idd, offset), each
-by its worst relative margin with a met row counting as zero, then by the lag, then by the
-other sizing targets, and last by the least margin of the window, the rows and the lag.
-Every missed check is written into the sizing file with its margin and printed. Only a tool
-fault (an unknown kit, a missing or garbled table, an ngspice error, an integrator file
-outside its ranges) stops it with an error.
+The tool always writes the best design it found, ranked in three steps. A design that
+meets every row and every sizing target at every corner ranks above one that misses. Among
+designs that miss, the smaller sum of relative misses ranks higher, where each check (a row
+or a target) adds its worst relative miss over the corners once. Among designs that meet
+everything, the one with the widest loop crossover in the integrator per mA ranks highest:
+the loop crossover with the smallest cf at its worst corner, divided by the largest supply
+current over the corners. That ratio is what the filter's accuracy costs in power, and it
+is printed and written into the sizing file as ``loop``. Every missed check is written into
+the sizing file with its margin and printed. Only a tool fault (an unknown kit, a missing
+or garbled table, an ngspice error, an integrator file outside its ranges) stops the sizing
+with an error.
+
+Ranking by the loop per mA pushes a design against whichever row binds, so the targets of
+the integrator file stand as margins over the rows where the model and the extracted layout
+were measured apart: a gain of 1.1 at 100 MHz into 1 pF at the slow corners, because the
+model read the unity-gain frequency 4.2% above the extracted figure at slow_hot, and a
+phase margin of 63 deg with the largest cf at the pmcorner list, because extraction took
+up to 2.9 deg of phase margin.
 
 2 Reference integrator
 ======================
@@ -54,13 +65,11 @@ gain100            1.1                  1 to 10               least open-loop ga
                                                               100 MHz into 1 pF at the slow
                                                               corners
 slow               slow_hot, slow_cold                        corners of gain100
-pm                 63 deg               30 deg to 90 deg      phase margin aimed at
-                                                              pmcorner with the largest cf
-pmcorner           fast_cold
+pm                 63 deg               30 deg to 90 deg      least phase margin with the
+                                                              largest cf at pmcorner
+pmcorner           fast_cold                                  corners of the pm target
 window             60 mV                1 mV to 1 V           least width of the common
                                                               input window
-zero               2.0                  0.5 to 10             least nulling-zero frequency,
-                                                              in units of the ugf row
 lag                15 deg               0.1 deg to 45 deg     greatest phase lag behind an
                                                               ideal integrator at the cutoff
 =================  ===================  ====================  =============================
@@ -91,14 +100,28 @@ describes with the accuracy at lengths midway between grid lengths.
 3.2 Small-signal model
 ----------------------
 
-Every instance of the netlist writer's table becomes gm, gds and gmb with Cgs, Cgd and Cdb
-from the table's capacitances, scaled from the table's width. The drain's transcapacitance,
-which the table holds as cdg, adds a term jw(cgd - cdg) vgs to the drain current. In a run
-without that term the model put the phase margin of the hand-sized miller_sky130 with cf of
-6.3 pF 8.6 deg above its schematic at tt and 10.1 deg above at fast_cold. A wiring estimate of 0.3 fF per um of device width on each node, and 5% of Cc
-across Cc for the plates' wiring, stands in for the layout. Cc and Rz take the corner's MIM
-and poly resistor figures, which one ngspice run of leisize/decks/passives.spice measures at
-every corner.
+Every instance of the netlist writer's table becomes gm, gds and gmb and its full charge
+matrix: the charge of each terminal (drain, gate, source and bulk) against the voltages of
+the gate, the drain and the bulk, from the table's cgg, cgd, cdd, cdg and the bulk and source
+charges cbg, cbd, cgs, cds and css. A table swept before the bulk and source charges falls
+back to Cgs and Cdb from cgg and cdd with the drain's transcapacitance jw(cgd - cdg) vgs. In
+a run without that term the model put the phase margin of the hand-sized miller_sky130 with
+cf of 6.3 pF 8.6 deg above its schematic at tt and 10.1 deg above at fast_cold.
+
+The table's figures are scaled from its width and then corrected for the device's drawn
+shape, from the geometry file that ``leisize sweep`` writes beside the tables (datasheet
+"leisize gm/ID tables and Pelgrom coefficients", section 8): the currents and conductances
+take the ratio of the drawn shape to the table's, and the charges their difference per um,
+at the device's finger width, finger count, length and VGS. A VGS for a given current is
+found again with the ratio at the VGS reached, until the ratio settles. The layout and the
+schematic differ on SKY130, whose extraction gives one device for every finger. The
+predictions for the layout therefore take each finger as a one-finger device of its own,
+while the schematic set takes the device with its finger count as the netlist draws it. On
+SKY130 that moves the mirrored currents by 5% to 8%, because the kit picks a model bin by
+total width. A wiring estimate of 0.3 fF per um of device width on each node, and 5% of Cc
+across Cc for the plates' wiring, stands in for the rest of the layout. Cc and Rz take the
+corner's MIM and poly resistor figures, which one ngspice run of
+leisize/decks/passives.spice measures at every corner.
 
 The circuit is solved by complex nodal analysis. The open-loop gain and the unity-gain
 frequency come from the openloop bench's circuit. The phase margin comes from the integrator
@@ -183,20 +206,38 @@ Step  Check                   Method
                               output sink) keep their saturation voltage and the gain
                               holds the gain row; vcm at the centre of the common window
 4     compensation            for each Rz of 1.5, 2.5, 3.5 and 4.5 over gm6, the largest
-                              Cc that holds gain100 into 1 pF; then the Rz with the best phase margin
-                              at pmcorner, among those whose nulling zero stays above
-                              twice the ugf row
-5     rows                    gain, ugf, pm at both cf, noise, idd and the lag at both cf
-                              at every corner; offset at tt
+                              Cc that holds gain100 into 1 pF at the slow corners; the
+                              Rz with the best phase margin there is kept, and Cc is
+                              brought down by regula falsi to the least that holds the
+                              phase margin at the binding pairs of corner and cf
+5     rows                    gain, ugf, pm at both cf, noise, idd, the lag at both cf and
+                              one falling 0 dB crossing of the open-loop gain at every
+                              corner; offset at tt
 ====  ======================  ==========================================================
 
-The grid holds three inversion levels of the pair, two lengths of the pair (plain) and
-two inversion levels of the load, three tail currents, two second-stage lengths (plain) and
-three second-stage currents. The first stages are screened on the locked corners with one
-second stage, the four best are searched with every second stage at every corner, and the
-best design is then refined one knob at a time, a step either side, for up to three rounds.
-A point at which a lookup falls outside the tables is left out, and the report and the
-sizing file count such points.
+The compensation takes the least Cc that holds the phase margin, because that gives the
+widest loop, and the largest Cc that holds gain100 bounds it from above. When the two
+bounds cross, the side with the smaller relative miss of the two is taken. The phase margin
+is searched at the pairs of corner and cf that bound it: the pm target's own pairs (63 deg
+with the largest cf at pmcorner) and every pair at which a full evaluation of an earlier
+design found the margin short of its row. A full evaluation that finds a new short pair
+compensates once more with it. The nulling zero has no floor. A zero far below the
+crossover peaks the gain, and the phase margin row rejects it (test size-5.2 with an Rz of
+15/gm6 on the hand sizing). A gain that falls through 0 dB more than once is a miss of its
+own, counted in fifths of a decade from 1 kHz to 100 GHz (size-5.1).
+
+The grid holds the pair's inversion level and its length (0.5, 1 and 2 um on the plain
+stage, 0.3, 0.45 and 0.6 um on the folded one), two inversion levels of the load, three
+tail currents, two second-stage lengths (plain) and three second-stage currents. The first
+stages are screened on the locked corners with one second stage and a coarser Cc (0.5 um of
+side), the three best (two on the folded stage) are searched with every second stage at
+every corner, and the best
+design is then refined one knob at a time, the pair's length among them, a step either
+side, taking each better neighbour at once, for up to two rounds on the plain stage and one
+on the folded stage. The pair's length stops at 0.5 um on SKY130, below which the
+models are binned in L and the lookups miss by up to 97% (section 3.5), and at 0.25 um on
+SG13G2. A point at which a lookup falls outside the tables is left out, and the report and
+the sizing file count such points.
 
 5 Accuracy
 ==========
@@ -226,6 +267,8 @@ datasheet "miller_sky130 two-stage Miller op-amp" at commit 9f19dd2. The tables 
 0.798 V to 1.272 V at tt, 0.812 V to 1.011 V at slow_cold and 0.776 V to 0.925 V at sf_cold,
 against 0.77 V to at least 1.06 V, 0.80 V to 1.00 V and 0.75 V to 0.92 V there. Tests
 size-8.1 and size-8.3 hold the model to the extracted figures at tt and to these windows.
+With the geometry corrections of section 3.2 the lower edge at sf_cold moved to 0.783 V,
+33 mV above the sweep and past the test's bound of 30 mV, and size-8.3 lists it as a miss.
 
 The folded stage was held against a schematic study of it on SG13G2, run in ngspice outside
 the repository with ideal Cc, Rz and bench passives, on the study's own sizes. With the same
@@ -233,25 +276,54 @@ ideal parts and no wiring estimate the model gives a unity-gain frequency 6% to 
 and a phase margin 2 deg to 3 deg lower than the study, at every locked corner (at tt
 139.5 MHz against 152.0 MHz, and 64.2 deg against 67.4 deg with cf of 6.3 pF).
 
+Those gaps came from the model's stamp and from the drawn shapes. The model's unity-gain
+frequency was held against the open-loop deck of ``leisize check`` on the netlists of the
+designs of commit 9b41c53 at every corner of both kits. With the gate and drain charges alone
+and widths scaled from the table it sat 2.3% to 8.6% low on SG13G2 and 0.1% to 11.5% low on
+SKY130. With the full charge matrix and the geometry corrections it sits within -3.1% to
++1.1% on SG13G2 and -2.3% to -0.2% on SKY130 at all 27 corners. The unity-gain frequencies
+of the designs of section 6, against the open-loop deck with the nominal passives, are
+listed in the following table from tests/check.test (check-7.1 and check-7.2) in the
+working tree of issue 17, which bounds each at 5%.
+
+======  ==========  ============  ============  ==========
+Kit     Corner      Model (MHz)   ngspice       Deviation
+======  ==========  ============  ============  ==========
+SKY130  tt          224.3         226.3         -0.9%
+SKY130  slow_cold   300.0         294.0         +2.0%
+SKY130  fs_cold     302.5         301.0         +0.5%
+SG13G2  tt          192.8         195.0         -1.1%
+SG13G2  slow_cold   243.0         250.8         -3.1%
+SG13G2  fs_cold     260.3         264.5         -1.6%
+======  ==========  ============  ============  ==========
+
 6 Results
 =========
 
 The SKY130 sizing keeps the plain first stage and meets every check at all 13 corners in
 its prediction. Its sign-off figures are in the datasheet "miller_sky130 two-stage Miller
 op-amp", section 6. The predictions of its worst corners are listed in the following table
-beside the sign-off run of that datasheet (the working tree of issue 16 on commit 13ee667).
+beside the sign-off run of that datasheet (the working tree of issue 17 on commit a204c63).
 
 ==========  ===========================  =========  =========
 Row         Corner                       leisize    Sign-off
 ==========  ===========================  =========  =========
-gain        sf_cold (dB)                 64.03      63.17
-ugf         slow_hot (MHz)               112.8      107.4
-pm          slow_hot_low_rc, cf 6.3 pF   67.9       67.4
-noise       fs_hot_high (nV/rtHz)        9.56       9.52
-idd         sf_hot_high (mA)             0.882      0.882
-offset      tt, sigma (mV)               0.815      0.656
-lag         slow_hot, cf 0.9 pF (deg)    12.8       13.4
+gain        sf_hot (dB)                  60.80      60.95
+ugf         slow_hot (MHz)               154.5      152.8
+pm          slow_hot_low_rc, cf 6.3 pF   60.8       61.2
+pm target   fast_cold, cf 6.3 pF         63.2       64.6
+noise       fs_hot_high (nV/rtHz)        11.06      10.99
+idd         sf_hot_high (mA)             0.779      0.780
+offset      tt, sigma (mV)               0.909      0.847
+lag         slow_hot, cf 0.9 pF (deg)    7.97       7.87
+loop        slow_hot, cf 0.9 pF (MHz)    104.1      105.9
 ==========  ===========================  =========  =========
+
+The design's loop crossover per mA is 133.6 MHz in the prediction and 135.8 MHz in the
+sign-off, against 64.7 MHz for the design of commit 9b41c53 that it replaces, which the
+old ranking had chosen by its least margin. The ranking now pushes the design against the
+rows that bind: the phase margin with cf of 6.3 pF at slow_hot_low_rc, the phase-margin
+target at fast_cold, and the gain at sf_hot.
 
 The integrator's loop is listed per corner in the following table, from the predicted set
 of designs/miller_sky130.tcl (with the wiring estimate) beside the lag and the loop
@@ -262,66 +334,59 @@ crossover are those with cf of 0.9 pF, and the gain error is that at 15 MHz with
 Corner               Beta    Crossover  Lag 0.9p   Lag 6.3p   Error      Measured   Measured
                              (MHz)      (deg)      (deg)      (dB)       lag 0.9p   crossover
 ===================  ======  =========  =========  =========  =========  =========  =========
-tt                   0.495   70.6       10.6       3.01       -1.13      11.3       66.6
-slow_hot             0.527   59.5       12.8       3.80       -1.18      13.4       57.1
-slow_cold            0.512   77.6       10.3       2.97       -0.98      10.8       73.6
-fast_cold            0.456   85.1       8.6        2.33       -1.12      9.3        78.7
-sf_cold              0.480   79.0       9.6        2.65       -1.02      10.1       74.9
-fs_cold              0.485   79.5       9.6        2.67       -1.04      10.2       74.6
-sf_hot               0.499   62.7       11.8       3.38       -1.23      12.5       59.7
-fs_hot               0.499   61.5       12.0       3.44       -1.25      12.7       58.5
-sf_hot_high          0.501   63.8       11.7       3.35       -1.21      12.3       60.5
-fs_hot_high          0.500   62.1       11.9       3.42       -1.25      12.6       58.9
-fast_hot             0.469   65.3       11.1       3.03       -1.36      11.8       61.3
-slow_hot_low_rc      0.469   64.0       11.2       3.10       -1.42      12.0       60.3
-fast_cold_high_rc    0.514   81.6       9.9        2.87       -0.93      10.5       76.6
+tt                   0.694   124.3      6.47       2.13       -0.83      6.45       124.8
+slow_hot             0.722   104.1      7.96       2.72       -0.84      7.87       105.9
+slow_cold            0.710   147.4      6.25       2.12       -0.71      6.23       147.8
+fast_cold            0.659   151.4      5.15       1.63       -0.84      5.19       149.4
+sf_cold              0.683   146.5      5.69       1.87       -0.76      5.66       147.0
+fs_cold              0.686   142.1      5.85       1.92       -0.78      5.83       142.9
+sf_hot               0.697   108.2      7.26       2.41       -0.90      7.20       109.3
+fs_hot               0.698   106.3      7.39       2.44       -0.91      7.35       107.0
+sf_hot_high          0.699   110.2      7.16       2.37       -0.89      7.12       111.0
+fs_hot_high          0.699   107.6      7.32       2.42       -0.90      7.29       108.3
+fast_hot             0.670   111.8      6.71       2.15       -1.02      6.71       111.7
+slow_hot_low_rc      0.672   109.2      6.85       2.20       -1.06      6.83       109.6
+fast_cold_high_rc    0.710   158.2      6.02       2.03       -0.67      6.01       157.6
 ===================  ======  =========  =========  =========  =========  =========  =========
 
-The model reads the lag 0.5 deg to 0.8 deg low and the loop crossover 4% to 8% high against
-the extracted layout. Beta is 0.46 to 0.53 at the crossover, so the loop crossover sits at
-about half the unity-gain frequency and four to five times the highest cutoff.
-
-The integrator's output noise at 1 MHz with cf of 6.3 pF is 39.3 nV/rtHz at tt, of which the
-resistors give 31.9 nV/rtHz and the op-amp 23.0 nV/rtHz. The hand calculation of the input
-resistor alone, 4kT times 10 kohm through |Zf/rin| of 2.53, is 32.5 nV/rtHz.
+The model reads the loop crossover within -1.7% to +1.3% and the lag within 0.1 deg of
+the extracted layout. Beta is 0.66 to 0.72 at the crossover, higher than the 0.46 to 0.53 of
+the replaced design, because the pair's input capacitance fell with its length.
 
 For the tests' own integrator (tests/cases/integrator_high_r.tcl, with 20 kohm, cf of
 0.45 pF and 3.15 pF for the same cutoffs and a 2 pF load), ``make size`` writes a design
-with a smaller pair (110 um by 1 um) that meets every row and holds the lag at 14.1 deg at
-slow_hot with 0.45 pF, against the target of 15 deg. Its beta at the crossover is 0.39 to
-0.46, and its loop crossover 53.6 MHz at slow_hot.
+that meets every row with a loop crossover of 60.1 MHz at slow_hot with 0.45 pF and
+0.659 mA at worst, 91.2 MHz per mA.
 
 On SG13G2 the plain first stage's ceiling is 51.8 dB to 54.4 dB, so the folded cascode is
-taken. With the lookups of section 3.1 the search reaches a different design than before,
-with a pair of 56 um by 0.6 um and 0.65 mA at worst. With the wiring estimate it predicts
-misses of the phase margin with cf of 6.3 pF at fast_cold, fast_hot_high and fast_hot
-(56.5 deg, 57.9 deg and 60.0 deg) and of the noise at tt and at every corner at 85 C
-(15.6 nV/rtHz at worst). The search ranks the rows in the order of the limits table, so a
-larger pair that lowers the noise but loses phase margin ranks lower. These misses are
-written into designs/miller_sg13g2.tcl. The schematic sign-off of the datasheet
-"miller_sg13g2 two-stage Miller op-amp" measures the noise miss (15.3 nV/rtHz at slow_hot)
-and a phase margin that holds on the schematic (60.9 deg at fast_cold). Its lag is 8.9 deg
-at worst, with loop crossovers of 91 MHz and more at cf of 0.9 pF.
+taken. The search reaches a design with a pair of 104 um by 0.3 um, 1.47 pF of Cc and
+0.637 mA at worst that meets every row and target in its prediction, with a loop
+crossover of 87.2 MHz at slow_hot_low_rc, 137.0 MHz per mA. The schematic sign-off of the
+datasheet "miller_sg13g2 two-stage Miller op-amp" meets every row at all 14 corners, the
+noise at slow_hot (11.32 nV/rtHz) coming closest to its limit. The design it replaces
+missed the noise row at every corner at 85 C.
 
 7 Limitations
 =============
 
-The wiring estimate was fitted to one layout, that of the hand-sized miller_sky130, and
-holds the extracted unity-gain frequency of the generated design 4% high. On the SG13G2
-netlist that leisize wrote, ``leisize check`` finds the schematic set's phase margin 1.0 deg
-low and its unity-gain frequency 4.9% low at tt (datasheet "miller_sg13g2 two-stage Miller
-op-amp", section 6), against 2.2 deg to 2.5 deg and 9.6% with the lookup of the design
-that it replaced. The wiring estimate has no SG13G2 layout to be fitted
-to. The folded stage's bias network has fixed sizes, and the sizing moves only the pair, the tail,
-the cascode current, the load and the second stage. Mismatch is estimated from the Pelgrom
-fit and is not simulated by the tool. A rounding change of Cc moved the SKY130 optimum to
-another grid point of nearly equal least margin, so the ranking near its top is flat and a
-change of the tables can move the design.
+The wiring estimate was fitted to one layout, that of the hand-sized miller_sky130. On the
+generated SKY130 design it holds the extracted unity-gain frequency at slow_hot 1.1% high
+and the binding phase margins 0.4 deg to 1.4 deg low. It has no SG13G2 layout to be fitted
+to. The geometry corrections are measured at one VDS for each kit and are read between the
+grid's finger widths, finger counts and lengths. The folded stage's bias network has fixed
+sizes, and the sizing moves only the pair, the tail, the cascode current, the load and the
+second stage. The pair's length stops at 0.5 um on SKY130, where the lookups below it are
+not held. Mismatch is estimated from the Pelgrom fit and is not simulated by the tool. The
+refinement takes the first neighbour that ranks higher, one knob at a time, so it stops at
+a local best of the grid.
 
 8 Run time
 ==========
 
 ``leisize size`` runs in one Tcl process with one ngspice run of the passives deck for each
-corner. A run of ``make -j3 size`` on eight cores of this machine, which wrote the sizing
-files of issue 16 and the sizing for the tests' own integrator side by side, took 91 s for
-SKY130 and 185 s for SG13G2, and 185 s in all.
+corner. A run of ``make -j2 size`` on two cores of this machine (taskset to cores 0 and 1),
+which wrote the sizing files of issue 17 and the sizing for the tests' own integrator, took
+3 min 59 s in all: 106 s for SKY130 and 123 s for the tests' integrator one after the other
+on one core, and 239 s for SG13G2 on the other. CI prints the time of the same command.
+The table lookups and the geometry corrections of a search are kept in memory, and the
+screening searches Cc to 0.5 um of side against 0.2 um in the full search.

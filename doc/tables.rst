@@ -12,7 +12,7 @@ admittance at 1 MHz and the input-referred spectrum of .noise. No column reads a
 operating-point names, so BSIM4 on SKY130 and PSP 103.6 on SG13G2 go through the same
 decks and the same Tcl code. Where the kits differ (model loading, units, the finger
 parameter, the start-up file), the kit dict in leisize/kit.tcl fills the deck, so one set
-of decks (sweep.spice and pelgrom.spice in leisize/decks) serves both kits.
+of decks (sweep.spice, geometry.spice and pelgrom.spice in leisize/decks) serves both kits.
 
 One ngspice process with one thread covers one device at one corner and temperature,
 looping over the grid in the control language, and the sweep runs as many processes as
@@ -64,9 +64,16 @@ cgd                 Im(Ig)/omega at 1 MHz with 1 V on the drain of a twin device
 cdd                 -Im(Id)/omega at 1 MHz with 1 V on the drain of the twin
 cdg                 Im(Id)/omega at 1 MHz with 1 V on the gate, the drain's
                     transcapacitance with the gate-drain overlap
+cbg cbd             Im(Ib)/omega at 1 MHz with 1 V on the gate and on the drain
+cgs cds css         Im(Ig)/omega, Im(Id)/omega and -Im(Is)/omega at 1 MHz with 1 V on
+                    the source of a third twin
 vn10k to vn10meg    gate-referred noise density of .noise at 10 kHz, 100 kHz, 1 MHz and
                     10 MHz, in V/rtHz
 ==================  ===================================================================
+
+With the bulk and source charges the model stamps each device's full charge matrix. A
+table swept before the source-driven twin loads without them, and a lookup of one of
+them fails.
 
 The SKY130 device cards carry no drain and source areas, as the netlist writer's cards do
 not, so cdd of SKY130 holds no junction capacitance. The SG13G2 model computes its own
@@ -119,7 +126,7 @@ strong-inversion side does not reach the target.
 
 Some figures of the tables at tt and 27 C, with VSB of 0 and VDS of 0.9 V on SKY130 and
 0.6 V on SG13G2, are listed in the following table. They were looked up in the tables of
-the run of section 8. ID/W is the drain current per um of width, fT is gm/(2 pi cgg), and
+the run of section 9. ID/W is the drain current per um of width, fT is gm/(2 pi cgg), and
 the noise is that of the 10 um device at 1 MHz.
 
 ==============  ======  =====  =========  ============  =======  =========  ===============
@@ -263,7 +270,7 @@ and an instance multiplier m leaves mult at 1, so m copies share one draw. In te
 pelgrom-2.2 a pair of W 25 um drawn four times as m gives a sigma(dVT) of 0.93 mV against
 0.46 mV for W 100 um as 4 fingers, both at L 1 um.
 
-The fits of the run of section 8 are listed in the following table, beside the pair's
+The fits of the run of section 9 are listed in the following table, beside the pair's
 coefficient from the kit's own mismatch parameters (sqrt 2 times the device's).
 
 ==============  ==============  ==============  ===============  ===============  ==============
@@ -283,7 +290,131 @@ amounts (4 nm and 2 nm), which add to dbeta/beta at every area. Tests pelgrom-3.
 pelgrom-3.3 hold the 80 um2 figures within 10% (15% for dbeta/beta) of the hand values
 from the model parameters.
 
-8 Run time
+8 Drawn geometry
+================
+
+A table holds one device 10 um wide in 2 fingers, and a lookup scales it by width. A
+drawn device departs from that scaling in three ways. The current of a finger changes
+with its width through the narrow-width terms of the models. The SKY130 models pick their
+bin by the total width of the instance, so one finger of 5 um falls in another bin than
+the table's 10 um. The overlap and junction charges at the ends of a device are fixed per
+device or per diffusion, so per um of width they fall with the finger count, and SG13G2
+draws the drains of an odd count larger than those of an even one.
+
+``leisize sweep`` therefore runs leisize/decks/geometry.spice after the tables, at every
+corner and temperature of the tables, one ngspice process with one thread for each device
+and corner. For each grid length a deck holds the table's own shape and every drawn shape
+of the grid on shared gate, drain, source and bulk nodes, each device behind four 0 V
+sources that carry its terminal currents. At each VGS of the grid an operating point gives
+the currents, and three AC runs at 1 MHz, driven at the gate, the drain and the source,
+give the conductances and the nine charges of section 3 with the same signs. gmb comes
+from the drain row, which sums to zero. The corrections are written to
+build/tables/KIT/geometry.tsv, and ``::leisize::geometry::load`` reads those of one device
+and corner.
+
+For each drawn shape and VGS the file holds the ratio of id, gm, gds and gmb to the
+table's shape scaled to the drawn width, and the difference of each charge per um of the
+drawn width. The ratios follow the narrow-width and bin effects, which act on the current
+as a whole. The charges take a difference rather than a ratio because some of them pass
+through zero, and per um of width their end terms run straight in 1/nf.
+
+The grids are listed in the following table. The lengths are the table's, and VSB is 0.
+
+=======  ==================  ==============  =============================  ========
+Kit      Finger width (um)   Finger count    VGS (V)                        VDS (V)
+=======  ==================  ==============  =============================  ========
+SKY130   4, 5, 10, 15        1, 2, 3, 31,    0.4, 0.5, 0.6, 0.7, 0.9, 1.2   0.6
+                             32
+SG13G2   1, 2, 4, 6, 10      1, 2, 3, 31,    0.3, 0.4, 0.5, 0.6, 0.8, 1.1   0.5
+                             32
+=======  ==================  ==============  =============================  ========
+
+The grid comes from a study at tt and 27 C of about 2,300 drawn shapes against the table's
+shape. It took finger widths from 0.5 um to 20 um and counts from 1 to 64 at L of 0.5 um
+and 2 um, and three shapes of each device over eight lengths, seven VGS and two VDS. The
+variations it found are listed in the following table. The figures are ratios of id at L
+of 0.5 um unless they say otherwise.
+
+=========================  ===============================  ===============================
+Variation                  SKY130                           SG13G2
+=========================  ===============================  ===============================
+Finger width 4 um, 10 um   nfet 0.99, 1.015; pfet 1.05,     nmos 0.96, 1.15 (0.82 at 1 um,
+                           0.905                            0.87 at 2 um); pmos 1.01, 0.98
+Finger count               none from 2 fingers; one finger  none (below 0.01%)
+                           of 5 um 0.96 (nfet), 1.07
+                           (pfet)
+cgd per um, 5 um fingers   below 0.1 aF/um                  +100, 0, -50, -97 aF/um at 1,
+                                                            2, 4, 64 fingers
+cdd per um, odd counts     none (no junction areas)         +249, +16, -73 aF/um at 1, 3,
+                                                            13 fingers, against -50 and
+                                                            -86 at 4 and 14
+VGS                        pfet of 10 um: 0.84 to 0.97      nmos of 2 um: 0.76 to 0.95,
+                           from 0.5 V to 1.3 V              of 4 um: 0.92 to 0.99, from
+                                                            0.3 V to 1.1 V
+L, shortest to 8 um        pfet of 10 um: 0.95 to 0.90      nmos of 2 um: 0.78 to 0.91
+VDS 0.3 V against 0.9 V    median 0.04% on id, 0.3% on gds  median 0.1% on id, 0.6% on gds
+(0.7 V on SG13G2)
+=========================  ===============================  ===============================
+
+The ratios do not depend on the count once the width bin is settled, and the charges per
+um run straight in 1/nf on each parity, the odd and the even line meeting at many fingers.
+Counts of 1, 2 and 3 with 31 and 32 therefore carry both parities and hold the one-finger
+bins of SKY130 and the SG13G2 drains exactly. The current and the charges move with VGS
+and L, so both are axes, and VDS, which moves them little in saturation, is one value per
+kit. The finger widths hold those of the sizing (5 um and 10 um on SKY130, 2 um and 4 um
+on SG13G2). The SKY130 grid stops at 15 um because 32 fingers of 20 um pass the widest
+bin, and starts at 4 um because fingers far narrower than the bin of their total width
+fail the BSIM4 parameter check (3 fingers of 2 um, for one).
+
+``::leisize::geometry::factors`` interpolates the finger width, the count and L in their
+inverses and VGS linearly, reads a count between grid counts of its own parity, and holds
+each axis at its grid's ends. A caller scales the table's figures by w over the table's
+width, multiplies id, gm, gds and gmb by the ratios and adds the charges in F. For the VGS
+of a given current it reads the table at the current divided by the id ratio, and repeats
+at the ratio of the VGS found until the VGS settles.
+
+The accuracy of the corrections is listed in the following table. The interpolation rows
+hold the study's shapes that lie off the grid, at the grid's VDS, against their direct
+measurement. The last two rows are tests geometry-4.1 and geometry-4.2, which run one
+drawn device in a deck of four twins written apart from the geometry deck, and compare it
+with the table's lookup and the corrections at a VGS between grid points.
+
+============================================  ==========================================
+Check                                         Result
+============================================  ==========================================
+SG13G2, 352 shapes off the grid               id median 0.03%, worst 1.4% (3 um fingers);
+                                              charges median below 0.4 aF/um, worst
+                                              15 aF/um on cgs at L of 2 um (0.1%)
+SKY130, 240 shapes of 2 or more fingers       id worst 1.2%, gds worst 2.0%; cdg, cds and
+                                              css of the nfet up to 98 aF/um (about 2.5%
+                                              of cdg) at 960 um, past the grid's counts
+SKY130, one finger                            id up to 4.6% between VGS points (pfet of
+                                              4 um), gds up to 14% between widths (8 um,
+                                              across width bins)
+sg13_lv_nmos 52 um in 13 fingers, L 2 um,     uncorrected cgd +19.5%, cdd +11.6%, id
+VGS 0.45 V                                    +3.7%; corrected every figure within 0.15%
+nfet_01v8 5 um in 1 finger, L 1 um, VGS       uncorrected id +4.5%, gm +5.6%, gds -5.7%;
+0.65 V                                        corrected every figure within 0.3%
+============================================  ==========================================
+
+The unity-gain frequency of the model is listed against ngspice's in the following table,
+over the 14 corners of miller_sg13g2 and the 13 of miller_sky130 with their committed
+sizes. The sizing passes neither the five new charges nor the corrections yet, so the last
+two rows come from a trial that applies them over its device lookups.
+
+=======================================  ===============  ===============
+Model                                    miller_sg13g2    miller_sky130
+=======================================  ===============  ===============
+Four charges, table scaled by width      -8.6% to -2.3%   -11.5% to -0.1%
+Full charge matrix, no corrections       -5.8% to -1.0%   -15.9% to -2.1%
+Full charge matrix with corrections      -3.1% to +1.1%   -2.3% to -0.2%
+=======================================  ===============  ===============
+
+With the corrections the second pole sits within -2.0% to +0.4% of ngspice. The figures of
+this section come from the tables that ``make tables`` built in the working tree on commit
+9b41c53 on 2026-12-21, and from the study of the same day, which is not kept as a test.
+
+9 Run time
 ==========
 
 ``make tables`` built the 30 tables and both fits from an empty build folder in 602 s inside
@@ -291,11 +422,19 @@ from the model parameters.
 with five VDS points and without the configuration's corners, the 24 tables then took 93 s
 on six cores.
 
-9 Limitations
-=============
+The geometry decks of both kits take 40 s to 50 s on two cores (45 s in the middle of five
+runs), of which 9 s to 12 s go to reading the logs. ``make tables`` on three cores
+(taskset) took 246 s to 396 s in three runs at commit 9b41c53, and 361 s to 475 s in five
+runs with the source-driven twin and the geometry decks, all on 2026-12-21 on a machine
+shared with other jobs. The user time went from between 422 s and 535 s to between 654 s
+and 796 s.
 
-- Tables are drawn at one width (10 um in 2 fingers) and scale linearly with W. Narrow-
-  and wide-width effects at other finger widths are not in the tables.
+10 Limitations
+==============
+
+- Tables are drawn at one width (10 um in 2 fingers). The geometry corrections of
+  section 8 are taken at one VDS per kit and at a VSB of 0, and a one-finger SKY130 device
+  between grid widths is read across width bins.
 - The Pelgrom fit runs at tt and 27 C only.
 - The SKY130 tables hold no junction capacitance in cdd (section 3).
 - Between grid lengths the lookup misses its bounds at the points of section 6, most of

@@ -111,18 +111,31 @@ proc ::leisize::circuit::build {elements} {
 # Node voltages at a frequency in Hz as a dict of {re im}, with i(N) the current of the N-th
 # voltage source, for the sources of the system or for the right-hand side given
 proc ::leisize::circuit::solve {system frequency {rhs ""}} {
-    set size [dict get $system size]
-    set omega [expr {2.0 * acos(-1) * $frequency}]
     if {$rhs eq ""} {
         set rhs [dict get $system b]
     }
+    return [lindex [solvemany $system $frequency [list $rhs]] 0]
+}
+
+# The solutions for several right-hand sides at once, one elimination for all of them
+proc ::leisize::circuit::solvemany {system frequency sides} {
+    set size [dict get $system size]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
     set re [dict get $system g]
     set im {}
     foreach row [dict get $system c] {
         lappend im [lmap value $row {expr {$omega * $value}}]
     }
-    set xr $rhs
-    set xi [lrepeat $size 0.0]
+    set count [llength $sides]
+    set xr {}
+    set xi {}
+    foreach rhs $sides {
+        if {[llength $rhs] != $size} {
+            error "a right-hand side of [llength $rhs] values for a system of $size"
+        }
+        lappend xr $rhs
+        lappend xi [lrepeat $size 0.0]
+    }
 
     # elimination with partial pivoting
     for {set k 0} {$k < $size} {incr k} {
@@ -146,10 +159,12 @@ proc ::leisize::circuit::solve {system frequency {rhs ""}} {
                 lset $name $k [lindex [set $name] $pivot]
                 lset $name $pivot $rowk
             }
-            foreach name {xr xi} {
-                set value [lindex [set $name] $k]
-                lset $name $k [lindex [set $name] $pivot]
-                lset $name $pivot $value
+            for {set n 0} {$n < $count} {incr n} {
+                foreach name {xr xi} {
+                    set value [lindex [set $name] $n $k]
+                    lset $name $n $k [lindex [set $name] $n $pivot]
+                    lset $name $n $pivot $value
+                }
             }
         }
         set pr [lindex $re $k $k]
@@ -157,6 +172,14 @@ proc ::leisize::circuit::solve {system frequency {rhs ""}} {
         set norm [expr {$pr * $pr + $pi * $pi}]
         set rowr [lindex $re $k]
         set rowi [lindex $im $k]
+
+        # the pivot row's nonzero columns, as the rows below need no other
+        set columns {}
+        for {set j $k} {$j < $size} {incr j} {
+            if {[lindex $rowr $j] != 0.0 || [lindex $rowi $j] != 0.0} {
+                lappend columns $j
+            }
+        }
         for {set r [expr {$k + 1}]} {$r < $size} {incr r} {
             set ar [lindex $re $r $k]
             set ai [lindex $im $r $k]
@@ -168,7 +191,7 @@ proc ::leisize::circuit::solve {system frequency {rhs ""}} {
             set fi [expr {($ai * $pr - $ar * $pi) / $norm}]
             set targetr [lindex $re $r]
             set targeti [lindex $im $r]
-            for {set j $k} {$j < $size} {incr j} {
+            foreach j $columns {
                 set br [lindex $rowr $j]
                 set bi [lindex $rowi $j]
                 lset targetr $j [expr {[lindex $targetr $j] - ($fr * $br - $fi * $bi)}]
@@ -176,43 +199,51 @@ proc ::leisize::circuit::solve {system frequency {rhs ""}} {
             }
             lset re $r $targetr
             lset im $r $targeti
-            set yr [lindex $xr $k]
-            set yi [lindex $xi $k]
-            lset xr $r [expr {[lindex $xr $r] - ($fr * $yr - $fi * $yi)}]
-            lset xi $r [expr {[lindex $xi $r] - ($fr * $yi + $fi * $yr)}]
+            for {set n 0} {$n < $count} {incr n} {
+                set yr [lindex $xr $n $k]
+                set yi [lindex $xi $n $k]
+                lset xr $n $r [expr {[lindex $xr $n $r] - ($fr * $yr - $fi * $yi)}]
+                lset xi $n $r [expr {[lindex $xi $n $r] - ($fr * $yi + $fi * $yr)}]
+            }
         }
     }
 
     # back substitution
-    for {set k [expr {$size - 1}]} {$k >= 0} {incr k -1} {
-        set sr [lindex $xr $k]
-        set si [lindex $xi $k]
-        for {set j [expr {$k + 1}]} {$j < $size} {incr j} {
-            set ar [lindex $re $k $j]
-            set ai [lindex $im $k $j]
-            set vr [lindex $xr $j]
-            set vi [lindex $xi $j]
-            set sr [expr {$sr - ($ar * $vr - $ai * $vi)}]
-            set si [expr {$si - ($ar * $vi + $ai * $vr)}]
+    set results {}
+    for {set n 0} {$n < $count} {incr n} {
+        set vr [lindex $xr $n]
+        set vi [lindex $xi $n]
+        for {set k [expr {$size - 1}]} {$k >= 0} {incr k -1} {
+            set sr [lindex $vr $k]
+            set si [lindex $vi $k]
+            for {set j [expr {$k + 1}]} {$j < $size} {incr j} {
+                set ar [lindex $re $k $j]
+                set ai [lindex $im $k $j]
+                set ur [lindex $vr $j]
+                set ui [lindex $vi $j]
+                set sr [expr {$sr - ($ar * $ur - $ai * $ui)}]
+                set si [expr {$si - ($ar * $ui + $ai * $ur)}]
+            }
+            set pr [lindex $re $k $k]
+            set pi [lindex $im $k $k]
+            set norm [expr {$pr * $pr + $pi * $pi}]
+            lset vr $k [expr {($sr * $pr + $si * $pi) / $norm}]
+            lset vi $k [expr {($si * $pr - $sr * $pi) / $norm}]
         }
-        set pr [lindex $re $k $k]
-        set pi [lindex $im $k $k]
-        set norm [expr {$pr * $pr + $pi * $pi}]
-        lset xr $k [expr {($sr * $pr + $si * $pi) / $norm}]
-        lset xi $k [expr {($si * $pr - $sr * $pi) / $norm}]
-    }
 
-    set result [dict create]
-    dict for {node k} [dict get $system index] {
-        dict set result $node [list [lindex $xr $k] [lindex $xi $k]]
+        set result [dict create]
+        dict for {node k} [dict get $system index] {
+            dict set result $node [list [lindex $vr $k] [lindex $vi $k]]
+        }
+        # the current of the n-th voltage source, from P through it to N
+        set m 0
+        foreach k [dict get $system branches] {
+            dict set result i($m) [list [lindex $vr $k] [lindex $vi $k]]
+            incr m
+        }
+        lappend results $result
     }
-    # the current of the n-th voltage source, from P through it to N
-    set n 0
-    foreach k [dict get $system branches] {
-        dict set result i($n) [list [lindex $xr $k] [lindex $xi $k]]
-        incr n
-    }
-    return $result
+    return $results
 }
 
 # the voltage of a node in a solution, 0 for a ground

@@ -7,6 +7,10 @@ package provide leisize::kit 1.0
 # op gives each table column as an expression of the operating point of the device xm, in
 # which [name] is one of the model's own quantities. Both models leave the overlaps out of
 # cgg, BSIM4 gives cgd as dQg/dVd and cdg as dQd/dVg, and PSP gives both with the other sign.
+# geometry holds the finger widths in um, the finger counts, the VGS and the one VDS at
+# which the geometry decks measure drawn shapes against the table's. extracted is finger
+# where the layout's extraction gives one device for every finger, and device where it
+# gives one for the whole device.
 namespace eval ::leisize::kit {
     variable kits [dict create \
         sky130 {
@@ -26,6 +30,7 @@ namespace eval ::leisize::kit {
             vdd        1.8
             mimdensity 2.0e-15
             wiring     {width 0.3e-15 plate 0.05}
+            extracted  finger
             processes  {tt ss ff sf fs}
             spiceinit  ""
             environment {}
@@ -58,6 +63,12 @@ namespace eval ::leisize::kit {
                 width   10
                 fingers 2
                 delta   0.005
+            }
+            geometry {
+                widths  {4 5 10 15}
+                counts  {1 2 3 31 32}
+                vgs     {0.4 0.5 0.6 0.7 0.9 1.2}
+                vds     0.6
             }
             pelgrom {
                 areas   {{w 4 l 0.5 nf 1} {w 10 l 1 nf 2} {w 40 l 2 nf 8}}
@@ -103,6 +114,7 @@ namespace eval ::leisize::kit {
             vdd        1.2
             mimdensity 1.5e-15
             wiring     {width 0.3e-15 plate 0.05}
+            extracted  device
             processes  {tt ss ff sf fs}
             spiceinit  PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
             environment {PDK ihp-sg13g2}
@@ -130,6 +142,12 @@ namespace eval ::leisize::kit {
                 width   10
                 fingers 2
                 delta   0.005
+            }
+            geometry {
+                widths  {1 2 4 6 10}
+                counts  {1 2 3 31 32}
+                vgs     {0.3 0.4 0.5 0.6 0.8 1.1}
+                vds     0.5
             }
             pelgrom {
                 areas   {{w 4 l 0.5 nf 1} {w 10 l 1 nf 2} {w 40 l 2 nf 8}}

@@ -13,7 +13,8 @@ package provide leisize 1.0
 namespace eval ::leisize {
     variable usage {usage: leisize COMMAND ARGS
 
-  sweep KIT [-j N]       gm/ID tables and the Pelgrom fit of a kit's devices
+  sweep KIT [-j N]       gm/ID tables, geometry corrections and the Pelgrom fit
+                         of a kit's devices
   size KIT TOPOLOGY [-o OUT] [-i INTEGRATOR]
                          size an op-amp in the reference integrator
                          (default OUT: designs/TOPOLOGY_KIT.tcl)
@@ -30,7 +31,9 @@ Not built yet: filter.}
 
 Runs the kit's devices through leisize/decks/sweep.spice at every process corner and
 temperature of the kit's limits files in signoff/, one ngspice process for each device
-and corner, and writes build/tables/KIT/DEVICE_PROCESS_TEMP.tsv. It then runs
+and corner, and writes build/tables/KIT/DEVICE_PROCESS_TEMP.tsv. At the same corners,
+leisize/decks/geometry.spice runs a grid of drawn finger widths and counts beside the
+tables' own shape, and the corrections go to build/tables/KIT/geometry.tsv. It then runs
 leisize/decks/pelgrom.spice on pairs at three areas at tt, 27 C, and writes the fitted
 Pelgrom coefficients to build/tables/KIT/pelgrom.tsv. Run folders are under build/runs.
 
@@ -56,9 +59,9 @@ tables of leisize sweep, at every corner of signoff/TOPOLOGY_KIT.limits.toml, an
 the sizing file with its predicted figures and misses (default designs/TOPOLOGY_KIT.tcl).
 A gain-ceiling check from the tables picks the first stage. The rows are judged on the
 specification's loads, and the integrator's phase lag at the cutoff that each cf serves is
-held to the integrator file's target. The best design found is always written, ranked by
-the rows in the order of the limits table, and each missed check is printed with its
-margin. Only a tool fault (an unknown kit, a missing or garbled table, an ngspice error, a
+held to the integrator file's target. The best design found is always written: one that
+meets every row and target first, then the smaller sum of relative misses, then the wider
+loop crossover in the integrator per mA. Each missed check is printed with its margin. Only a tool fault (an unknown kit, a missing or garbled table, an ngspice error, a
 value of the integrator file outside its range) ends it with an error.
 
   -o OUT          sizing file to write

@@ -13,8 +13,9 @@ namespace eval ::leisize::model {
 # ==== op-amp ================================================================
 
 # The elements of a sized op-amp at one operating point. ops holds, for each role, its width
-# w in um and the scaled small-signal figures gm gds gmb cgg cgd cdd cdg; compensation holds
-# cc and rz in F and ohm, and the kit's wiring estimate (F per um of device width on a node,
+# w in um and the scaled small-signal figures gm gds gmb cgg cgd cdd cdg, with the bulk and
+# source charges cbg cbd cgs cds css where its table has them; compensation holds cc and rz
+# in F and ohm, and the kit's wiring estimate (F per um of device width on a node,
 # and the share of Cc that the plates' wiring adds across Cc). Node names are those of the
 # netlist writer, renamed through map.
 proc ::leisize::model::opamp {topology ops compensation {map {}}} {
@@ -29,12 +30,16 @@ proc ::leisize::model::opamp {topology ops compensation {map {}}} {
         set s [rename $source $map]
         set b [rename $bulk $map]
         dict with ops $role {}
-        set cgs [expr {max(0.0, $cgg - $cgd)}]
-        set cdb [expr {max(0.0, $cdd - $cgd)}]
-        # the drain's charge follows the gate with a transcapacitance that cgd leaves out
-        lappend elements [list gm $d $s $g $s $gm] [list g $d $s $gds] \
-            [list gm $d $s $b $s $gmb] [list c $g $s $cgs] [list c $g $d $cgd] [list c $d $b $cdb] \
-            [list cm $d $s $g $s [expr {$cgd - $cdg}]]
+        lappend elements [list gm $d $s $g $s $gm] [list g $d $s $gds] [list gm $d $s $b $s $gmb]
+
+        # Every terminal's charging current is stamped against the reference. Each column of
+        # the matrix sums to zero, so the reference takes none of it in total.
+        set matrix [charges [dict get $ops $role]]
+        foreach {terminal node} [list d $d g $g s $s b $b] {
+            foreach {column from} [list g $g d $d b $b] {
+                lappend elements [list cm $node ref $from $s [dict get $matrix $terminal $column]]
+            }
+        }
         foreach node [lsort -unique [list $d $g $s]] {
             set sum [expr {[dict exists $attached $node] ? [dict get $attached $node] : 0.0}]
             dict set attached $node [expr {$sum + [dict get $ops $role w]}]
@@ -57,6 +62,28 @@ proc ::leisize::model::opamp {topology ops compensation {map {}}} {
         lappend elements [list c $middle $out $plate]
     }
     return $elements
+}
+
+# The capacitance matrix of a device at its operating point: for each terminal d g s b, the
+# change of its charge with the voltage of g, d and b, each taken against the source. The
+# source column follows from the rows, which sum to nothing. An operating point without the
+# bulk and source charges puts cgg - cgd between gate and source and cdd - cgd between drain
+# and bulk, with the drain's transcapacitance to the gate.
+proc ::leisize::model::charges {op} {
+    dict with op {}
+    foreach {name value} [list cbg 0.0 cbd [expr {$cdd - $cgd}] cgs [expr {$cgg - $cgd}] \
+            cds [expr {$cgd - $cdg}] css [expr {$cgg - $cdg}]] {
+        if {![dict exists $op $name]} {
+            set $name $value
+        }
+    }
+    set sg [expr {$cdg + $cbg - $cgg}]
+    set sd [expr {$cgd + $cbd - $cdd}]
+    return [dict create \
+        d [list g [expr {-$cdg}]  d $cdd              b [expr {$cdg + $cds - $cdd}]] \
+        g [list g $cgg            d [expr {-$cgd}]    b [expr {$cgs + $cgd - $cgg}]] \
+        s [list g $sg             d $sd               b [expr {-$sg - $sd - $css}]] \
+        b [list g [expr {-$cbg}]  d [expr {-$cbd}]    b [expr {$cbg + $cbd + $css - $cgs - $cds}]]]
 }
 
 proc ::leisize::model::rename {node map} {
@@ -93,36 +120,75 @@ proc ::leisize::model::gain {system frequency {node out}} {
         [::leisize::circuit::solve $system $frequency] $node]]
 }
 
-# The first frequency at which the gain falls through 1, searched upwards in tenths of a decade
+# The first frequency at which the gain falls through 1, searched upwards in fifths of a decade
 proc ::leisize::model::ugf {system {low 1e3} {high 1e11}} {
+    return [first $system [falls $system $low $high] $low $high]
+}
+
+# The brackets {low high} of a fifth of a decade in which the gain falls through 1, from low
+# to high. A nulling zero far below the crossover lifts the gain back over 1 after its first
+# fall, so more than one bracket marks a compensation that no phase margin describes.
+proc ::leisize::model::falls {system {low 1e3} {high 1e11}} {
+    set result {}
+    set above [expr {[gain $system $low] >= 1.0}]
+    for {set f $low} {$f < $high} {set f $next} {
+        set next [expr {$f * 10 ** 0.2}]
+        set now [expr {[gain $system $next] >= 1.0}]
+        if {$above && !$now} {
+            lappend result [list $f $next]
+        }
+        set above $now
+    }
+    return $result
+}
+
+# the unity-gain frequency in the first of the brackets that falls gives
+proc ::leisize::model::first {system brackets low high} {
     if {[gain $system $low] < 1.0} {
         error "the gain is below 1 at [format %.3g $low] Hz"
     }
-    set f $low
-    while {$f < $high} {
-        set next [expr {$f * 10 ** 0.1}]
-        if {[gain $system $next] < 1.0} {
-            return [crossing [list ::leisize::model::gain $system] $f $next 1.0]
-        }
-        set f $next
+    if {[llength $brackets] == 0} {
+        error "the gain stays above 1 up to [format %.3g $high] Hz"
     }
-    error "the gain stays above 1 up to [format %.3g $high] Hz"
+    lassign [lindex $brackets 0] f next
+    return [crossing [list ::leisize::model::gain $system] $f $next 1.0]
 }
 
-# bisection in log frequency for the point where a falling magnitude reaches level
+# The point where a falling magnitude reaches level between low and high: regula falsi on
+# log magnitude over log frequency, with the Illinois step, to 0.01% of the level or a
+# bracket of 0.1%
 proc ::leisize::model::crossing {command low high level} {
-    for {set i 0} {$i < 30} {incr i} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[{*}$command $middle] >= $level} {
-            set low $middle
-        } else {
-            set high $middle
+    set a [expr {log($low)}]
+    set b [expr {log($high)}]
+    set fa [expr {log([{*}$command $low] / $level)}]
+    set fb [expr {log([{*}$command $high] / $level)}]
+    set side 0
+    for {set i 0} {$i < 40 && $b - $a > log(1.001)} {incr i} {
+        set c [expr {$fa == $fb ? ($a + $b) / 2.0 : $b - $fb * ($b - $a) / ($fb - $fa)}]
+        if {$c <= $a || $c >= $b} {
+            set c [expr {($a + $b) / 2.0}]
         }
-        if {$high / $low < 1.001} {
-            break
+        set fc [expr {log([{*}$command [expr {exp($c)}]] / $level)}]
+        if {abs($fc) < 1e-4} {
+            return [expr {exp($c)}]
+        }
+        if {$fc >= 0} {
+            set a $c
+            set fa $fc
+            if {$side == 1} {
+                set fb [expr {$fb / 2.0}]
+            }
+            set side 1
+        } else {
+            set b $c
+            set fb $fc
+            if {$side == -1} {
+                set fa [expr {$fa / 2.0}]
+            }
+            set side -1
         }
     }
-    return [expr {sqrt($low * $high)}]
+    return [expr {exp(($a + $b) / 2.0)}]
 }
 
 # The first and second pole as read off an AC sweep, as leisize check reads them from
@@ -182,12 +248,13 @@ proc ::leisize::model::lagstep {system low high} {
 # Input-referred noise density (V/rtHz) at a frequency: every drain noise current's output
 # voltage, summed in power, over the gain from inp
 proc ::leisize::model::noise {system sources frequency} {
+    set sides [lmap source $sources {
+        ::leisize::circuit::injection $system [lindex $source 0] [lindex $source 1]
+    }]
     set total 0.0
-    foreach source $sources {
-        lassign $source p n density
-        set rhs [::leisize::circuit::injection $system $p $n]
-        set v [::leisize::circuit::node [::leisize::circuit::solve $system $frequency $rhs] out]
-        set total [expr {$total + [::leisize::circuit::magnitude $v] ** 2 * $density}]
+    foreach source $sources solution [::leisize::circuit::solvemany $system $frequency $sides] {
+        set v [::leisize::circuit::node $solution out]
+        set total [expr {$total + [::leisize::circuit::magnitude $v] ** 2 * [lindex $source 2]}]
     }
     return [expr {sqrt($total) / [gain $system $frequency]}]
 }
@@ -217,12 +284,13 @@ proc ::leisize::model::closed {topology ops compensation parts far {source ref}}
     return $elements
 }
 
-# Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) at a frequency, from the two runs
+# Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) at a frequency, from the two runs, which share one
+# matrix and so one elimination
 proc ::leisize::model::loop {voltage current frequency} {
-    set a [::leisize::circuit::solve $voltage $frequency]
+    lassign [::leisize::circuit::solvemany $voltage $frequency \
+        [list [dict get $voltage b] [dict get $current b]]] a b
     set tv [::leisize::circuit::divide [::leisize::circuit::node $a x] [::leisize::circuit::node $a y]]
     set tv [list [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}]]
-    set b [::leisize::circuit::solve $current $frequency]
     lassign [dict get $b i(0)] ir ii
     set ix [list [expr {-$ir}] [expr {-$ii}]]
     set ti [::leisize::circuit::divide [list [expr {-[lindex $ix 0]}] [expr {-[lindex $ix 1]}]] \
@@ -237,12 +305,14 @@ proc ::leisize::model::loop {voltage current frequency} {
 proc ::leisize::model::margin {topology ops compensation parts} {
     set voltage [::leisize::circuit::build [integrator $topology $ops $compensation $parts 1]]
     set current [::leisize::circuit::build [integrator $topology $ops $compensation $parts 2]]
+    # decades up to 100 kHz and quarter decades above, as the unwrap needs less than 180 deg
+    # between points
     set frequencies {}
-    for {set e 2} {$e < 12} {incr e} {
-        lappend frequencies [expr {10 ** ($e / 2.0)}]
+    for {set e 1} {$e <= 5} {incr e} {
+        lappend frequencies [expr {10.0 ** $e}]
     }
-    for {set e 30} {$e <= 50} {incr e} {
-        lappend frequencies [expr {10 ** ($e / 5.0)}]
+    for {set e 21} {$e <= 40} {incr e} {
+        lappend frequencies [expr {10 ** ($e / 4.0)}]
     }
     set phases {}
     set magnitudes {}
@@ -326,20 +396,25 @@ proc ::leisize::model::integratornoise {topology ops compensation parts sources 
     set system [::leisize::circuit::build [closed $topology $ops $compensation $parts x]]
     set kt4 [expr {4.0 * $boltzmann * ($temp + 273.15)}]
 
+    # every source in one elimination: the two resistors first, then the devices
+    set sides [list [::leisize::circuit::injection $system inn ref] \
+        [::leisize::circuit::injection $system x ref]]
+    foreach source $sources {
+        lassign $source p n
+        lappend sides [::leisize::circuit::injection $system [rename $p {inp ref out x}] \
+            [rename $n {inp ref out x}]]
+    }
+    set solutions [::leisize::circuit::solvemany $system $frequency $sides]
+
     set resistors 0.0
-    foreach {p n r} [list inn ref $rin x ref $rload] {
-        set rhs [::leisize::circuit::injection $system $p $n]
-        set v [::leisize::circuit::node [::leisize::circuit::solve $system $frequency $rhs] x]
+    foreach r [list $rin $rload] solution [lrange $solutions 0 1] {
+        set v [::leisize::circuit::node $solution x]
         set resistors [expr {$resistors + [::leisize::circuit::magnitude $v] ** 2 * $kt4 / $r}]
     }
     set devices 0.0
-    foreach source $sources {
-        lassign $source p n density
-        set p [rename $p {inp ref out x}]
-        set n [rename $n {inp ref out x}]
-        set rhs [::leisize::circuit::injection $system $p $n]
-        set v [::leisize::circuit::node [::leisize::circuit::solve $system $frequency $rhs] x]
-        set devices [expr {$devices + [::leisize::circuit::magnitude $v] ** 2 * $density}]
+    foreach source $sources solution [lrange $solutions 2 end] {
+        set v [::leisize::circuit::node $solution x]
+        set devices [expr {$devices + [::leisize::circuit::magnitude $v] ** 2 * [lindex $source 2]}]
     }
     return [dict create resistors [expr {sqrt($resistors)}] opamp [expr {sqrt($devices)}] \
         total [expr {sqrt($resistors + $devices)}]]

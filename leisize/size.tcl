@@ -5,6 +5,7 @@
 package provide leisize::size 1.0
 package require leisize::kit
 package require leisize::table
+package require leisize::geometry
 package require leisize::pelgrom
 package require leisize::sweep
 package require leisize::spice
@@ -13,13 +14,20 @@ package require leisize::model
 package require leisize::sizing
 
 namespace eval ::leisize::size {
-    # first stages carried from the screening into the full search, and refinement rounds
-    variable keep 4
-    variable rounds 3
-
-    # operating points already found
+    # operating points already found, and table lookups
     variable points
     array set points {}
+    variable lookups
+    array set lookups {}
+    variable kept 0
+    variable settled
+    array set settled {}
+
+    # Devices are taken as the layout extracts them, unless a schematic figure is asked for.
+    # On a kit whose extraction gives one device per finger, split is 1 and each finger
+    # takes the geometry corrections of a one-finger device.
+    variable view layout
+    variable split 0
 
     # points of the grid that fell outside the tables, with the reason
     variable skipped {}
@@ -39,35 +47,130 @@ proc ::leisize::size::clamp {table axis value} {
     return [expr {min(max($value, [lindex $grid 0]), [lindex $grid end])}]
 }
 
-# The small-signal figures of a device of width w at a bias, scaled from the table's width,
-# with its drain noise current density at 1 MHz. A VDS or VSB past the grid is held at its
-# edge, where a device out of saturation shows up in the window check.
-proc ::leisize::size::device {table w l vgs vds vsb} {
+# The small-signal figures of a device of width w with nf fingers at a bias, scaled from the
+# table's width and corrected for its drawn shape, with its drain noise current density at
+# 1 MHz. A VDS or VSB past the grid is held at its edge, where a device out of saturation
+# shows up in the window check.
+proc ::leisize::size::device {table w l nf vgs vds vsb} {
+    variable lookups
     set scale [expr {double($w) / [lindex [dict get $table header width] 0]}]
     set vds [clamp $table vds $vds]
     set vsb [clamp $table vsb $vsb]
     set vgs [clamp $table vgs $vgs]
-    set point [::leisize::table::point $table $l $vgs $vds $vsb]
-    set result [dict create w $w vgs $vgs vds $vds vsb $vsb]
-    foreach name {id gm gds gmb cgg cgd cdd cdg} {
-        dict set result $name [expr {[dict get $point $name] * $scale}]
+
+    # the operating points of a search repeat many biases
+    set key [list [dict get $table path] $l $vgs $vds $vsb]
+    if {![info exists lookups($key)]} {
+        keep $key [::leisize::table::point $table $l $vgs $vds $vsb]
     }
+    set point $lookups($key)
+    set factors [shape $table $w $l $nf $vgs]
+
+    set result [dict create w $w nf $nf vgs $vgs vds $vds vsb $vsb]
+    foreach name [::leisize::geometry::figures] {
+        if {$name ni [dict get $table columns]} {
+            continue
+        }
+        set value [expr {[dict get $point $name] * $scale}]
+        if {$name in [::leisize::geometry::ratios]} {
+            dict set result $name [expr {$value * [dict get $factors $name]}]
+        } else {
+            dict set result $name [expr {$value + [dict get $factors $name]}]
+        }
+    }
+
+    # the channel's thermal noise current goes with gm, so it takes the gm ratio
     set vn [dict get $point vn1meg]
-    dict set result noise [expr {$vn * $vn * [dict get $point gm] ** 2 * $scale}]
+    dict set result noise [expr {$vn * $vn * [dict get $point gm] ** 2 * $scale
+        * [dict get $factors gm]}]
     return $result
 }
 
-# the VGS of a device of width w carrying id
-proc ::leisize::size::gate {table w l id vds vsb} {
+# The geometry corrections of a drawn shape at a VGS. They are read once for each shape at
+# the grid's VGS values and interpolated linearly between them, as the geometry lookup does.
+proc ::leisize::size::shape {table w l nf vgs} {
+    variable lookups
+    variable split
+    set key [list shape [dict get $table path] $w $l $nf $split]
+    if {![info exists lookups($key)]} {
+        set corrections [::leisize::geometry::corrections $table]
+        set grid [dict get $corrections grid vgs]
+        set rows [lmap value $grid {
+            if {$split} {
+                set row [::leisize::geometry::factors $corrections [expr {double($w) / $nf}] $l 1 $value]
+                foreach name [lrange [::leisize::geometry::figures] 4 end] {
+                    dict set row $name [expr {[dict get $row $name] * $nf}]
+                }
+            } else {
+                set row [::leisize::geometry::factors $corrections $w $l $nf $value]
+            }
+            set row
+        }]
+        keep $key [list $grid $rows]
+    }
+    lassign $lookups($key) grid rows
+    if {$vgs <= [lindex $grid 0]} {
+        return [lindex $rows 0]
+    }
+    if {$vgs >= [lindex $grid end]} {
+        return [lindex $rows end]
+    }
+    set i 0
+    while {[lindex $grid $i+1] < $vgs} {
+        incr i
+    }
+    set share [expr {($vgs - [lindex $grid $i]) / ([lindex $grid $i+1] - [lindex $grid $i])}]
+    set result {}
+    foreach {name low} [lindex $rows $i] {name high} [lindex $rows $i+1] {
+        dict set result $name [expr {$low + $share * ($high - $low)}]
+    }
+    return $result
+}
+
+# Keeps a lookup, and drops them all at once before they fill the memory. The count is kept
+# aside, as array size walks the whole array.
+proc ::leisize::size::keep {key value} {
+    variable lookups
+    variable kept
+    if {[incr kept] > 200000} {
+        array unset lookups
+        set kept 1
+    }
+    set lookups($key) $value
+}
+
+# The VGS of a device of width w with nf fingers carrying id. The current ratio of its shape
+# moves with VGS, so the table is read at the current over the ratio at the last VGS found
+# until the ratio settles. The search starts from the ratio that the shape last settled on.
+proc ::leisize::size::gate {table w l nf id vds vsb} {
+    variable lookups
+    variable settled
+    variable split
     set scale [expr {double($w) / [lindex [dict get $table header width] 0]}]
-    return [::leisize::table::gate $table [expr {$id / $scale}] $l \
-        [clamp $table vds $vds] [clamp $table vsb $vsb]]
+    set vds [clamp $table vds $vds]
+    set vsb [clamp $table vsb $vsb]
+    set key [list gate [dict get $table path] $w $l $nf $id $vds $vsb $split]
+    if {![info exists lookups($key)]} {
+        set shape [list [dict get $table path] $w $l $nf $split]
+        set ratio [expr {[info exists settled($shape)] ? $settled($shape) : 1.0}]
+        for {set pass 0} {$pass < 5} {incr pass} {
+            set vgs [::leisize::table::gate $table [expr {$id / $scale / $ratio}] $l $vds $vsb]
+            set next [dict get [shape $table $w $l $nf $vgs] id]
+            if {abs($next - $ratio) < 1e-5 * $ratio} {
+                break
+            }
+            set ratio $next
+        }
+        set settled($shape) $ratio
+        keep $key $vgs
+    }
+    return $lookups($key)
 }
 
 # a diode-connected device of width w carrying id, from a first guess of its VGS
-proc ::leisize::size::diode {table w l id {v 0.6}} {
+proc ::leisize::size::diode {table w l nf id {v 0.6}} {
     for {set i 0} {$i < 3} {incr i} {
-        set v [gate $table $w $l $id $v 0.0]
+        set v [gate $table $w $l $nf $id $v 0.0]
     }
     return $v
 }
@@ -79,12 +182,26 @@ proc ::leisize::size::diode {table w l id {v 0.6}} {
 # operating, window, design and offset.
 proc ::leisize::size::operating {context design corner vcm} {
     variable points
+    variable view
+    variable split
+    set split [expr {$view eq "layout"
+        && [::leisize::kit::get [dict get $context kit] extracted] eq "finger"}]
     set key [list [dict get $context kit] [dict get $design first] [dict get $design devices] \
-        $corner $vcm]
+        $corner $vcm $split]
     if {![info exists points($key)]} {
         set points($key) [[dict get $design first]::operating $context $design $corner $vcm]
     }
     return $points($key)
+}
+
+# Runs a script with the devices taken as the schematic draws them rather than as the layout
+# extracts them
+proc ::leisize::size::asschematic {script} {
+    variable view
+    set view schematic
+    catch {uplevel 1 $script} result options
+    set view layout
+    return -options $options $result
 }
 
 # The input common-mode window at a corner: from the vcm at which the tail reaches its
@@ -96,9 +213,15 @@ proc ::leisize::size::window {context design corner gainlimit} {
 # DC gain into the row's 5 kohm and 1 pF from the small-signal model, for a topology
 # without a closed form
 proc ::leisize::size::modelgain {context design ops} {
-    variable ::leisize::size::loads
-    set system [::leisize::circuit::build [::leisize::model::openloop \
-        [::leisize::netlist::variant $design] $ops {cc 1e-12 rz 1e3} {*}[dict values $loads]]]
+    variable loads
+    set elements [::leisize::model::openloop [::leisize::netlist::variant $design] $ops \
+        {cc 1e-12 rz 1e3} {*}[dict values $loads]]
+
+    # the capacitances play no part at 10 Hz, and the system builds faster without them
+    set system [::leisize::circuit::build [lmap element $elements {
+        if {[lindex $element 0] in {c cm}} continue
+        set element
+    }]]
     return [expr {20.0 * log10([::leisize::model::gain $system 10.0])}]
 }
 
@@ -133,12 +256,17 @@ proc ::leisize::size::parts {context corner cf} {
 }
 
 # Every figure of one corner. What names the figures to compute: any of gain ugf pm noise
-# poles. With wiring 0 the cell is taken as a schematic, without the wiring estimate.
+# poles. With wiring 0 the cell is taken as a schematic, without the wiring estimate and
+# with its devices as the schematic draws them.
 proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {wiring 1}} {
     variable loads
     set topology [::leisize::netlist::variant $design]
     set integrator [dict get $context integrator]
-    set point [operating $context $design $corner [dict get $design vcm]]
+    if {$wiring} {
+        set point [operating $context $design $corner [dict get $design vcm]]
+    } else {
+        set point [asschematic {operating $context $design $corner [dict get $design vcm]}]
+    }
     set ops [dict get $point ops]
     set comp [compensation $context $design $corner $wiring]
     set result [dict create idd_ma [expr {[dict get $point idd] * 1e3}] \
@@ -173,11 +301,13 @@ proc ::leisize::size::corner {context design corner {what {gain ugf pm noise}} {
     if {"ugf" in $what} {
         set bare [::leisize::circuit::build [::leisize::model::openloop $topology $ops $comp \
             0 [dict get $loads cload]]]
-        if {[catch {::leisize::model::ugf $bare} ugf]} {
+        set falls [::leisize::model::falls $bare]
+        if {[catch {::leisize::model::first $bare $falls 1e3 1e11} ugf]} {
             set ugf 0.0
         }
         dict set result ugf_mhz [expr {$ugf / 1e6}]
         dict set result gain100 [::leisize::model::gain $bare 100e6]
+        dict set result crossings [llength $falls]
     }
     if {"pm" in $what} {
         set cin [dict get $ops pair cgg]

@@ -176,12 +176,15 @@ proc ::leisize::spice::records {folder keys} {
     set records {}
     set finished 0
     foreach line $lines {
-        if {[regexp -nocase {\m(error|fatal)\M} $line]} {
+        # glob tests first, as a log can hold tens of thousands of lines
+        if {([string match -nocase *error* $line] || [string match -nocase *fatal* $line])
+                && [regexp -nocase {\m(error|fatal)\M} $line]} {
             error "ngspice error in $log: [string trim $line]"
         }
-        if {![regexp {^(\S+)} $line -> key]} {
+        if {$line eq "" || [string is space [string index $line 0]]} {
             continue
         }
+        scan $line %s key
         if {$key eq "done" && [string trim $line] eq "done"} {
             set finished 1
         } elseif {$key in $keys} {

@@ -7,6 +7,7 @@ package require leisize::kit
 package require leisize::spice
 package require leisize::table
 package require leisize::pelgrom
+package require leisize::geometry
 
 namespace eval ::leisize::sweep {
     variable done
@@ -218,8 +219,8 @@ proc ::leisize::sweep::rows {kit folder} {
             }
             ac {
                 set values [lrange $record 5 end]
-                if {[llength $values] != 4} {
-                    error "$where: [llength $values] capacitances, 4 expected"
+                if {[llength $values] != 9} {
+                    error "$where: [llength $values] capacitances, 9 expected"
                 }
                 set key [list ac [lindex $record 4]]
             }
@@ -289,6 +290,203 @@ proc ::leisize::sweep::header {kit device process temp} {
         {grid vsb} [dict get $grid vsb]]
 }
 
+# ==== drawn geometry ========================================================
+
+# A table holds one device of the sweep's width and fingers, and a lookup scales it by
+# width. Finger width, finger count and the kits' width bins move a drawn device away from
+# that scaling, so each corner also runs a grid of drawn shapes beside the table's own.
+
+# The devices of a geometry deck, in deck order: for each table length, the table's own
+# shape and then every finger width and count of the kit's grid. Widths in um.
+proc ::leisize::sweep::shapes {kit} {
+    set sweep [::leisize::kit::get $kit sweep]
+    set grid [::leisize::kit::get $kit geometry]
+    set shapes {}
+    foreach l [dict get $sweep lengths] {
+        lappend shapes [dict create copy table l $l w [dict get $sweep width] \
+            nf [dict get $sweep fingers]]
+        foreach finger [dict get $grid widths] {
+            foreach count [dict get $grid counts] {
+                lappend shapes [dict create copy drawn l $l w [expr {$finger * $count}] \
+                    nf $count finger $finger]
+            }
+        }
+    }
+    return $shapes
+}
+
+# the geometry deck of one device at one corner
+proc ::leisize::sweep::geometry {kit device process temp} {
+    set grid [::leisize::kit::get $kit geometry]
+    set sign [::leisize::kit::sign $kit $device]
+    set devices {}
+    set index 0
+    foreach shape [shapes $kit] {
+        incr index
+        foreach terminal {d g s b} {
+            lappend devices [format "%-8s %-8s %-8s 0" v${terminal}_$index $terminal \
+                ${terminal}_$index]
+        }
+        lappend devices [::leisize::kit::card $kit $device x$index d_$index g_$index s_$index \
+            b_$index [dict get $shape w] [dict get $shape l] [dict get $shape nf]]
+        set branches [lmap terminal {d g s b} {string cat v ${terminal}_$index #branch}]
+        lappend devices ".save [join $branches]"
+    }
+    set values [dict create \
+        MODELS  [::leisize::kit::models $kit $process] \
+        TEMP    $temp \
+        VDS     [expr {$sign * [dict get $grid vds]}] \
+        DEVICES [join $devices \n] \
+        SIGN    $sign \
+        VGS     [dict get $grid vgs]]
+    return [::leisize::spice::fill [::leisize::spice::template geometry.spice] $values]
+}
+
+# The sensing currents of a finished geometry run, as an array in found keyed by point (op,
+# or the terminal g d s driven in the ac run), gate voltage, device index and terminal, each
+# value the current into the device: the drain's alone at op, a list of real and imaginary
+# parts in ac.
+proc ::leisize::sweep::branches {folder found} {
+    upvar $found currents
+    ::leisize::spice::records $folder {}
+    set handle [open [file join $folder run.log] r]
+    set text [read $handle]
+    close $handle
+    set point ""
+    set size 0
+    foreach line [split $text \n] {
+        if {[string match "point *" $line]} {
+            set point [join [lrange $line 1 2] ,]
+            set size [expr {[lindex $line 1] eq "op" ? 1 : 2}]
+            continue
+        }
+
+        # scan reads the many current lines far faster than a pattern would
+        if {[scan $line {v%1[dgsb]_%d#branch = %s%n} terminal index value end] != 4
+                || $end != [string length $line]} {
+            continue
+        }
+        if {$point eq ""} {
+            error "geometry run $folder: a current before the first point"
+        }
+        if {$size == 1 && $terminal ne "d"} {
+            continue
+        }
+        set parts [split $value ,]
+        if {[llength $parts] != $size} {
+            error "geometry run $folder, $terminal of device $index at [split $point ,]:\
+                '$value' is not a current"
+        }
+        foreach part $parts {
+            if {![string is double -strict $part] || [string match -nocase *n* $part]} {
+                error "geometry run $folder, $terminal of device $index at [split $point ,]:\
+                    '$part' is not a number"
+            }
+        }
+        set currents($point,$index,$terminal) $parts
+    }
+}
+
+# The small-signal figures of every device of a geometry run at every gate voltage, by
+# device index and gate voltage. Each capacitance comes from the imaginary part of one
+# terminal's current with one terminal driven, signed as in the table sweep.
+proc ::leisize::sweep::measured {kit device folder} {
+    set sign [::leisize::kit::sign $kit $device]
+    set omega [expr {2 * acos(-1) * 1e6}]
+    branches $folder found
+    set charges {
+        cgg g g  1
+        cgd g d -1
+        cdd d d  1
+        cdg d g -1
+        cbg b g -1
+        cbd b d -1
+        cgs g s -1
+        cds d s -1
+        css s s  1
+    }
+    set result [dict create]
+    set count [llength [shapes $kit]]
+    foreach vgs [dict get [::leisize::kit::get $kit geometry] vgs] {
+        for {set index 1} {$index <= $count} {incr index} {
+            set id [expr {$sign * [current found $folder op $vgs $index d]}]
+            lassign [current found $folder g $vgs $index d] gm
+            lassign [current found $folder d $vgs $index d] gds
+            lassign [current found $folder s $vgs $index d] source
+            set gmb [expr {-($gm + $gds + $source)}]
+            set figures [dict create id $id gm $gm gds $gds gmb $gmb]
+            foreach {name terminal column polarity} $charges {
+                set imaginary [lindex [current found $folder $column $vgs $index $terminal] 1]
+                dict set figures $name [expr {$polarity * $imaginary / $omega}]
+            }
+            dict set result $index $vgs $figures
+        }
+    }
+    return $result
+}
+
+proc ::leisize::sweep::current {found folder point vgs index terminal} {
+    upvar $found currents
+    if {![info exists currents($point,$vgs,$index,$terminal)]} {
+        error "geometry run $folder: no current of $terminal of device $index at $point $vgs"
+    }
+    return $currents($point,$vgs,$index,$terminal)
+}
+
+# The geometry rows of one device and corner: for each drawn shape and gate voltage, the
+# ratios of its current and conductances to the table's shape scaled to its width, and the
+# differences of its capacitances per um of its width
+proc ::leisize::sweep::corrections {kit device process temp folder} {
+    set measured [measured $kit $device $folder]
+    set width [dict get [::leisize::kit::get $kit sweep] width]
+    set rows {}
+    set index 0
+    foreach shape [shapes $kit] {
+        incr index
+        if {[dict get $shape copy] eq "table"} {
+            set reference $index
+            continue
+        }
+        dict with shape {}
+        set scale [expr {double($w) / $width}]
+        foreach vgs [dict get [::leisize::kit::get $kit geometry] vgs] {
+            set drawn [dict get $measured $index $vgs]
+            set table [dict get $measured $reference $vgs]
+            set row [list $device $process $temp $finger $nf $l $vgs]
+            foreach name [::leisize::geometry::figures] {
+                set value [dict get $drawn $name]
+                set scaled [expr {[dict get $table $name] * $scale}]
+                if {$name in [::leisize::geometry::ratios]} {
+                    if {$scaled == 0} {
+                        error "geometry run $folder: no $name in the table's shape at l $l,\
+                            vgs $vgs"
+                    }
+                    lappend row [expr {$value / $scaled}]
+                } else {
+                    lappend row [expr {($value - $scaled) / $w}]
+                }
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+proc ::leisize::sweep::geometryheader {kit} {
+    set sweep [::leisize::kit::get $kit sweep]
+    set grid [::leisize::kit::get $kit geometry]
+    return [dict create \
+        kit        $kit \
+        width      "[dict get $sweep width] um" \
+        fingers    [dict get $sweep fingers] \
+        vds        [dict get $grid vds] \
+        vsb        0 \
+        {grid wf}  [dict get $grid widths] \
+        {grid nf}  [dict get $grid counts] \
+        {grid l}   [dict get $sweep lengths] \
+        {grid vgs} [dict get $grid vgs]]
+}
+
 # ==== progress ==============================================================
 
 proc ::leisize::sweep::progress {label total line} {
@@ -335,6 +533,19 @@ proc ::leisize::sweep::run {kit {workers 0}} {
             dict set outputs $folder [list $table $device $process $temp]
         }
     }
+
+    # the drawn shapes at the same corners, after the tables
+    set shapes {}
+    foreach device [dict keys [::leisize::kit::get $kit devices]] {
+        foreach pair [corners $kit] {
+            lassign $pair process temp
+            set name [file rootname [file tail [::leisize::table::path $kit $device $process $temp]]]
+            set folder [file join build runs ${kit}_geometry_$name]
+            ::leisize::spice::folder $kit $folder [geometry $kit $device $process $temp]
+            lappend jobs [dict create folder $folder kit $kit]
+            dict set shapes $folder [list $device $process $temp]
+        }
+    }
     lappend jobs {*}[::leisize::pelgrom::jobs $kit]
 
     set outcome [::leisize::spice::runall $jobs $workers]
@@ -355,6 +566,13 @@ proc ::leisize::sweep::run {kit {workers 0}} {
             [rows $kit $folder] "leisize sweep $kit"
         lappend written $table
     }
+    set rows {}
+    dict for {folder shape} $shapes {
+        lappend rows {*}[corrections $kit {*}$shape $folder]
+    }
+    set path [::leisize::geometry::path $kit]
+    ::leisize::geometry::write $path [geometryheader $kit] $rows "leisize sweep $kit"
+    lappend written $path
     lappend written {*}[::leisize::pelgrom::fit $kit]
     return $written
 }

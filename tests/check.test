@@ -283,6 +283,63 @@ foreach kit {sky130 sg13g2} {
     } -result 1
 }
 
+# ==== unity-gain frequency against ngspice ==================================
+
+# The model's unity-gain frequency into 1 pF at named corners, without the wiring estimate,
+# against the check's open-loop deck run at each corner's process, temperature and supply.
+# The deck draws Cc and Rz with the nominal passive cards, so the model takes the passives
+# of tt at every corner too. Returns the figures of each corner and a line for each one
+# outside 5%.
+proc ::leisize::test::ugfmisses {kit corners} {
+    variable root
+    set path [file join $root designs miller_$kit.tcl]
+    set design [::leisize::sizing::load $path]
+    set context [::leisize::size::context $kit miller [file join $root designs integrator.tcl]]
+    set integrator [dict get $context integrator]
+    set nominal [dict get $context passives [dict get [lindex [dict get $context corners] 0] name]]
+    set cell [file join $root build tests check-ugf-$kit.spice]
+    file mkdir [file dirname $cell]
+    ::leisize::netlist::write $design $path $cell
+    set jobs {}
+    foreach name $corners {
+        set corner [lsearch -inline -index 1 [dict get $context corners] $name]
+        set values [::leisize::check::common $design $integrator $cell]
+        dict set values MODELS [::leisize::check::models $kit [dict get $corner process] nominal]
+        dict set values TEMP [dict get $corner temp]
+        dict set values VDD [dict get $corner vdd]
+        dict set values DEVICES ""
+        set folder [file join $root build tests check-ugf-$kit-$name]
+        ::leisize::spice::folder $kit $folder \
+            [::leisize::spice::fill [::leisize::spice::template check_openloop.spice] $values]
+        lappend jobs [dict create folder $folder kit $kit]
+        dict set context passives $name $nominal
+        dict set model $name [dict get [::leisize::size::corner $context $design $corner ugf 0] ugf_mhz]
+    }
+    ::leisize::check::outcome [::leisize::spice::runall $jobs [::leisize::spice::cores]]
+    set figures {}
+    set misses {}
+    foreach name $corners job $jobs {
+        set measured [dict get [::leisize::check::measure [dict create openloop [dict get $job folder]]] \
+            ugf_mhz]
+        set deviation [expr {[dict get $model $name] / $measured - 1.0}]
+        set line [format "%s %s: model %.1f MHz, ngspice %.1f MHz, %+.1f%%" $kit $name \
+            [dict get $model $name] $measured [expr {$deviation * 100.0}]]
+        lappend figures $line
+        if {abs($deviation) > 0.05} {
+            lappend misses $line
+        }
+    }
+    puts [join $figures \n]
+    return $misses
+}
+
+foreach kit {sky130 sg13g2} {
+    test check-7.[expr {$kit eq "sky130" ? 1 : 2}] "the $kit model's unity-gain frequency at tt,\
+            slow_cold and fs_cold is within 5% of ngspice" -body {
+        ::leisize::test::ugfmisses $kit {tt slow_cold fs_cold}
+    } -result {}
+}
+
 test check-6.1 {a single-pole response writes no poles, and the check then fails on them} -body {
     set system [::leisize::circuit::build {{v in 0 1.0} {gm out 0 in 0 1e-3} {g out 0 1e-6}
         {c out 0 1e-12}}]

@@ -212,7 +212,7 @@ test sweep-4.8 {a failure while reading a run ends the job with its message} -bo
 
 # ==== tables ================================================================
 
-test sweep-5.1 {every table of both kits is built on the grid} -body {
+test sweep-5.1 {every table of both kits is built on the grid with every column} -body {
     set problems {}
     foreach kit [::leisize::kit::names] {
         foreach device [dict keys [::leisize::kit::get $kit devices]] {
@@ -235,6 +235,9 @@ test sweep-5.1 {every table of both kits is built on the grid} -body {
                 }
                 if {[llength [dict get $table grid vds]] < 3 || [llength [dict get $table grid vsb]] < 3} {
                     lappend problems "$kit $device: vds or vsb"
+                }
+                if {[dict get $table columns] ne [lrange $::leisize::table::columns 4 end]} {
+                    lappend problems "$kit $device $process $temp: columns"
                 }
             }
         }

@@ -30,6 +30,12 @@ test table-1.5 {a missing table stops the reader} -body {
     ::leisize::table::load [file join $cases no_such_table.tsv]
 } -returnCodes error -match glob -result {*cannot be read}
 
+test table-1.6 {a table without the bulk and source charges loads, and a lookup of one fails} -body {
+    set table [::leisize::table::load [file join $cases small_table.tsv]]
+    list [dict get $table columns] [catch {::leisize::table::at $table cgs 0.5 0.5 0.3 0} message] \
+        $message
+} -match glob -result {{id gm gds gmb cgg cgd cdd cdg vn10k vn100k vn1meg vn10meg} 1 {table * has no column 'cgs'*}}
+
 # ==== lookup ================================================================
 
 test table-2.1 {a grid point is returned as written} -body {

@@ -1,7 +1,7 @@
 * integrator.spice  phase margin and lag of the reference integrator, SG13G2
 * ---------------------------------------------------------------------------
 
-.param vcm  = 0.305
+.param vcm  = 0.345
 .param vdd  = 1.2
 .param cf   = 0.9p
 

@@ -4,5 +4,5 @@
 .include ../offset.spice
 
 * common mode of the SG13G2 sizing file, and its supply
-.param vcm  = 0.305
+.param vcm  = 0.345
 .param vdd  = 1.2

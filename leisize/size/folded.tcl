@@ -8,12 +8,12 @@ namespace eval ::leisize::size::folded {
     # Search grid, as for the plain stage, with the cascodes' current in units of the bias
     # reference, their lengths, and the bias devices that no knob moves
     variable grid {
-        knobs  {pairgmid {12 15 18} pairl 0.6 tailunits {16 20 24} casunits 5
+        knobs  {pairgmid {14 18} pairl {0.3 0.45 0.6} tailunits {16 20 24} casunits 5
                 loadgmid {8 11} secondl 0.25 secondunits {35 45 55}}
         screen {secondunits 45}
-        steps  {pairgmid 1.5 tailunits 2 casunits 1 loadgmid 1.5 secondunits 5}
-        bounds {pairgmid {8 22} tailunits {10 40} casunits {2 12} loadgmid {6 16}
-                secondunits {20 80}}
+        steps  {pairgmid 1.5 pairl 0.05 tailunits 2 casunits 1 loadgmid 1.5 secondunits 5}
+        bounds {pairgmid {8 22} pairl {0.25 1} tailunits {10 40} casunits {2 12}
+                loadgmid {6 16} secondunits {20 80}}
         mirror {l 2}
         finger {nmos 4 pmos 4 load 2}
         lengths {ncas 0.5 load 0.7 pcas 0.5}
@@ -31,6 +31,8 @@ namespace eval ::leisize::size::folded {
         }
         rz     {1.5 2.5 3.5 4.5}
         count  4
+        keep   2
+        rounds 1
     }
 
     # bias networks by corner
@@ -47,19 +49,20 @@ proc ::leisize::size::folded::operating {context design corner vcm} {
     dict for {role size} [dict get $design devices] {
         set w($role) [dict get $size w]
         set l($role) [dict get $size l]
+        set nf($role) [dict get $size nf]
     }
     set key [list [dict get $n path] $vdd [dict filter [dict get $design devices] script {role size} {
         expr {$role in {bias pbias pdiode ncbias ncstack ncdrop pcbias pcdrop pcstack}}
     }]]
     variable networks
     if {![info exists networks($key)]} {
-        set networks($key) [network $n $p $vdd $ibias [array get w] [array get l]]
+        set networks($key) [network $n $p $vdd $ibias [array get w] [array get l] [array get nf]]
     }
     dict with networks($key) {}
 
     # output stage
-    set isink2 [dict get [device $n $w(sink2) $l(sink2) $vb $vcm 0] id]
-    set vsecond [gate $p $w(second) $l(second) $isink2 [expr {$vdd - $vcm}] 0]
+    set isink2 [dict get [device $n $w(sink2) $l(sink2) $nf(sink2) $vb $vcm 0] id]
+    set vsecond [gate $p $w(second) $l(second) $nf(second) $isink2 [expr {$vdd - $vcm}] 0]
     set vo1 [expr {$vdd - $vsecond}]
 
     # pair, tail, sinks and nmos cascodes
@@ -67,45 +70,49 @@ proc ::leisize::size::folded::operating {context design corner vcm} {
     set vfp 0.27
     set vnc 0.4
     for {set i 0} {$i < 6} {incr i} {
-        set itail [dict get [device $p $w(tail) $l(tail) $vpd [expr {$vdd - $vtail}] 0] id]
+        set last [list $vtail $vfp]
+        set itail [dict get [device $p $w(tail) $l(tail) $nf(tail) $vpd [expr {$vdd - $vtail}] 0] id]
         set half [expr {$itail / 2.0}]
-        set vpair [gate $p $w(pair) $l(pair) $half [expr {$vtail - $vfp}] 0]
+        set vpair [gate $p $w(pair) $l(pair) $nf(pair) $half [expr {$vtail - $vfp}] 0]
         set vtail [expr {$vcm + $vpair}]
-        set isink [dict get [device $n $w(sink) $l(sink) $vb $vfp 0] id]
+        set isink [dict get [device $n $w(sink) $l(sink) $nf(sink) $vb $vfp 0] id]
         set icas [expr {max($isink - $half, 0.02 * $isink)}]
-        set vnc [gate $n $w(ncas) $l(ncas) $icas [expr {$vo1 - $vfp}] $vfp]
+        set vnc [gate $n $w(ncas) $l(ncas) $nf(ncas) $icas [expr {$vo1 - $vfp}] $vfp]
         set vfp [expr {max(0.0, $vcn - $vnc)}]
+        if {abs($vtail - [lindex $last 0]) < 1e-5 && abs($vfp - [lindex $last 1]) < 1e-5} {
+            break
+        }
     }
 
     # cascode mirror load
     set vma [expr {$vdd - 0.25}]
     set vd1 [expr {$vdd - 0.5}]
     for {set i 0} {$i < 4} {incr i} {
-        set vpc [gate $p $w(pcas) $l(pcas) $icas [expr {$vma - $vd1}] [expr {$vdd - $vma}]]
+        set vpc [gate $p $w(pcas) $l(pcas) $nf(pcas) $icas [expr {$vma - $vd1}] [expr {$vdd - $vma}]]
         set vma [expr {min($vdd, $vcp + $vpc)}]
-        set vload [gate $p $w(load) $l(load) $icas [expr {$vdd - $vma}] 0]
+        set vload [gate $p $w(load) $l(load) $nf(load) $icas [expr {$vdd - $vma}] 0]
         set vd1 [expr {$vdd - $vload}]
     }
 
     # the o1 side of the cascodes, whose conductances set the gain
     set ops [dict create \
-        pair    [device $p $w(pair) $l(pair) $vpair [expr {$vtail - $vfp}] 0] \
-        tail    [device $p $w(tail) $l(tail) $vpd [expr {$vdd - $vtail}] 0] \
-        sink    [device $n $w(sink) $l(sink) $vb $vfp 0] \
-        ncas    [device $n $w(ncas) $l(ncas) $vnc [expr {$vo1 - $vfp}] $vfp] \
-        load    [device $p $w(load) $l(load) $vload [expr {$vdd - $vma}] 0] \
-        pcas    [device $p $w(pcas) $l(pcas) $vpc [expr {$vma - $vo1}] [expr {$vdd - $vma}]] \
-        second  [device $p $w(second) $l(second) $vsecond [expr {$vdd - $vcm}] 0] \
-        sink2   [device $n $w(sink2) $l(sink2) $vb $vcm 0] \
-        bias    [device $n $w(bias) $l(bias) $vb $vb 0] \
-        pbias   [device $n $w(pbias) $l(pbias) $vb [expr {$vdd - $vpd}] 0] \
-        pdiode  [device $p $w(pdiode) $l(pdiode) $vpd $vpd 0] \
-        ncbias  [device $p $w(ncbias) $l(ncbias) $vpd [expr {$vdd - $vcn}] 0] \
-        ncstack [device $n $w(ncstack) $l(ncstack) $vst $vst $vnx] \
-        ncdrop  [device $n $w(ncdrop) $l(ncdrop) $vcn $vnx 0] \
-        pcbias  [device $n $w(pcbias) $l(pcbias) $vb $vcp 0] \
-        pcdrop  [device $p $w(pcdrop) $l(pcdrop) [expr {$vdd - $vcp}] $vdrop 0] \
-        pcstack [device $p $w(pcstack) $l(pcstack) $vps $vps $vdrop]]
+        pair    [device $p $w(pair) $l(pair) $nf(pair) $vpair [expr {$vtail - $vfp}] 0] \
+        tail    [device $p $w(tail) $l(tail) $nf(tail) $vpd [expr {$vdd - $vtail}] 0] \
+        sink    [device $n $w(sink) $l(sink) $nf(sink) $vb $vfp 0] \
+        ncas    [device $n $w(ncas) $l(ncas) $nf(ncas) $vnc [expr {$vo1 - $vfp}] $vfp] \
+        load    [device $p $w(load) $l(load) $nf(load) $vload [expr {$vdd - $vma}] 0] \
+        pcas    [device $p $w(pcas) $l(pcas) $nf(pcas) $vpc [expr {$vma - $vo1}] [expr {$vdd - $vma}]] \
+        second  [device $p $w(second) $l(second) $nf(second) $vsecond [expr {$vdd - $vcm}] 0] \
+        sink2   [device $n $w(sink2) $l(sink2) $nf(sink2) $vb $vcm 0] \
+        bias    [device $n $w(bias) $l(bias) $nf(bias) $vb $vb 0] \
+        pbias   [device $n $w(pbias) $l(pbias) $nf(pbias) $vb [expr {$vdd - $vpd}] 0] \
+        pdiode  [device $p $w(pdiode) $l(pdiode) $nf(pdiode) $vpd $vpd 0] \
+        ncbias  [device $p $w(ncbias) $l(ncbias) $nf(ncbias) $vpd [expr {$vdd - $vcn}] 0] \
+        ncstack [device $n $w(ncstack) $l(ncstack) $nf(ncstack) $vst $vst $vnx] \
+        ncdrop  [device $n $w(ncdrop) $l(ncdrop) $nf(ncdrop) $vcn $vnx 0] \
+        pcbias  [device $n $w(pcbias) $l(pcbias) $nf(pcbias) $vb $vcp 0] \
+        pcdrop  [device $p $w(pcdrop) $l(pcdrop) $nf(pcdrop) [expr {$vdd - $vcp}] $vdrop 0] \
+        pcstack [device $p $w(pcstack) $l(pcstack) $nf(pcstack) $vps $vps $vdrop]]
 
     # headroom of the current sources: tail, sinks and output sink
     set headroom {}
@@ -120,30 +127,31 @@ proc ::leisize::size::folded::operating {context design corner vcm} {
 
 # The bias network of the folded first stage at a corner: the reference diode, the tail
 # gate and both cascode gates. It depends on no knob of the grid, so it is kept per corner.
-proc ::leisize::size::folded::network {n p vdd ibias widths lengths} {
+proc ::leisize::size::folded::network {n p vdd ibias widths lengths fingers} {
     array set w $widths
     array set l $lengths
-    set vb [diode $n $w(bias) $l(bias) $ibias]
+    array set nf $fingers
+    set vb [diode $n $w(bias) $l(bias) $nf(bias) $ibias]
     set vst0 0.45
 
     # tail gate
     set vpd 0.5
     for {set i 0} {$i < 4} {incr i} {
-        set ipb [dict get [device $n $w(pbias) $l(pbias) $vb [expr {$vdd - $vpd}] 0] id]
-        set vpd [diode $p $w(pdiode) $l(pdiode) $ipb $vpd]
+        set ipb [dict get [device $n $w(pbias) $l(pbias) $nf(pbias) $vb [expr {$vdd - $vpd}] 0] id]
+        set vpd [diode $p $w(pdiode) $l(pdiode) $nf(pdiode) $ipb $vpd]
     }
 
     # Cascode gates: a diode over a device in triode whose gate is the diode's gate. The
     # drop falls steeply as the gate rises, so the gate is bisected rather than iterated.
     set vcn 0.65
     for {set i 0} {$i < 3} {incr i} {
-        set inc [dict get [device $p $w(ncbias) $l(ncbias) $vpd [expr {$vdd - $vcn}] 0] id]
+        set inc [dict get [device $p $w(ncbias) $l(ncbias) $nf(ncbias) $vpd [expr {$vdd - $vcn}] 0] id]
         set low 0.0
         set high $vdd
         for {set k 0} {$k < 14} {incr k} {
             set vcn [expr {($low + $high) / 2.0}]
-            set vnx [drain $n $w(ncdrop) $l(ncdrop) $inc $vcn 0]
-            set vst [gate $n $w(ncstack) $l(ncstack) $inc $vst0 $vnx]
+            set vnx [drain $n $w(ncdrop) $l(ncdrop) $nf(ncdrop) $inc $vcn 0]
+            set vst [gate $n $w(ncstack) $l(ncstack) $nf(ncstack) $inc $vst0 $vnx]
             if {$vnx + $vst > $vcn} {
                 set low $vcn
             } else {
@@ -153,13 +161,13 @@ proc ::leisize::size::folded::network {n p vdd ibias widths lengths} {
     }
     set vcp 0.38
     for {set i 0} {$i < 3} {incr i} {
-        set ipc [dict get [device $n $w(pcbias) $l(pcbias) $vb $vcp 0] id]
+        set ipc [dict get [device $n $w(pcbias) $l(pcbias) $nf(pcbias) $vb $vcp 0] id]
         set low 0.0
         set high $vdd
         for {set k 0} {$k < 14} {incr k} {
             set vcp [expr {($low + $high) / 2.0}]
-            set vdrop [drain $p $w(pcdrop) $l(pcdrop) $ipc [expr {$vdd - $vcp}] 0]
-            set vps [gate $p $w(pcstack) $l(pcstack) $ipc $vst0 $vdrop]
+            set vdrop [drain $p $w(pcdrop) $l(pcdrop) $nf(pcdrop) $ipc [expr {$vdd - $vcp}] 0]
+            set vps [gate $p $w(pcstack) $l(pcstack) $nf(pcstack) $ipc $vst0 $vdrop]
             if {$vdd - $vdrop - $vps > $vcp} {
                 set low $vcp
             } else {
@@ -173,19 +181,19 @@ proc ::leisize::size::folded::network {n p vdd ibias widths lengths} {
 }
 
 # the VDS at which a device of width w carries id at a VGS, held within the grid
-proc ::leisize::size::folded::drain {table w l id vgs vsb} {
+proc ::leisize::size::folded::drain {table w l nf id vgs vsb} {
     set grid [dict get $table grid vds]
     set low [lindex $grid 0]
     set high [lindex $grid end]
-    if {[dict get [device $table $w $l $vgs $low $vsb] id] >= $id} {
+    if {[dict get [device $table $w $l $nf $vgs $low $vsb] id] >= $id} {
         return $low
     }
-    if {[dict get [device $table $w $l $vgs $high $vsb] id] <= $id} {
+    if {[dict get [device $table $w $l $nf $vgs $high $vsb] id] <= $id} {
         return $high
     }
     for {set i 0} {$i < 12} {incr i} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[dict get [device $table $w $l $vgs $middle $vsb] id] < $id} {
+        if {[dict get [device $table $w $l $nf $vgs $middle $vsb] id] < $id} {
             set low $middle
         } else {
             set high $middle
@@ -222,7 +230,7 @@ proc ::leisize::size::folded::window {context design corner gainlimit} {
     set high [lindex $best end]
     set edges {}
     foreach {inside outside} [list $low [expr {$low - $step}] $high [expr {$high + $step}]] {
-        for {set i 0} {$i < 5} {incr i} {
+        for {set i 0} {$i < 3} {incr i} {
             set middle [expr {($inside + $outside) / 2.0}]
             if {[holds $context $design $corner $middle $gainlimit]} {
                 set inside $middle

@@ -16,7 +16,6 @@ namespace eval ::leisize::size {
         pm       {30      90      deg}
         lag      {0.1     45      deg}
         window   {0.001   1       V}
-        zero     {0.5     10      {}}
     }
 }
 
@@ -30,7 +29,7 @@ proc ::leisize::size::integrator {path} {
             error "integrator file $path: missing key '$key'"
         }
     }
-    foreach key {gain100 slow pm pmcorner window zero lag} {
+    foreach key {gain100 slow pm pmcorner window lag} {
         if {![dict exists $integrator targets $key]} {
             error "integrator file $path: missing key 'targets $key'"
         }

@@ -7,18 +7,21 @@ namespace eval ::leisize::size::plain {
 
     # Search grid. knobs are inversion levels, lengths in um and currents in units of the
     # bias reference; screen holds the second stage of the screening; steps and bounds are
-    # those of the refinement. Rz is in units of 1/gm6.
+    # those of the refinement. Rz is in units of 1/gm6. keep is the number of first stages
+    # carried from the screening into the full search, and rounds bounds the refinement.
     variable grid {
-        knobs  {pairgmid {16 18 20} pairl {1 2} loadgmid {12 14} loadl 0.5
+        knobs  {pairgmid {16 18 20} pairl {0.5 1 2} loadgmid {12 14} loadl 0.5
                 tailunits {18 22 26} secondl {0.4 0.5} secondunits {45 55 65}}
         screen {secondl 0.5 secondunits 55}
-        steps  {pairgmid 1 tailunits 2 loadgmid 1 secondunits 5 secondl 0.05}
-        bounds {pairgmid {12 24} tailunits {10 40} loadgmid {8 16} secondunits {20 90}
-                secondl {0.3 0.5}}
+        steps  {pairgmid 1 pairl 0.25 tailunits 2 loadgmid 1 secondunits 5 secondl 0.05}
+        bounds {pairgmid {12 24} pairl {0.5 2} tailunits {10 40} loadgmid {8 16}
+                secondunits {20 90} secondl {0.3 0.5}}
         mirror {l 1}
         finger {nmos 5 pmos 10}
         rz     {1.5 2.5 3.5 4.5}
         count  4
+        keep   3
+        rounds 2
     }
 }
 
@@ -29,31 +32,36 @@ proc ::leisize::size::plain::operating {context design corner vcm} {
     dict for {role size} [dict get $design devices] {
         set w($role) [dict get $size w]
         set l($role) [dict get $size l]
+        set nf($role) [dict get $size nf]
     }
 
-    set vbias [diode $n $w(bias) $l(bias) $ibias]
+    set vbias [diode $n $w(bias) $l(bias) $nf(bias) $ibias]
     set vt 0.25
     set vload 0.8
     for {set i 0} {$i < 5} {incr i} {
-        set itail [dict get [device $n $w(tail) $l(tail) $vbias $vt 0] id]
+        set last $vt
+        set itail [dict get [device $n $w(tail) $l(tail) $nf(tail) $vbias $vt 0] id]
         set half [expr {$itail / 2.0}]
-        set vload [diode $p $w(load) $l(load) $half $vload]
+        set vload [diode $p $w(load) $l(load) $nf(load) $half $vload]
         set vx1 [expr {$vdd - $vload}]
-        set vpair [gate $n $w(pair) $l(pair) $half [expr {$vx1 - $vt}] $vt]
+        set vpair [gate $n $w(pair) $l(pair) $nf(pair) $half [expr {$vx1 - $vt}] $vt]
         set vt [expr {max(0.0, $vcm - $vpair)}]
+        if {abs($vt - $last) < 1e-5} {
+            break
+        }
     }
-    set isink [dict get [device $n $w(sink) $l(sink) $vbias $vcm 0] id]
-    set vsecond [gate $p $w(second) $l(second) $isink [expr {$vdd - $vcm}] 0]
+    set isink [dict get [device $n $w(sink) $l(sink) $nf(sink) $vbias $vcm 0] id]
+    set vsecond [gate $p $w(second) $l(second) $nf(second) $isink [expr {$vdd - $vcm}] 0]
     set vx2 [expr {$vdd - $vsecond}]
 
     # the output side of pair and load, whose conductances set the gain
     set ops [dict create \
-        pair   [device $n $w(pair) $l(pair) $vpair [expr {$vx2 - $vt}] $vt] \
-        load   [device $p $w(load) $l(load) $vload $vsecond 0] \
-        tail   [device $n $w(tail) $l(tail) $vbias $vt 0] \
-        bias   [device $n $w(bias) $l(bias) $vbias $vbias 0] \
-        second [device $p $w(second) $l(second) $vsecond [expr {$vdd - $vcm}] 0] \
-        sink   [device $n $w(sink) $l(sink) $vbias $vcm 0]]
+        pair   [device $n $w(pair) $l(pair) $nf(pair) $vpair [expr {$vx2 - $vt}] $vt] \
+        load   [device $p $w(load) $l(load) $nf(load) $vload $vsecond 0] \
+        tail   [device $n $w(tail) $l(tail) $nf(tail) $vbias $vt 0] \
+        bias   [device $n $w(bias) $l(bias) $nf(bias) $vbias $vbias 0] \
+        second [device $p $w(second) $l(second) $nf(second) $vsecond [expr {$vdd - $vcm}] 0] \
+        sink   [device $n $w(sink) $l(sink) $nf(sink) $vbias $vcm 0]]
     set tail [dict get $ops tail]
     set vdsat [expr {2.0 * [dict get $tail id] / [dict get $tail gm]}]
     return [dict create ops $ops tail $vt x1 $vx1 x2 $vx2 vdsat $vdsat \
@@ -94,7 +102,7 @@ proc ::leisize::size::plain::window {context design corner gainlimit} {
     }
     set a $low
     set b $high
-    for {set i 0} {$i < 9} {incr i} {
+    for {set i 0} {$i < 7} {incr i} {
         set middle [expr {($a + $b) / 2.0}]
         if {[dcgain [dict get [::leisize::size::operating $context $design $corner $middle] ops] $rload] >= $gainlimit} {
             set a $middle

@@ -69,36 +69,54 @@ proc ::leisize::size::checks {context evaluation} {
         if {$corner in [dict get $targets slow] && [dict exists $values gain100]} {
             lappend checks [check gain100 $corner [dict get $values gain100] min [dict get $targets gain100]]
         }
-        if {$corner eq [dict get $targets pmcorner] && [dict exists $values pm_deg $cfmax]} {
+        if {$corner in [dict get $targets pmcorner] && [dict exists $values pm_deg $cfmax]} {
             lappend checks [check pmtarget "$corner cf $cfmax" [dict get $values pm_deg $cfmax] min \
                 [dict get $targets pm]]
+        }
+        if {[dict exists $values crossings]} {
+            lappend checks [check crossings $corner [dict get $values crossings] max 1]
         }
     }
     return $checks
 }
 
-# The ranking key: for each check name in order, the worst margin held at 0 once met, and
-# last the least margin of the window and the rows. The compensation holds the gain at
-# 100 MHz on its target, so the targets would tie every design on a margin near 0.
-proc ::leisize::size::key {checks} {
-    set key {}
-    foreach name {window gain ugf pm noise idd offset lag gain100 pmtarget} {
+# ==== ranking ===============================================================
+
+# The loop crossover at the smallest cf at its worst corner, per mA of the largest supply
+# current over the corners {name figures}. A corner whose loop has no crossover gives 0.
+proc ::leisize::size::merit {context corners} {
+    set cf [cfname [tcl::mathfunc::min {*}[dict get $context integrator cf]]]
+    set crossover Inf
+    set where ""
+    set idd 0.0
+    dict for {corner values} $corners {
+        set value [expr {[dict exists $values crossover_mhz $cf] ? [dict get $values crossover_mhz $cf] : 0.0}]
+        if {$value < $crossover} {
+            set crossover $value
+            set where $corner
+        }
+        set idd [expr {max($idd, [dict get $values idd_ma])}]
+    }
+    if {$where eq "" || $idd <= 0} {
+        error "no corner figures to take the loop crossover per mA from"
+    }
+    return [dict create crossover_mhz $crossover corner $where idd_ma $idd \
+        mhz_per_ma [expr {$crossover / $idd}]]
+}
+
+# The ranking key {met misses merit}: met is 1 when every check holds, misses is the sum
+# over the check names of the worst relative miss of each, negated so that the larger key
+# ranks higher, and merit is the loop crossover per mA
+proc ::leisize::size::key {checks merit} {
+    set sum 0.0
+    foreach name [lsort -unique [lmap check $checks {dict get $check row}]] {
         set mine [lmap check $checks {
             if {[dict get $check row] ne $name} continue
             set check
         }]
-        if {[llength $mine] == 0} {
-            lappend key 0.0
-        } else {
-            lappend key [expr {min(0.0, [dict get [worst $mine] margin])}]
-        }
+        set sum [expr {$sum + max(0.0, -[dict get [worst $mine] margin])}]
     }
-    set rows [lmap check $checks {
-        if {[dict get $check row] in {gain100 pmtarget}} continue
-        set check
-    }]
-    lappend key [dict get [worst $rows] margin]
-    return $key
+    return [list [expr {$sum == 0.0}] [expr {-$sum}] $merit]
 }
 
 # 1 when key a ranks above key b

@@ -10,7 +10,7 @@ proc ::leisize::size::number {value} {
 
 proc ::leisize::size::figures {values} {
     set words {}
-    foreach key {gain_db ugf_mhz gain100 p1_mhz p2_mhz pm_deg crossover_mhz beta lag_deg error_db
+    foreach key {gain_db ugf_mhz gain100 crossings p1_mhz p2_mhz pm_deg crossover_mhz beta lag_deg error_db
             noise_nv output_nv idd_ma} {
         if {![dict exists $values $key]} {
             continue
@@ -90,6 +90,7 @@ proc ::leisize::size::text {context evaluation command} {
         lappend lines "    \}"
     }
     lappend lines [format "    offset_mv %.4g" [dict get $evaluation offset_mv]]
+    lappend lines "    loop      \{[merittext $context [dict get $evaluation merit]]\}"
     variable skipped
     lappend lines "    skipped   [llength $skipped]"
     lappend lines "    misses \{"
@@ -99,6 +100,13 @@ proc ::leisize::size::text {context evaluation command} {
     lappend lines "    \}"
     lappend lines "\}"
     return "[join $lines \n]\n"
+}
+
+proc ::leisize::size::merittext {context merit} {
+    set cf [cfname [tcl::mathfunc::min {*}[dict get $context integrator cf]]]
+    dict with merit {}
+    return [format "crossover_mhz %.4g corner %s cf %s idd_ma %.4g mhz_per_ma %.4g" $crossover_mhz \
+        $corner $cf $idd_ma $mhz_per_ma]
 }
 
 proc ::leisize::size::missline {check} {
@@ -156,6 +164,11 @@ proc ::leisize::size::report {context evaluation} {
             $first [dict get $noise resistors] [dict get $noise opamp]]
     }
     lappend lines [format "offset sigma %.3f mV at tt" [dict get $evaluation offset_mv]]
+    set merit [dict get $evaluation merit]
+    lappend lines [format "loop crossover %.1f MHz at %s with cf %s, largest supply current %.3f mA,\
+        %.1f MHz per mA" [dict get $merit crossover_mhz] [dict get $merit corner] \
+        [cfname [tcl::mathfunc::min {*}[dict get $context integrator cf]]] [dict get $merit idd_ma] \
+        [dict get $merit mhz_per_ma]]
     variable skipped
     if {[llength $skipped] > 0} {
         lappend lines "[llength $skipped] points of the search fell outside the tables and\
@@ -185,7 +198,7 @@ proc ::leisize::size::schematic {context evaluation} {
             [corner $context $design $corner {gain ugf pm noise poles} 0]
     }
     set typical [lindex [dict get $context corners] 0]
-    set ops [dict get [operating $context $design $typical [dict get $design vcm]] ops]
+    set ops [dict get [asschematic {operating $context $design $typical [dict get $design vcm]}] ops]
     dict for {role values} $ops {
         dict set evaluation operating $role [dict create id [dict get $values id] \
             gm [dict get $values gm] gds [dict get $values gds]]

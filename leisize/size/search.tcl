@@ -43,50 +43,81 @@ proc ::leisize::size::common {windows} {
 }
 
 # The window, vcm at its centre, the compensation and the figures of every corner. stage
-# screen takes the corners of the limits file alone and leaves out the unity-gain frequency
-# and the phase margin but that of the compensation's own corner.
+# screen takes the corners of the limits file alone, leaves out the unity-gain frequency
+# and the loop, and judges the phase margin and the loop crossover by the compensation's
+# own figures. A full evaluation that finds a phase margin short at a pair that the
+# compensation did not hold compensates again with that pair.
 proc ::leisize::size::evaluate {context design stage} {
-    set rows [dict get $context rows]
-    set gainlimit [dict get [lsearch -inline -index 1 $rows gain] min]
-    set cornerlist [dict get $context corners]
-    if {$stage eq "screen"} {
-        set cornerlist [lmap corner $cornerlist {
-            if {![dict get $corner locked]} continue
-            set corner
-        }]
-    }
+    # operating points of earlier designs are of no further use
+    variable points
+    array unset points
+    set gainlimit [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
     set windows {}
-    foreach corner $cornerlist {
+    foreach corner [cornerlist $context $stage] {
         dict set windows [dict get $corner name] [window $context $design $corner $gainlimit]
     }
     lassign [common $windows] low high
     dict set design vcm [expr {($low + $high) / 2.0}]
 
-    lassign [compensate $context $design] design pmtarget
-    set design [round [dict get $context kit] $design]
-    set what [expr {$stage eq "screen" ? {gain noise} : {gain ugf pm noise}}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        lassign [compensate $context $design $stage] compensated figures
+        set evaluation [assess $context [round [dict get $context kit] $compensated] $stage $windows]
+        if {$stage eq "screen" || ![learn $context [dict get $evaluation checks]]} {
+            break
+        }
+    }
+    if {$stage eq "full"} {
+        return $evaluation
+    }
 
+    set targets [dict get $context integrator targets]
+    set cfmax [tcl::mathfunc::max {*}[dict get $context integrator cf]]
+    set limit [dict get [lsearch -inline -index 1 [dict get $context rows] pm] min]
+    set checks [dict get $evaluation checks]
+    foreach pair [dict get $figures pairs] {
+        lassign $pair name cf pm
+        set where "$name cf [cfname $cf]"
+        lappend checks [check pm $where $pm min $limit]
+        if {$name in [dict get $targets pmcorner] && $cf == $cfmax} {
+            lappend checks [check pmtarget $where $pm min [dict get $targets pm]]
+        }
+    }
+    set cf [cfname [tcl::mathfunc::min {*}[dict get $context integrator cf]]]
+    set corners [dict get $evaluation corners]
+    dict for {name values} $corners {
+        dict set corners $name crossover_mhz $cf [expr {[dict get $figures crossover] / 1e6}]
+    }
+    dict set evaluation checks $checks
+    dict set evaluation merit [merit $context $corners]
+    dict set evaluation key [key $checks [dict get $evaluation merit mhz_per_ma]]
+    return $evaluation
+}
+
+# The figures of a sized design at the corners of a stage, with its windows {name {low
+# high}}, its checks, its loop crossover per mA and its ranking key
+proc ::leisize::size::assess {context design stage windows} {
+    set what [expr {$stage eq "screen" ? {gain noise} : {gain ugf pm noise}}]
     set corners [dict create]
-    foreach corner $cornerlist {
+    foreach corner [cornerlist $context $stage] {
         dict set corners [dict get $corner name] [corner $context $design $corner $what]
     }
+    lassign [common $windows] low high
     set evaluation [dict create design $design windows $windows corners $corners \
         window [dict create low $low high $high width [expr {$high - $low}]] \
         offset_mv [offset $context $design]]
     set checks [checks $context $evaluation]
-
-    # the screening judges the phase margin by the compensation's figure alone
-    if {$stage eq "screen"} {
-        set targets [dict get $context integrator targets]
-        set cfmax [cfname [tcl::mathfunc::max {*}[dict get $context integrator cf]]]
-        set limit [dict get [lsearch -inline -index 1 [dict get $context rows] pm] min]
-        set where "[dict get $targets pmcorner] cf $cfmax"
-        lappend checks [check pm $where $pmtarget min $limit] \
-            [check pmtarget $where $pmtarget min [dict get $targets pm]]
-    }
     dict set evaluation checks $checks
-    dict set evaluation key [key $checks]
+    dict set evaluation merit [merit $context $corners]
+    dict set evaluation key [key $checks [dict get $evaluation merit mhz_per_ma]]
     return $evaluation
+}
+
+# the corners of a stage: those of the limits file for the screening, all for the full search
+proc ::leisize::size::cornerlist {context stage} {
+    return [lmap corner [dict get $context corners] {
+        if {$stage eq "screen" && ![dict get $corner locked]} continue
+        set corner
+    }]
 }
 
 # ==== search ================================================================
@@ -94,9 +125,10 @@ proc ::leisize::size::evaluate {context design stage} {
 # Screening of the first stages with one second stage, then the full search of the second
 # stage and the compensation around the best first stages. Progress goes to report.
 proc ::leisize::size::search {context {report ""}} {
-    variable keep
     variable skipped
+    variable binding
     set skipped {}
+    set binding [dict create]
     set vcm [expr {[dict get [lindex [dict get $context corners] 0] vdd] / 2.0}]
 
     set first [dict get $context first]
@@ -120,7 +152,7 @@ proc ::leisize::size::search {context {report ""}} {
     set screened [lsort -command ::leisize::size::order $screened]
 
     set firsts {}
-    foreach entry [lrange $screened 0 [expr {$keep - 1}]] {
+    foreach entry [lrange $screened 0 [expr {[dict get [grid $first] keep] - 1}]] {
         lassign $entry key choice vcm
         lappend firsts [list [dict remove $choice {*}$screen] $vcm]
     }
@@ -164,20 +196,20 @@ proc ::leisize::size::attempt {context choice vcm stage} {
     return $evaluation
 }
 
-# Steps of one knob at a time around the best design, taking the best neighbour each round
-# until none ranks higher
+# Steps of one knob at a time around the best design, a step either side. A neighbour that
+# ranks higher becomes the centre at once, and the next knob steps from it. The rounds go on
+# until one brings no better design, up to the grid's count.
 proc ::leisize::size::refine {context best report} {
-    variable rounds
-    set steps [dict get [grid [dict get $context first]] steps]
-    set bounds [dict get [grid [dict get $context first]] bounds]
+    set grid [grid [dict get $context first]]
+    set steps [dict get $grid steps]
+    set bounds [dict get $grid bounds]
     set seen [list [dict get $best design choice]]
-    for {set round 1} {$round <= $rounds} {incr round} {
-        set centre [dict get $best design choice]
-        set vcm [dict get $best design vcm]
+    for {set round 1} {$round <= [dict get $grid rounds]} {incr round} {
         set improved 0
         dict for {knob step} $steps {
             lassign [dict get $bounds $knob] low high
             foreach sign {-1 1} {
+                set centre [dict get $best design choice]
                 set value [expr {[dict get $centre $knob] + $sign * $step}]
                 if {[string is integer -strict $step]} {
                     set value [expr {int(round($value))}]
@@ -192,13 +224,14 @@ proc ::leisize::size::refine {context best report} {
                     continue
                 }
                 lappend seen $choice
-                set evaluation [attempt $context $choice $vcm full]
+                set evaluation [attempt $context $choice [dict get $best design vcm] full]
+                if {$report ne ""} {
+                    {*}$report "refine round $round, [llength $seen] designs"
+                }
                 if {$evaluation ne "" && [better [dict get $evaluation key] [dict get $best key]]} {
                     set best $evaluation
                     set improved 1
-                }
-                if {$report ne ""} {
-                    {*}$report "refine round $round, [llength $seen] designs"
+                    break
                 }
             }
         }

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# integrator_no_target.tcl  reference integrator without its zero target
+# integrator_no_target.tcl  reference integrator without its lag target
 # ---------------------------------------------------------------------------
 
 set integrator {
@@ -16,6 +16,5 @@ set integrator {
         pm          63
         pmcorner    fast_cold
         window      0.060
-        lag         15
     }
 }

@@ -53,7 +53,7 @@ Other targets are listed in the following table.
 | Target      | Action                                                            |
 |-------------|-------------------------------------------------------------------|
 | setup       | installs missing Debian packages, or names them and stops         |
-| tables      | `leisize sweep` on every kit: gm/ID tables and Pelgrom fits       |
+| tables      | `leisize sweep` on every kit: gm/ID tables, geometry corrections and Pelgrom fits |
 | size        | `leisize size` on every kit, writing build/designs/miller_KIT.tcl, and the sizing for the tests' own integrator in build/tests/sizing |
 | designs     | copies those sizing files over the committed ones in designs/     |
 | netlist     | writes build/cells/KIT/TOPOLOGY.spice from the sizing file        |
@@ -77,7 +77,7 @@ The folders are listed in the following table.
 |----------------|-----------------------------------------------------------|
 | bin/           | the leisize command                                       |
 | leisize/       | the Tcl package, one file for each step                   |
-| leisize/decks/ | ngspice decks of the sweep, the Pelgrom fit, the passives |
+| leisize/decks/ | ngspice decks of the sweep, the drawn geometry, the Pelgrom fit, the passives |
 | designs/       | the reference integrator and the sizing files (generated) |
 | cells/KIT/     | schematics written by leisize netlist (generated)         |
 | layout/        | Magic Tcl layout generators                               |
