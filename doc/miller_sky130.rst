@@ -210,29 +210,32 @@ for the phase margin.
 
 CI extracts capacitance only (parasitics "c"), because with wire resistance the extracted
 cell holds about 20,000 resistors and one run of the openloop bench takes minutes. The rows
-were therefore run once with parasitics "rc" by ``make -j4 rc`` on the design of section 3,
-which took 10 min 39 s on eight cores. The target copies the sign-off configuration to
-build/rc with parasitics "rc" and runs ``signoff sim`` on each bench at the corners where
-its rows are worst with "c" (the integrator bench at slow_hot_low_rc for the phase margin
-and at slow_hot for the lag), and the offset bench also at tt with its 30 mismatch samples.
-The figures are listed in the following table beside those of the run of section 6.
+were therefore run once with parasitics "rc" by ``make -j4 rc RC_JOBS=1`` on the design of
+section 3, which took 7 min 11 s on four cores. The target copies the sign-off
+configuration to build/rc with parasitics "rc" and runs ``signoff sim`` on each bench at the
+corners that the Makefile names (the openloop bench at sf_cold, slow_hot and sf_hot_high,
+the integrator bench at slow_hot_low_rc and slow_hot, the noise bench at fs_hot_high), and
+the offset bench at tt and sf_cold with its 30 mismatch samples. The figures are listed in
+the following table beside those of the run of section 6.
 
 ==========  ===========================  ========  ========  ============  ==========
 Row         Corner                       With c    With rc   Change        Margin (c)
 ==========  ===========================  ========  ========  ============  ==========
-gain        sf_cold                      63.17     62.79     -0.38 dB      3.17 dB
-ugf         slow_hot                     107.4     111.6     +4.2 MHz      7.4 MHz
-pm          slow_hot_low_rc, cf 6.3 pF   67.36     67.75     +0.39 deg     7.36 deg
-noise       fs_hot_high                  9.52      9.61      +0.09 nV      2.48 nV
-idd         sf_hot_high                  0.882     0.874     -0.009 mA     0.118 mA
-offset      tt, sigma of 30 samples      0.656     0.655     -0.001 mV     1.344 mV
-sys_offset  sf_cold                      -0.25     -0.27     -0.02 mV      0.75 mV
-int_lag     slow_hot, cf 0.9 pF          13.38     13.44     +0.07 deg     1.62 deg
+gain        sf_cold                      61.07     60.86     -0.21 dB      1.07 dB
+ugf         slow_hot                     152.8     160.4     +7.6 MHz      52.8 MHz
+pm          slow_hot_low_rc, cf 6.3 pF   61.15     61.27     +0.12 deg     1.15 deg
+noise       fs_hot_high                  10.99     11.08     +0.09 nV      1.01 nV
+idd         sf_hot_high                  0.780     0.775     -0.005 mA     0.220 mA
+offset      tt, sigma of 30 samples      0.847     0.847     0.000 mV      1.153 mV
+sys_offset  sf_cold                      -0.29     -0.29     0.00 mV       0.71 mV
+int_lag     slow_hot, cf 0.9 pF          7.87      7.90      +0.04 deg     7.13 deg
 ==========  ===========================  ========  ========  ============  ==========
 
-No row loses more than 12% of its margin with wire resistance, the gain at sf_cold losing
-the most. The supply current falls by 1% and the unity-gain frequency rises by 3.9%. The
-offset sigma at sf_cold with wire resistance is 0.678 mV.
+The gain at sf_cold loses the most, a fifth of its margin, and the noise a tenth. The
+phase margin at slow_hot_low_rc gains 0.1 deg and the unity-gain frequency rises by 5%.
+The gain's worst corner with "c" is sf_hot (60.95 dB), which the Makefile's list of rc
+corners, written for the design this one replaces, does not hold, so it was not run with
+wire resistance. The offset sigma at sf_cold with wire resistance is 0.868 mV.
 
 8 Layout
 ========
@@ -308,5 +311,8 @@ gds is read 9.9% low.
 Antenna and density rules are not run by the sign-off. CI extracts capacitance only
 (parasitics "c"), and the run with wire resistance of section 7 is not repeated in CI. The
 windows of section 5 are predictions from the tables; they were checked against a schematic
-sweep only for the hand sizing that the generated designs replaced (datasheet "leisize sizing of the
-two-stage Miller op-amp", section 5), and not for this design.
+sweep only for the hand sizing that the generated designs replaced (datasheet "leisize sizing of
+the two-stage Miller op-amp", section 5), and not for this design. The sizing spends the
+margins that its ranking does not value, so the phase margin at slow_hot_low_rc (1.2 deg)
+and the gain at sf_hot (0.95 dB) are held by the model's accuracy on those rows rather than
+by a sizing target.

@@ -474,20 +474,22 @@ test size-5.3 {the compensation takes the least Cc that holds the margin, under 
         [expr {[dict get $figures slack] < 0.02}]
 } -result {1 1 1 1}
 
-test size-5.4 {a full evaluation learns a short pair once} -setup {
+test size-5.4 {a full evaluation learns a short pair once, and not the target's own} -setup {
     set saved $::leisize::size::binding
     set ::leisize::size::binding [dict create]
 } -body {
-    set context [dict create kit sky130 first plain integrator \
-        [dict get $::leisize::test::reference integrator]]
+    set context [::leisize::test::context sky130]
+    dict set context first plain
     set short [::leisize::size::check pm "fast_hot cf 0.9p" 58.0 min 60]
     set held [::leisize::size::check pm "tt cf 6.3p" 70.0 min 60]
+    set target [::leisize::size::check pmtarget "fast_cold cf 6.3p" 62.0 min 63]
     list [::leisize::size::learn $context [list $held $short]] \
         [::leisize::size::learn $context [list $short $held]] \
+        [::leisize::size::learn $context [list $target]] \
         [dict get $::leisize::size::binding {sky130 plain}]
 } -cleanup {
     set ::leisize::size::binding $saved
-} -result {1 0 {{fast_hot 0.9e-12}}}
+} -result {1 0 0 {{fast_hot 0.9e-12}}}
 
 # The case's own Cc gives its best margin at fast_cold with an Rz of 3.5/gm6, whose zero
 # sits near 110 MHz, below the old floor of twice the ugf row (200 MHz).

@@ -70,7 +70,7 @@ proc ::leisize::size::compensate {context design stage} {
     return [list $trial $figures]
 }
 
-# the pairs that bound the margin, those of the phase-margin target first
+# the pairs that bound the margin: those of the phase-margin target and those learned
 proc ::leisize::size::binding {context stage} {
     variable binding
     set targets [dict get $context integrator targets]
@@ -93,6 +93,7 @@ proc ::leisize::size::learn {context checks} {
     variable binding
     set key [list [dict get $context kit] [dict get $context first]]
     set known [expr {[dict exists $binding $key] ? [dict get $binding $key] : {}}]
+    set held [binding $context full]
     set added 0
     foreach check $checks {
         if {[dict get $check row] ni {pm pmtarget} || [dict get $check margin] >= 0} {
@@ -104,7 +105,7 @@ proc ::leisize::size::learn {context checks} {
             if {abs($value - $cf) > 1e-3 * $cf} continue
             set value
         }] 0]]
-        if {$pair ni $known} {
+        if {$pair ni $held && $pair ni $known} {
             lappend known $pair
             set added 1
         }
