@@ -429,8 +429,8 @@ the part is not built, the row names the issue that builds it.
        ``make test`` and list each prediction outside its tolerance as a miss; check-1.1 to
        check-1.5 hold every tolerance just inside and just past it; check-4.1 to check-4.4
        hold the poles, the integrator's resistor noise and the Pelgrom offset to hand
-       calculations. On the SG13G2 design at tt the set with the wiring estimate sits 6.3%
-       of ugf and 3.7 deg of phase margin (cf 6.3 pF) below the set without it
+       calculations. On the SG13G2 design of issue 17 at tt the set with the wiring estimate
+       sits 10% of ugf and 4.9 deg of phase margin (cf 6.3 pF) below the set without it
    * - 20
      - Margins over the rows dropped with the old compensation rule
      - a gain of 1.1 at 100 MHz at the slow corners and 63 deg at fast_cold stay as

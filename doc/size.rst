@@ -9,7 +9,7 @@ leisize sizing of the two-stage Miller op-amp
 from the gm/ID tables and the Pelgrom fit of ``leisize sweep``, and writes the sizing file
 that the netlist writer and the layout read. Every check runs at every corner of the kit's
 limits file and of the project's own sign-off configuration, so on SKY130 the thirteen
-corners that the sign-off runs are sized for, and on SG13G2 the six locked ones.
+corners that the sign-off runs are sized for, and on SG13G2 fourteen.
 
 A gain-ceiling check from the tables first picks the first stage. The plain stage (an nmos
 pair into a pmos mirror) is kept where its best DC gain into 5 kohm holds the gain row at
