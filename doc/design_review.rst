@@ -269,7 +269,8 @@ in the datasheet "leisize gm/ID tables and Pelgrom coefficients".
        than the table's, and SKY130 picks its width bin by total width, so a one-finger
        5 um bias diode carries 4% to 8% less than the mirror it feeds; tests/geometry.test
        holds two drawn devices to ngspice, and tests/check.test (check-7.1, check-7.2) the
-       model's unity-gain frequency
+       model's unity-gain frequency; the hand sizing's window at sf_cold moved 33 mV from
+       its schematic sweep, a listed miss of size-8.3 (pending row leisize:window)
 
 6 Changes to the plan in leisize size
 =====================================

@@ -51,9 +51,10 @@ proc ::leisize::size::folded::operating {context design corner vcm} {
         set l($role) [dict get $size l]
         set nf($role) [dict get $size nf]
     }
+    # the network's devices take the same view (layout or schematic) as the rest
     set key [list [dict get $n path] $vdd [dict filter [dict get $design devices] script {role size} {
         expr {$role in {bias pbias pdiode ncbias ncstack ncdrop pcbias pcdrop pcstack}}
-    }]]
+    }] $::leisize::size::split]
     variable networks
     if {![info exists networks($key)]} {
         set networks($key) [network $n $p $vdd $ibias [array get w] [array get l] [array get nf]]
