@@ -45,6 +45,9 @@ namespace eval ::leisize::kit {
             mismatch   {MISMATCH 1}
             nominal    {MISMATCH 0}
             opvalue    {@m.xm.mMODEL[QUANTITY]}
+            noisevector onoise.m.SLOT.mMODEL
+            opsweep    {id gm gds gmbs cgg cgs cgd cgb cdg cdd cds cbg cbd css cgso cgdo cgbo
+                        capbd capbs}
             op {
                 id  {[id]}
                 gm  {[gm]}
@@ -63,6 +66,8 @@ namespace eval ::leisize::kit {
                 width   10
                 fingers 2
                 delta   0.005
+                slots   {ac 5 noise 16}
+                tolerances {reltol=1e-7 abstol=1e-18 vntol=1e-12}
             }
             geometry {
                 widths  {4 5 10 15}
@@ -124,6 +129,9 @@ namespace eval ::leisize::kit {
             mismatch   {MISMATCH _mismatch}
             nominal    {MISMATCH ""}
             opvalue    {@n.xm.nMODEL[QUANTITY]}
+            noisevector onoise_n.SLOT.nMODEL
+            opsweep    {ids gm gds gmb cgg cgs cgd cgb cdg cdd cds cbg cbd css cgsol cgdol cjs
+                        cjd sid sfl}
             op {
                 id  {[ids]}
                 gm  {[gm]}
@@ -142,6 +150,8 @@ namespace eval ::leisize::kit {
                 width   10
                 fingers 2
                 delta   0.005
+                slots   {ac 7 noise 13}
+                tolerances {abstol=1e-15}
             }
             geometry {
                 widths  {1 2 4 6 10}

@@ -8,6 +8,7 @@ package require leisize::netlist
 package require leisize::sweep
 package require leisize::size
 package require leisize::check
+package require leisize::cost
 package provide leisize 1.0
 
 namespace eval ::leisize {
@@ -23,21 +24,37 @@ namespace eval ::leisize {
   check DESIGN [-i INTEGRATOR]
                          hold the sizing file's predictions against ngspice
                          on its netlist at tt (report: build/check/DESIGN.txt)
+  cost KIT [-j N]        CPU time of the sweep against an operating-point sweep
+                         (report: build/cost/KIT.txt)
   kits                   list the known kits
 
 Not built yet: filter.}
 
     variable sweepusage {usage: leisize sweep KIT [-j N]
 
-Runs the kit's devices through leisize/decks/sweep.spice at every process corner and
-temperature of the kit's limits files in signoff/, one ngspice process for each device
-and corner, and writes build/tables/KIT/DEVICE_PROCESS_TEMP.tsv. At the same corners,
-leisize/decks/geometry.spice runs a grid of drawn finger widths and counts beside the
-tables' own shape, and the corrections go to build/tables/KIT/geometry.tsv. It then runs
-leisize/decks/pelgrom.spice on pairs at three areas at tt, 27 C, and writes the fitted
-Pelgrom coefficients to build/tables/KIT/pelgrom.tsv. Run folders are under build/runs.
+Runs the kit's devices at every process corner and temperature of the kit's limits files
+in signoff/ and writes build/tables/KIT/DEVICE_PROCESS_TEMP.tsv. Each device and process
+corner takes three ngspice processes, which cover every temperature of that corner:
+leisize/decks/sweep_dc.spice (drain current, gm, gds, gmb), sweep_ac.spice (the
+capacitances at 1 MHz) and sweep_noise.spice (the gate-referred noise). At the same
+corners, leisize/decks/geometry.spice runs a grid of drawn finger widths and counts beside
+the tables' own shape, and the corrections go to build/tables/KIT/geometry.tsv. It then
+runs leisize/decks/pelgrom.spice on pairs at three areas at tt, 27 C, and writes the
+fitted Pelgrom coefficients to build/tables/KIT/pelgrom.tsv. Run folders are under
+build/runs.
 
   -j N   ngspice processes at a time (default: the number of cores)}
+
+    variable costusage {usage: leisize cost KIT [-j N]
+
+Runs leisize/decks/opsweep.spice, a DC sweep that keeps the model's own operating-point
+figures, on the grid of every table of the kit, one ngspice process at a time, and then
+the whole leisize sweep of the kit (tables, geometry corrections and Pelgrom fit). Both
+CPU times are read from /proc, with the children's. The report goes to
+build/cost/KIT.txt, and the command fails when the sweep takes more than 12 times the CPU
+time per grid point of the operating-point sweep.
+
+  -j N   ngspice processes at a time in the leisize sweep (default: the number of cores)}
 
     variable checkusage {usage: leisize check DESIGN [-i INTEGRATOR]
 
@@ -97,6 +114,9 @@ proc ::leisize::main {argv} {
         }
         check {
             checkcommand {*}$args
+        }
+        cost {
+            sweepcommand {*}$args -cost
         }
         filter {
             error "leisize $command is not built yet"
@@ -178,33 +198,45 @@ proc ::leisize::checkcommand {args} {
     }
 }
 
+# leisize sweep, and leisize cost when the last word is -cost
 proc ::leisize::sweepcommand {args} {
     variable sweepusage
+    variable costusage
+    set cost [expr {[lindex $args end] eq "-cost"}]
+    set usage $sweepusage
+    if {$cost} {
+        set args [lrange $args 0 end-1]
+        set usage $costusage
+    }
     set kit ""
     set workers 0
     while {[llength $args] > 0} {
         set args [lassign $args word]
         switch -- $word {
             --help - -h {
-                puts $sweepusage
+                puts $usage
                 return
             }
             -j {
                 set args [lassign $args workers]
                 if {![string is integer -strict $workers] || $workers < 1} {
-                    error "-j needs a whole number of 1 or more\n$sweepusage"
+                    error "-j needs a whole number of 1 or more\n$usage"
                 }
             }
             default {
                 if {$kit ne "" || [string match -* $word]} {
-                    error "unexpected argument '$word'\n$sweepusage"
+                    error "unexpected argument '$word'\n$usage"
                 }
                 set kit $word
             }
         }
     }
     if {$kit eq ""} {
-        error $sweepusage
+        error $usage
+    }
+    if {$cost} {
+        ::leisize::cost::run $kit $workers
+        return
     }
     foreach path [::leisize::sweep::run $kit $workers] {
         puts "leisize: wrote $path"

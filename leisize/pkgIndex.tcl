@@ -15,4 +15,5 @@ package ifneeded leisize::passives 1.0 [list source [file join $dir passives.tcl
 package ifneeded leisize::model   1.0 [list source [file join $dir model.tcl]]
 package ifneeded leisize::size    1.0 [list source [file join $dir size.tcl]]
 package ifneeded leisize::check   1.0 [list source [file join $dir check.tcl]]
+package ifneeded leisize::cost    1.0 [list source [file join $dir cost.tcl]]
 package ifneeded leisize          1.0 [list source [file join $dir main.tcl]]

@@ -158,44 +158,50 @@ proc ::leisize::spice::collect {pipe log job} {
 
 # ==== logs ==================================================================
 
-# The record lines of a finished run whose first word is one of keys. A missing log, an
-# error line from ngspice or a run that stopped before its last line fails.
-proc ::leisize::spice::records {folder keys} {
+# The text of a finished run, its log and its error output. A missing log, an error line
+# from ngspice or a run that stopped before its last line fails.
+proc ::leisize::spice::log {folder} {
     set log [file join $folder run.log]
     if {![file readable $log]} {
         error "ngspice log $log is missing"
     }
-    set lines {}
+    set text ""
     foreach path [list $log [file join $folder run.err]] {
         if {[file readable $path]} {
             set handle [open $path r]
-            lappend lines {*}[split [read $handle] "\n\r"]
+            append text [read $handle] \n
             close $handle
         }
     }
+
+    # whole-text patterns, as a log can hold hundreds of thousands of lines
+    if {[regexp -nocase -indices {\m(?:error|fatal)\M} $text found]} {
+        set first [string last \n $text [lindex $found 0]]
+        set last [string first \n $text [lindex $found 0]]
+        set line [string range $text [expr {$first + 1}] [expr {$last < 0 ? "end" : $last - 1}]]
+        error "ngspice error in $log: [string trim $line]"
+    }
+    if {![regexp -line {^done\s*$} $text]} {
+        error "ngspice stopped before the end of the deck; see $log"
+    }
+    return $text
+}
+
+# the record lines of a finished run whose first word is one of keys
+proc ::leisize::spice::records {folder keys} {
+    set text [log $folder]
     set records {}
-    set finished 0
-    foreach line $lines {
-        # glob tests first, as a log can hold tens of thousands of lines
-        if {([string match -nocase *error* $line] || [string match -nocase *fatal* $line])
-                && [regexp -nocase {\m(error|fatal)\M} $line]} {
-            error "ngspice error in $log: [string trim $line]"
-        }
+    foreach line [split $text "\n\r"] {
         if {$line eq "" || [string is space [string index $line 0]]} {
             continue
         }
         scan $line %s key
-        if {$key eq "done" && [string trim $line] eq "done"} {
-            set finished 1
-        } elseif {$key in $keys} {
+        if {$key in $keys} {
             if {[catch {llength $line}]} {
-                error "unparsed line in $log: $line"
+                error "unparsed line in [file join $folder run.log]: $line"
             }
             lappend records $line
         }
-    }
-    if {!$finished} {
-        error "ngspice stopped before the end of the deck; see $log"
     }
     return $records
 }

@@ -156,28 +156,80 @@ proc ::leisize::sweep::grid {kit} {
         vds [dict get $sweep vds] vsb [dict get $sweep vsb]]
 }
 
-proc ::leisize::sweep::deck {kit device process temp} {
+# The first VGS index of each group of slots. A group holds count points one step apart,
+# and the last group is moved down to end on the last point of the grid.
+proc ::leisize::sweep::groups {points count} {
+    set count [expr {min($count, $points)}]
+    set starts {}
+    for {set index 0} {$index + $count <= $points} {incr index $count} {
+        lappend starts $index
+    }
+    if {[lindex $starts end] + $count < $points} {
+        lappend starts [expr {$points - $count}]
+    }
+    return [list $count $starts]
+}
+
+# the tokens that the three decks of a device share
+proc ::leisize::sweep::tokens {kit device process temp} {
     set sweep [::leisize::kit::get $kit sweep]
     set grid [grid $kit]
-    set sign [::leisize::kit::sign $kit $device]
-    set step [dict get $sweep step]
-    set delta [dict get $sweep delta]
-    set top [lindex [dict get $grid vgs] end]
     set lengths {}
     foreach l [dict get $grid l] {
         lappend lengths [::leisize::kit::length $kit $l]
     }
+    return [dict create \
+        MODELS  [::leisize::kit::models $kit $process] \
+        LMIN    [lindex $lengths 0] \
+        MODEL   [::leisize::kit::model $kit $device] \
+        WIDTH   [::leisize::kit::length $kit [dict get $sweep width]] \
+        FINGERS "[::leisize::kit::get $kit fingers]=[dict get $sweep fingers]" \
+        LENGTHS $lengths \
+        TEMP    $temp \
+        VSB     [dict get $grid vsb] \
+        VDS     [dict get $grid vds] \
+        SIGN    [::leisize::kit::sign $kit $device]]
+}
+
+# The DC deck: drain current, and gm, gds and gmb as central differences, of one device
+# for each length in one circuit
+proc ::leisize::sweep::dcdeck {kit device process temp} {
+    set sweep [::leisize::kit::get $kit sweep]
+    set sign [::leisize::kit::sign $kit $device]
+    set step [dict get $sweep step]
+    set delta [dict get $sweep delta]
+    set top [lindex [dict get [grid $kit] vgs] end]
+    set lines {}
+    set saves {}
+    set records {ID {} UP {} GM {} GDS {} GMB {}}
+    set index 0
+    foreach l [dict get [grid $kit] l] {
+        set written [::leisize::kit::length $kit $l]
+        lappend lines [format "%-6s %-6s %-6s 0" vs$index d$index d] \
+            [format "%-6s %-6s %-6s %-6s %-6s %s w=%s l=%s %s=%d" xm$index d$index g 0 b \
+                [::leisize::kit::model $kit $device] \
+                [::leisize::kit::length $kit [dict get $sweep width]] $written \
+                [::leisize::kit::get $kit fingers] [dict get $sweep fingers]]
+        lappend saves vs$index#branch
+        set current "i(vs$index)"
+        dict lappend records ID "    let id$index = [expr {-$sign}] * $current" \
+            "    echo id $temp $written \$vds \$vsb \$&id$index"
+        dict lappend records UP "    let iup$index = [expr {-$sign}] * $current"
+        foreach name {gm gds gmb} {
+            dict lappend records [string toupper $name] \
+                "    let $name$index = (\{\$up\}.iup$index + $sign * $current) / (2 * $delta)" \
+                "    echo $name $temp $written \$vds \$vsb \$&$name$index"
+        }
+        incr index
+    }
     set values [dict create \
-        MODELS    [::leisize::kit::models $kit $process] \
+        MODELS     [::leisize::kit::models $kit $process] \
+        TOLERANCES [dict get $sweep tolerances] \
+        DEVICES   [join $lines \n] \
+        SAVES     [join $saves] \
         TEMP      $temp \
-        LMIN      [lindex $lengths 0] \
-        MODEL     [::leisize::kit::model $kit $device] \
-        WIDTH     [::leisize::kit::length $kit [dict get $sweep width]] \
-        FINGERS   "[::leisize::kit::get $kit fingers]=[dict get $sweep fingers]" \
-        LENGTHS   $lengths \
-        VSB       [dict get $grid vsb] \
-        VDS       [dict get $grid vds] \
-        VGS       [dict get $grid vgs] \
+        VSB       [dict get [grid $kit] vsb] \
+        VDS       [dict get [grid $kit] vds] \
         SIGN      $sign \
         DELTA     $delta \
         START     0 \
@@ -187,81 +239,300 @@ proc ::leisize::sweep::deck {kit device process temp} {
         UPSTOP    [expr {$sign * ($top + $delta)}] \
         DOWNSTART [expr {-$sign * $delta}] \
         DOWNSTOP  [expr {$sign * ($top - $delta)}]]
-    return [::leisize::spice::fill [::leisize::spice::template sweep.spice] $values]
+    dict for {token text} $records {
+        dict set values $token [join $text \n]
+    }
+    return [::leisize::spice::fill [::leisize::spice::template sweep_dc.spice] $values]
+}
+
+# the gate voltage of each group's first slot, signed as the device's
+proc ::leisize::sweep::bases {kit device count} {
+    set sign [::leisize::kit::sign $kit $device]
+    set step [dict get [::leisize::kit::get $kit sweep] step]
+    lassign [groups [llength [dict get [grid $kit] vgs]] $count] count starts
+    return [lmap start $starts {format %.6g [expr {$sign * $start * $step}]}]
+}
+
+# The AC deck: each slot holds the device driven at the gate (letters a b c for the
+# currents of gate, drain and bulk), at the drain (d e f) and at the source (h k n for
+# gate, drain and source)
+proc ::leisize::sweep::acdeck {kit device process temp} {
+    set sweep [::leisize::kit::get $kit sweep]
+    set sign [::leisize::kit::sign $kit $device]
+    lassign [groups [llength [dict get [grid $kit] vgs]] [dict get $sweep slots ac]] count
+    set lines {}
+    set saves {}
+    for {set slot 0} {$slot < $count} {incr slot} {
+        set offset [format %.6g [expr {$sign * $slot * [dict get $sweep step]}]]
+        lappend lines \
+            [format "%-6s %-6s %-6s dc %s" vo$slot gate$slot base $offset] \
+            [format "%-6s %-6s %-6s dc 0 ac 1" va$slot ga$slot gate$slot] \
+            [format "%-6s %-6s %-6s 0" vb$slot da$slot drain] \
+            [format "%-6s %-6s %-6s 0" vc$slot ba$slot bulk] \
+            [slotcard $kit $device xa$slot da$slot ga$slot 0 ba$slot] \
+            [format "%-6s %-6s %-6s 0" vd$slot gb$slot gate$slot] \
+            [format "%-6s %-6s %-6s 0" ve$slot db$slot drive] \
+            [format "%-6s %-6s %-6s 0" vf$slot bb$slot bulk] \
+            [slotcard $kit $device xb$slot db$slot gb$slot 0 bb$slot] \
+            [format "%-6s %-6s %-6s 0" vh$slot gc$slot gate$slot] \
+            [format "%-6s %-6s %-6s 0" vk$slot dc$slot drain] \
+            [format "%-6s %-6s %-6s 0" vn$slot sc$slot source] \
+            [slotcard $kit $device xc$slot dc$slot gc$slot sc$slot bulk]
+        foreach letter {a b c d e f h k n} {
+            lappend saves v$letter$slot#branch
+        }
+    }
+    set values [dict merge [tokens $kit $device $process $temp] [dict create \
+        SLOTS [join $lines \n] \
+        SAVES [join $saves] \
+        BASES [bases $kit $device $count]]]
+    return [::leisize::spice::fill [::leisize::spice::template sweep_ac.spice] $values]
+}
+
+# a device card of a slot, its length the deck's parameter
+proc ::leisize::sweep::slotcard {kit device name drain gate source bulk} {
+    set sweep [::leisize::kit::get $kit sweep]
+    return [format "%-6s %-6s %-6s %-6s %-6s %s w=%s l={length} %s=%d" $name $drain $gate \
+        $source $bulk [::leisize::kit::model $kit $device] \
+        [::leisize::kit::length $kit [dict get $sweep width]] [::leisize::kit::get $kit fingers] \
+        [dict get $sweep fingers]]
+}
+
+# the output noise vector of a slot's device in a noise analysis
+proc ::leisize::sweep::noisevector {kit device slot} {
+    return [string map [list SLOT xm$slot MODEL [::leisize::kit::model $kit $device]] \
+        [::leisize::kit::get $kit noisevector]]
+}
+
+# The noise deck: one device a slot, every drain into the one sense
+proc ::leisize::sweep::noisedeck {kit device process temp} {
+    set sweep [::leisize::kit::get $kit sweep]
+    set sign [::leisize::kit::sign $kit $device]
+    lassign [groups [llength [dict get [grid $kit] vgs]] [dict get $sweep slots noise]] count
+    set lines {}
+    set saves {}
+    for {set slot 0} {$slot < $count} {incr slot} {
+        set offset [format %.6g [expr {$sign * $slot * [dict get $sweep step]}]]
+        lappend lines [format "%-6s %-6s %-6s dc %s" vo$slot gate$slot base $offset] \
+            [slotcard $kit $device xm$slot drain gate$slot 0 bulk]
+        lappend saves [noisevector $kit $device $slot]
+    }
+    set values [dict merge [tokens $kit $device $process $temp] [dict create \
+        SLOTS [join $lines \n] \
+        SAVES [join $saves] \
+        BASES [bases $kit $device $count]]]
+    return [::leisize::spice::fill [::leisize::spice::template sweep_noise.spice] $values]
 }
 
 # ==== tables ================================================================
 
-# The table rows of a finished sweep run. Every grid point must have its record.
-proc ::leisize::sweep::rows {kit folder} {
-    set grid [grid $kit]
-    set count [llength [dict get $grid vgs]]
-    set records [::leisize::spice::records $folder {id gm gds gmb ac noise}]
-    set lengths {}
-    foreach l [dict get $grid l] {
-        dict set lengths [::leisize::kit::length $kit $l] $l
-    }
-
-    set found [dict create]
-    foreach record $records {
-        set key [lindex $record 0]
+# The figures of a DC run, into the array named found, by temperature, length, VDS and VSB
+# (joined by commas): the lists of id, gm, gds and gmb over the VGS grid
+proc ::leisize::sweep::currents {kit folder found} {
+    upvar $found result
+    set count [llength [dict get [grid $kit] vgs]]
+    foreach record [::leisize::spice::records $folder {id gm gds gmb}] {
         set where "run $folder, record '[lrange $record 0 4]'"
-        set point [lrange $record 1 3]
-        if {[llength $record] < 4 || ![dict exists $lengths [lindex $point 0]]} {
-            error "$where: unknown length"
+        if {[llength $record] != $count + 5} {
+            error "$where: [expr {[llength $record] - 5}] values of [lindex $record 0],\
+                $count expected"
         }
-        switch -- $key {
-            id - gm - gds - gmb {
-                set values [lrange $record 4 end]
-                if {[llength $values] != $count} {
-                    error "$where: [llength $values] values of $key, $count expected"
-                }
-            }
-            ac {
-                set values [lrange $record 5 end]
-                if {[llength $values] != 9} {
-                    error "$where: [llength $values] capacitances, 9 expected"
-                }
-                set key [list ac [lindex $record 4]]
-            }
-            noise {
-                set values [lrange $record 5 end]
-                if {[llength $values] != 4} {
-                    error "$where: [llength $values] noise values, 4 expected"
-                }
-                set key [list noise [lindex $record 4]]
-            }
+        lassign $record key temp length vds vsb
+        set values [lrange $record 5 end]
+        if {[catch {::tcl::mathop::+ {*}$values} sum] || abs($sum) == Inf} {
+            error "$where: the values are not $count finite numbers"
         }
-        foreach value $values {
-            ::leisize::spice::number $value $where
-        }
-        dict set found $point $key $values
+        set result($key,$temp,$length,$vds,$vsb) $values
     }
+}
 
+# The blocks of the data file that an AC or noise deck writes beside its log, as a list of
+# {temp length vds vsb first-index columns rows}: columns maps each vector name to its
+# column (a complex vector to that of its real part), and rows holds the numbers of each
+# frequency. The log must have finished without an error.
+proc ::leisize::sweep::blocks {kit device folder name} {
+    ::leisize::spice::log $folder
+    set path [file join $folder $name]
+    if {![file readable $path]} {
+        error "run $folder: $name is missing"
+    }
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    set sign [::leisize::kit::sign $kit $device]
+    set step [dict get [::leisize::kit::get $kit sweep] step]
+
+    set result {}
+    set block ""
+    set header ""
+    foreach line $lines {
+        if {[string match "point *" $line]} {
+            if {$block ne ""} {
+                lappend result $block
+            }
+            if {[catch {llength $line} count] || $count != 6} {
+                error "run $folder: '$line' in $name is not a point"
+            }
+            lassign $line - temp length vds vsb base
+            ::leisize::spice::number $base "run $folder, '$line'"
+            set block [list $temp $length $vds $vsb [expr {int(round($sign * $base / $step))}] \
+                {} {}]
+        } elseif {$block eq ""} {
+            error "run $folder: $name holds '$line' before its first point"
+        } elseif {[lindex $block 5] eq ""} {
+            # every block repeats the header, so only a changed one is read again
+            if {$line ne $header} {
+                if {[catch {llength $line} width]} {
+                    error "run $folder: '$line' in $name is not a header"
+                }
+                set columns {}
+                set index 0
+                foreach vector $line {
+                    if {![dict exists $columns $vector]} {
+                        dict set columns $vector $index
+                    }
+                    incr index
+                }
+                set header $line
+            }
+            lset block 5 $columns
+        } else {
+            # a sum fails on a word that is not a number and on NaN, and is Inf on Inf
+            if {[catch {llength $line} count] || $count != $width
+                    || [catch {::tcl::mathop::+ {*}$line} sum] || abs($sum) == Inf} {
+                error "run $folder, $name at '[lrange $block 0 4]': '$line' is not $width\
+                    finite numbers"
+            }
+            lset block 6 end+1 $line
+        }
+    }
+    if {$block ne ""} {
+        lappend result $block
+    }
+    return $result
+}
+# The columns of the given vectors in a block, each of which must be there
+proc ::leisize::sweep::columns {block vectors folder} {
+    set columns [lindex $block 5]
+    return [lmap vector $vectors {
+        if {![dict exists $columns $vector]} {
+            error "run $folder: no $vector at temp [lindex $block 0], l [lindex $block 1],\
+                vds [lindex $block 2], vsb [lindex $block 3]"
+        }
+        dict get $columns $vector
+    }]
+}
+
+# The AC figures of a run, into the array named found, by temperature, length, VDS, VSB and
+# VGS index (joined by commas): the nine capacitances at 1 MHz in table order, then the
+# gate-to-drain admittance at 10 kHz, 100 kHz, 1 MHz and 10 MHz as pairs of real and
+# imaginary parts
+proc ::leisize::sweep::admittances {kit device folder found} {
+    upvar $found result
+    lassign [groups [llength [dict get [grid $kit] vgs]] \
+        [dict get [::leisize::kit::get $kit sweep] slots ac]] count
+    set vectors {}
+    for {set slot 0} {$slot < $count} {incr slot} {
+        foreach letter {a b c d e f h k n} {
+            lappend vectors v$letter$slot#branch
+        }
+    }
+    set header ""
+    foreach block [blocks $kit $device $folder admittances.txt] {
+        lassign $block temp length vds vsb first columns rows
+        set where "run $folder at temp $temp, l $length, vds $vds, vsb $vsb"
+        if {[llength $rows] != 4} {
+            error "$where: [llength $rows] frequencies, 4 expected"
+        }
+        foreach row $rows expected {1e4 1e5 1e6 1e7} {
+            if {abs([lindex $row 0] / $expected - 1) > 1e-9} {
+                error "$where: frequency [lindex $row 0], $expected expected"
+            }
+        }
+        if {$columns ne $header} {
+            set indices [columns $block $vectors $folder]
+            set header $columns
+        }
+        lassign $rows low mid row top
+        set omega [expr {2 * acos(-1) * 1e6}]
+        set slot $first
+        # the scale takes the first column, so a vector's imaginary part sits one after
+        foreach {a b c d e f h k n} $indices {
+            set result($temp,$length,$vds,$vsb,$slot) [list \
+                [expr {-[lindex $row $a+1] / $omega}] [expr {[lindex $row $d+1] / $omega}] \
+                [expr {-[lindex $row $e+1] / $omega}] [expr {[lindex $row $b+1] / $omega}] \
+                [expr {[lindex $row $c+1] / $omega}] [expr {[lindex $row $f+1] / $omega}] \
+                [expr {[lindex $row $h+1] / $omega}] [expr {[lindex $row $k+1] / $omega}] \
+                [expr {-[lindex $row $n+1] / $omega}] \
+                [lindex $low $b] [lindex $low $b+1] [lindex $mid $b] [lindex $mid $b+1] \
+                [lindex $row $b] [lindex $row $b+1] [lindex $top $b] [lindex $top $b+1]]
+            incr slot
+        }
+    }
+}
+
+# The output noise of each device of a run, into the array named found, by temperature,
+# length, VDS, VSB and VGS index (joined by commas), at 10 kHz, 100 kHz, 1 MHz and 10 MHz
+proc ::leisize::sweep::noises {kit device folder found} {
+    upvar $found result
+    lassign [groups [llength [dict get [grid $kit] vgs]] \
+        [dict get [::leisize::kit::get $kit sweep] slots noise]] count
+    set vectors {}
+    for {set slot 0} {$slot < $count} {incr slot} {
+        lappend vectors [noisevector $kit $device $slot]
+    }
+    set header ""
+    foreach block [blocks $kit $device $folder noise.txt] {
+        lassign $block temp length vds vsb first columns rows
+        if {[llength $rows] != 4} {
+            error "run $folder: [llength $rows] noise frequencies at temp $temp, l $length,\
+                vds $vds, vsb $vsb, 4 expected"
+        }
+        if {$columns ne $header} {
+            set indices [columns $block $vectors $folder]
+            set header $columns
+        }
+        lassign $rows low mid high top
+        set slot $first
+        foreach index $indices {
+            set result($temp,$length,$vds,$vsb,$slot) [list [lindex $low $index] \
+                [lindex $mid $index] [lindex $high $index] [lindex $top $index]]
+            incr slot
+        }
+    }
+}
+
+# The table rows of one temperature from the arrays that currents, admittances and noises
+# filled. Every grid point must have its figures. The output noise is referred to the gate
+# through the gate-to-drain admittance at its own frequency. As ngspice's .noise does, an
+# admittance under 1e-10 S counts as 1e-10 S, so that the noise columns hold what .noise
+# reports as input noise even where a device is off.
+proc ::leisize::sweep::rows {kit temp dcname acname noisename} {
+    upvar $dcname dc $acname ac $noisename noise
+    set grid [grid $kit]
     set rows {}
-    dict for {written l} $lengths {
+    foreach l [dict get $grid l] {
+        set written [::leisize::kit::length $kit $l]
         foreach vsb [dict get $grid vsb] {
             foreach vds [dict get $grid vds] {
-                set point [list $written $vds $vsb]
+                set point $temp,$written,$vds,$vsb
                 foreach key {id gm gds gmb} {
-                    if {![dict exists $found $point $key]} {
-                        error "run $folder: no $key record at l $l, vds $vds, vsb $vsb"
+                    if {![info exists dc($key,$point)]} {
+                        error "no $key record at temp $temp, l $l, vds $vds, vsb $vsb"
                     }
                 }
                 set index 0
-                foreach vgs [dict get $grid vgs] {
-                    foreach key {ac noise} {
-                        if {![dict exists $found $point [list $key $vgs]]} {
-                            error "run $folder: no $key record at l $l, vgs $vgs,\
-                                vds $vds, vsb $vsb"
-                        }
+                foreach vgs [dict get $grid vgs] id $dc(id,$point) gm $dc(gm,$point) \
+                        gds $dc(gds,$point) gmb $dc(gmb,$point) {
+                    if {![info exists ac($point,$index)] || ![info exists noise($point,$index)]} {
+                        error "no AC or noise figures at temp $temp, l $l, vgs $vgs, vds $vds,\
+                            vsb $vsb"
                     }
-                    set row [list $l $vgs $vds $vsb]
-                    foreach key {id gm gds gmb} {
-                        lappend row [lindex [dict get $found $point $key] $index]
+                    set figures $ac($point,$index)
+                    set row [list $l $vgs $vds $vsb $id $gm $gds $gmb {*}[lrange $figures 0 8]]
+                    foreach {real imaginary} [lrange $figures 9 end] density $noise($point,$index) {
+                        lappend row [expr {$density / max(hypot($real, $imaginary), 1e-10)}]
                     }
-                    lappend row {*}[dict get $found $point [list ac $vgs]]
-                    lappend row {*}[dict get $found $point [list noise $vgs]]
                     lappend rows $row
                     incr index
                 }
@@ -491,21 +762,42 @@ proc ::leisize::sweep::geometryheader {kit} {
 
 proc ::leisize::sweep::progress {label total line} {
     variable done
-    if {![string match "ac *" $line]} {
+    if {![string match "point *" $line]} {
         return
     }
     incr done($label)
     set count $done($label)
     if {$count * 10 / $total != ($count - 1) * 10 / $total} {
-        puts "sweep: $label: $count/$total points"
+        puts "sweep: $label: [expr {$count * 100 / $total}]%"
         flush stdout
     }
+}
+
+# Writes the table of one device and corner from its three runs, folders mapping dc, ac and
+# noise to each run's folder, and returns its path. A failure names the table.
+proc ::leisize::sweep::tables {kit device process temp folders} {
+    set table [::leisize::table::path $kit $device $process $temp]
+    if {[catch {
+        foreach kind {dc ac noise} {
+            if {![dict exists $folders $kind]} {
+                error "no $kind run"
+            }
+        }
+        currents $kit [dict get $folders dc] dc
+        admittances $kit $device [dict get $folders ac] ac
+        noises $kit $device [dict get $folders noise] noise
+        ::leisize::table::write $table [header $kit $device $process $temp] \
+            [rows $kit $temp dc ac noise] "leisize sweep $kit"
+    } message]} {
+        error "sweep of $kit, table [file rootname [file tail $table]]: $message"
+    }
+    return $table
 }
 
 # ==== command ===============================================================
 
 # Sweeps every device of a kit at every corner, writes the tables and the Pelgrom fit,
-# and returns the paths written.
+# and returns the paths written. Each device and corner runs three decks: DC, AC and noise.
 proc ::leisize::sweep::run {kit {workers 0}} {
     variable done
     ::leisize::kit::get $kit
@@ -513,24 +805,31 @@ proc ::leisize::sweep::run {kit {workers 0}} {
         set workers [::leisize::spice::cores]
     }
     set grid [grid $kit]
-    set total 1
-    foreach axis {l vgs vds vsb} {
-        set total [expr {$total * [llength [dict get $grid $axis]]}]
-    }
+    set sweep [::leisize::kit::get $kit sweep]
+    lassign [groups [llength [dict get $grid vgs]] [dict get $sweep slots ac]] - starts
+    set total [expr {[llength [dict get $grid l]] * [llength [dict get $grid vds]] \
+        * [llength [dict get $grid vsb]] * [llength $starts]}]
 
     set jobs {}
-    set outputs {}
+    set sets {}
     foreach device [dict keys [::leisize::kit::get $kit devices]] {
         foreach pair [corners $kit] {
             lassign $pair process temp
-            set table [::leisize::table::path $kit $device $process $temp]
-            set folder [file join build runs ${kit}_sweep_[file rootname [file tail $table]]]
+            set name [file rootname [file tail [::leisize::table::path $kit $device $process $temp]]]
             set label "$kit $device $process ${temp}C"
             set done($label) 0
-            ::leisize::spice::folder $kit $folder [deck $kit $device $process $temp]
-            lappend jobs [dict create folder $folder kit $kit \
-                line [list ::leisize::sweep::progress $label $total]]
-            dict set outputs $folder [list $table $device $process $temp]
+            set folders {}
+            foreach kind {dc ac noise} {
+                set folder [file join build runs ${kit}_sweep_${name}_$kind]
+                ::leisize::spice::folder $kit $folder [${kind}deck $kit $device $process $temp]
+                set job [dict create folder $folder kit $kit]
+                if {$kind eq "ac"} {
+                    dict set job line [list ::leisize::sweep::progress $label $total]
+                }
+                lappend jobs $job
+                dict set folders $kind $folder
+            }
+            lappend sets [list $device $process $temp $folders]
         }
     }
 
@@ -543,7 +842,7 @@ proc ::leisize::sweep::run {kit {workers 0}} {
             set folder [file join build runs ${kit}_geometry_$name]
             ::leisize::spice::folder $kit $folder [geometry $kit $device $process $temp]
             lappend jobs [dict create folder $folder kit $kit]
-            dict set shapes $folder [list $device $process $temp]
+            lappend shapes [list $device $process $temp $folder]
         }
     }
     lappend jobs {*}[::leisize::pelgrom::jobs $kit]
@@ -560,15 +859,12 @@ proc ::leisize::sweep::run {kit {workers 0}} {
     }
 
     set written {}
-    dict for {folder output} $outputs {
-        lassign $output table device process temp
-        ::leisize::table::write $table [header $kit $device $process $temp] \
-            [rows $kit $folder] "leisize sweep $kit"
-        lappend written $table
+    foreach entry $sets {
+        lappend written [tables $kit {*}$entry]
     }
     set rows {}
-    dict for {folder shape} $shapes {
-        lappend rows {*}[corrections $kit {*}$shape $folder]
+    foreach shape $shapes {
+        lappend rows {*}[corrections $kit {*}$shape]
     }
     set path [::leisize::geometry::path $kit]
     ::leisize::geometry::write $path [geometryheader $kit] $rows "leisize sweep $kit"

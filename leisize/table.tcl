@@ -65,12 +65,9 @@ proc ::leisize::table::write {path header rows source} {
         puts $handle [format "# %-9s %s" $key [dict get $header $key]]
     }
     puts $handle [join $names \t]
+    set format [join [lrepeat [llength $names] %.6g] \t]
     foreach row $rows {
-        set values {}
-        foreach value $row {
-            lappend values [format %.6g $value]
-        }
-        puts $handle [join $values \t]
+        puts $handle [format $format {*}$row]
     }
     close $handle
     file rename -force $path.part $path

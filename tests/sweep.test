@@ -9,18 +9,41 @@ set cases [file join $::leisize::test::root tests cases]
 
 # ==== harness ===============================================================
 
-# a sweep log copied with a change, into a folder of its own
-proc ::leisize::test::editedlog {name command} {
+# The three runs of the SKY130 nfet at tt copied into folders of their own, with one file
+# of one run changed by command, and the folders as the sweep's tables proc takes them
+proc ::leisize::test::editedruns {name kind file command} {
     variable root
-    set source [file join $root build runs sky130_sweep_nfet_01v8_tt_27 run.log]
-    set lines [split [readfile $source] \n]
+    set folders {}
+    foreach run {dc ac noise} {
+        set source [file join $root build runs sky130_sweep_nfet_01v8_tt_27_$run]
+        set folder [file join $root build tests ${name}_$run]
+        file delete -force $folder
+        file copy $source $folder
+        dict set folders $run $folder
+    }
+    set path [file join [dict get $folders $kind] $file]
+    if {$command eq "delete"} {
+        file delete $path
+    } else {
+        set lines [split [readfile $path] \n]
+        set handle [open $path w]
+        puts -nonewline $handle [join [{*}$command $lines] \n]
+        close $handle
+    }
+    return $folders
+}
+
+# the tables of the SKY130 nfet at tt from edited runs, written under build/tests
+proc ::leisize::test::edited {name kind file command} {
+    variable root
+    set folders [editedruns $name $kind $file $command]
+    set here [pwd]
     set folder [file join $root build tests $name]
-    file delete -force $folder
     file mkdir $folder
-    set handle [open [file join $folder run.log] w]
-    puts -nonewline $handle [join [{*}$command $lines] \n]
-    close $handle
-    return $folder
+    cd $folder
+    set failed [catch {::leisize::sweep::tables sky130 nfet_01v8 tt 27 $folders} result]
+    cd $here
+    return -code [expr {$failed ? "error" : "ok"}] $result
 }
 
 # One device at one bias, measured by the model's own operating point and by a direct
@@ -130,24 +153,36 @@ test sweep-2.6 {a configuration adds its own corners to those of its limits file
 # ==== decks =================================================================
 
 test sweep-3.1 {a SKY130 deck includes only the corner's own files} -body {
-    set deck [::leisize::sweep::deck sky130 nfet_01v8 ss 85]
+    set deck [::leisize::sweep::dcdeck sky130 nfet_01v8 ss 85]
     list [regexp {parameters_fet_ss\.spice} $deck] [regexp {sky130\.lib\.spice} $deck] \
         [regexp {\.temp 85} $deck] [regexp {@[A-Z]+@} $deck]
 } -result {1 0 1 0}
 
 test sweep-3.2 {an SG13G2 deck loads its corner section and sizes in metres} -body {
-    set deck [::leisize::sweep::deck sg13g2 sg13_lv_pmos fs -40]
+    set deck [::leisize::sweep::acdeck sg13g2 sg13_lv_pmos fs -40]
     list [regexp {\.lib cornerMOSlv\.lib mos_fs\n} $deck] [regexp {w=10u l=\{length\} ng=2} $deck] \
         [regexp {foreach length 0.13u 0.25u} $deck]
 } -result {1 1 1}
 
 test sweep-3.3 {a pfet sweeps its gate below the source} -body {
-    regexp {dc vg 0 -1.8 -0.025} [::leisize::sweep::deck sky130 pfet_01v8 tt 27]
-} -result 1
+    set deck [::leisize::sweep::dcdeck sky130 pfet_01v8 tt 27]
+    list [regexp {dc vg 0 -1.8 -0.025} $deck] [regexp {vo1 +gate1 +base +dc -0.025} \
+        [::leisize::sweep::noisedeck sky130 pfet_01v8 tt 27]]
+} -result {1 1}
 
 test sweep-3.4 {a token left unfilled stops the deck} -body {
     ::leisize::spice::fill "vg g 0 @VGS@ @TEMP@" {VGS 0.8}
 } -returnCodes error -result {deck token @TEMP@ is not filled}
+
+test sweep-3.5 {groups of slots cover the grid, the last moved down to end on its last point} -body {
+    list [::leisize::sweep::groups 73 5] [::leisize::sweep::groups 49 7] [::leisize::sweep::groups 4 9]
+} -result {{5 {0 5 10 15 20 25 30 35 40 45 50 55 60 65 68}} {7 {0 7 14 21 28 35 42}} {4 0}}
+
+test sweep-3.7 {the AC deck saves every terminal current of every slot} -body {
+    set deck [::leisize::sweep::acdeck sky130 nfet_01v8 tt 27]
+    list [regexp -all -line {^x[abc]\d+ } $deck] \
+        [llength [lindex [regexp -inline -line {^\.save .*$} $deck] 0]]
+} -result {15 46}
 
 # ==== runs ==================================================================
 
@@ -170,29 +205,27 @@ test sweep-4.3 {a run that stops before its last line fails} -body {
     ::leisize::spice::records $folder {id}
 } -returnCodes error -match glob -result {ngspice stopped before the end of the deck*}
 
-test sweep-4.4 {a sweep log without one ac record fails} -body {
-    set folder [::leisize::test::editedlog missing_ac {apply {lines {
-        lreplace $lines [lsearch -glob $lines "ac 1 0.9 0 0.8 *"] [lsearch -glob $lines "ac 1 0.9 0 0.8 *"]
-    }}}]
-    ::leisize::sweep::rows sky130 $folder
-} -returnCodes error -match glob -result {run */missing_ac: no ac record at l 1, vgs 0.8, vds 0.9, vsb 0}
+test sweep-4.4 {AC figures missing at one point fail with the table's name} -body {
+    ::leisize::test::edited missing_ac ac admittances.txt {apply {lines {
+        set index [lsearch -exact $lines "point 27 1 0.9 0 0.75"]
+        lreplace $lines $index [expr {$index + 2}]
+    }}}
+} -returnCodes error -match glob -result {sweep of sky130, table nfet_01v8_tt_27: no AC or noise figures at temp 27, l 1, vgs 0.75, vds 0.9, vsb 0}
 
 test sweep-4.5 {a short gm record fails} -body {
-    set folder [::leisize::test::editedlog short_gm {apply {lines {
-        set index [lsearch -glob $lines "gm 0.5 *"]
+    ::leisize::test::edited short_gm dc run.log {apply {lines {
+        set index [lsearch -glob $lines "gm 27 0.5 *"]
         lreplace $lines $index $index [lrange [lindex $lines $index] 0 end-1]
-    }}}]
-    ::leisize::sweep::rows sky130 $folder
+    }}}
 } -returnCodes error -match glob -result {*72 values of gm, 73 expected}
 
-test sweep-4.6 {a garbled value in a record fails} -body {
-    set folder [::leisize::test::editedlog garbled_noise {apply {lines {
-        set index [lsearch -glob $lines "noise 2 *"]
-        set record [lindex $lines $index]
-        lreplace $lines $index $index [lreplace $record end end 1.2.3e-9]
-    }}}]
-    ::leisize::sweep::rows sky130 $folder
-} -returnCodes error -match glob -result {*'1.2.3e-9' is not a number}
+test sweep-4.6 {a garbled value in the noise figures fails} -body {
+    ::leisize::test::edited garbled_noise noise noise.txt {apply {lines {
+        set index [expr {[lsearch -glob $lines "point 27 2 *"] + 2}]
+        lset lines $index [lreplace [lindex $lines $index] end end 1.2.3e-9]
+        set lines
+    }}}
+} -returnCodes error -match glob -result {*noise.txt at '27 2 *' is not * finite numbers}
 
 test sweep-4.7 {no ngspice on PATH fails} -body {
     set path $::env(PATH)
@@ -201,6 +234,20 @@ test sweep-4.7 {no ngspice on PATH fails} -body {
     set ::env(PATH) $path
     list $failed $message
 } -result {1 {ngspice is not on PATH}}
+
+test sweep-4.9 {a missing ngspice log fails the sweep with the table's name} -body {
+    ::leisize::test::edited missing_log dc run.log delete
+} -returnCodes error -match glob -result {sweep of sky130, table nfet_01v8_tt_27: ngspice log */missing_log_dc/run.log is missing}
+
+test sweep-4.10 {a log cut short fails the sweep with the table's name} -body {
+    ::leisize::test::edited cut_log noise run.log {apply {lines {
+        lrange $lines 0 [expr {[llength $lines] / 2}]
+    }}}
+} -returnCodes error -match glob -result {sweep of sky130, table nfet_01v8_tt_27: ngspice stopped before the end of the deck*}
+
+test sweep-4.11 {a missing figures file fails the sweep with the table's name} -body {
+    ::leisize::test::edited missing_figures ac admittances.txt delete
+} -returnCodes error -match glob -result {sweep of sky130, table nfet_01v8_tt_27: run */missing_figures_ac: admittances.txt is missing}
 
 test sweep-4.8 {a failure while reading a run ends the job with its message} -body {
     set folder [file join $::leisize::test::root build tests failed_reader]
@@ -259,4 +306,145 @@ test sweep-5.4 {SG13G2 nmos against its operating point and a direct .noise} -bo
 
 test sweep-5.5 {SG13G2 pmos against its operating point and a direct .noise} -body {
     ::leisize::test::compare sg13g2 sg13_lv_pmos 0.5 0.7 0.4 0.2
+} -result {}
+
+# ==== against the sweep it replaces =========================================
+
+# The points of the fixture with the new tables' values beside them, as a list of {where
+# column old new}. The fixture holds points of the tables that leisize sweep wrote at
+# commit 7804cbc.
+proc ::leisize::test::beside {} {
+    variable root
+    set lines [split [string trim [readfile [file join $root tests fixtures sweep_7804cbc.tsv]]] \n]
+    set lines [lmap line $lines {
+        if {[string index $line 0] eq "#"} continue
+        set line
+    }]
+    set columns [split [lindex $lines 0] \t]
+    set tables [dict create]
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        set row [split $line \t]
+        lassign $row kit device corner temp l vgs vds vsb
+        set path [file join $root [::leisize::table::path $kit $device $corner $temp]]
+        if {![dict exists $tables $path]} {
+            dict set tables $path [::leisize::table::load $path]
+        }
+        set point [::leisize::table::point [dict get $tables $path] $l $vgs $vds $vsb]
+        set where "$kit $device $corner $temp, l $l, vgs $vgs, vds $vds, vsb $vsb"
+        foreach column [lrange $columns 8 end] old [lrange $row 8 end] {
+            lappend result [list $where $column $old [dict get $point $column]]
+        }
+    }
+    return $result
+}
+
+# the points past 0.1% as text, one line each
+proc ::leisize::test::pastshare {pairs columns} {
+    set result {}
+    foreach pair $pairs {
+        lassign $pair where column old new
+        if {$column ni $columns} {
+            continue
+        }
+        if {$old == 0 ? $new != 0 : abs($new / $old - 1) > 1e-3} {
+            lappend result "$column $new against $old at $where"
+        }
+    }
+    return $result
+}
+
+test sweep-6.1 {the capacitances and the noise equal the replaced sweep within 0.1%} -body {
+    ::leisize::test::pastshare [::leisize::test::beside] {cgg cgd cdd cdg cbg cbd cgs cds css
+        vn10k vn100k vn1meg vn10meg}
+} -result {}
+
+# The replaced sweep held the DC runs to the simulator's default tolerances: a current
+# tolerance of 1 pA, and a relative one of 10^-3 that leaves the internal body nodes of the
+# SKY130 devices that far off, which the central differences for gm, gds and gmb carry.
+# Each DC column past 0.1% is a listed miss with its count, and sweep-6.3 holds the new
+# figures against runs at tight tolerances.
+test sweep-6.2 {id, gm, gds and gmb against the replaced sweep} -body {
+    set pairs [::leisize::test::beside]
+    foreach column {id gm gds gmb} {
+        set past [::leisize::test::pastshare $pairs $column]
+        if {[llength $past] > 0} {
+            set ::leisize::test::misses(sweep-6.2-$column) "[llength $past] of\
+                [expr {[llength $pairs] / 17}] points past 0.1%, first: [lindex $past 0]"
+        }
+    }
+    llength $pairs
+} -result [expr {648 * 17}]
+
+# One device at one bias with its DC derivatives as central differences of 5 mV, each bias
+# a DC operating point of its own at tight tolerances
+proc ::leisize::test::differences {kit device l vgs vds vsb} {
+    set sign [::leisize::kit::sign $kit $device]
+    set width [dict get [::leisize::kit::get $kit sweep] width]
+    set fingers [dict get [::leisize::kit::get $kit sweep] fingers]
+    set biases {
+        id  { 0      0      0}
+        gu  { 0.005  0      0}
+        gd  {-0.005  0      0}
+        du  { 0      0.005  0}
+        dd  { 0     -0.005  0}
+        bu  { 0      0     -0.005}
+        bd  { 0      0      0.005}
+    }
+    set steps {}
+    dict for {name shift} $biases {
+        lassign $shift dg dd db
+        lappend steps "alter vg dc = [expr {$sign * ($vgs + $dg)}]" \
+            "alter vd dc = [expr {$sign * ($vds + $dd)}]" \
+            "alter vb dc = [expr {-$sign * ($vsb + $db)}]" \
+            op "let $name = [expr {-$sign}] * i(vd)" "print $name" "destroy all"
+    }
+    set text "* differences.spice  DC derivatives of one device at one bias
+[::leisize::kit::models $kit tt]
+.temp 27
+vd     d      0      0
+vg     g      0      0
+vb     b      0      0
+[::leisize::kit::card $kit $device xm d g 0 b $width $l $fingers]
+.option [dict get [::leisize::kit::get $kit sweep] tolerances]
+.control
+set numdgt = 15
+[join $steps \n]
+echo done
+.endc
+.end
+"
+    set folder [spicerun $kit differences_${kit}_$device $text]
+    set found {}
+    foreach line [split [::leisize::spice::log $folder] \n] {
+        if {[regexp {^(id|[gdb][ud]) = (\S+)$} $line -> name value]} {
+            dict set found $name [::leisize::spice::number $value "run $folder, '$line'"]
+        }
+    }
+    if {[dict size $found] != 7} {
+        error "run $folder: [dict size $found] currents, 7 expected"
+    }
+    dict with found {}
+    return [dict create gm [expr {($gu - $gd) / 0.01}] gds [expr {($du - $dd) / 0.01}] \
+        gmb [expr {($bu - $bd) / 0.01}]]
+}
+
+test sweep-6.3 {gm, gds and gmb equal central differences at tight tolerances within 0.1%} -body {
+    set result {}
+    foreach {kit device l vgs vds vsb} {
+        sky130 nfet_01v8   8    1.2 1.5 0.6
+        sky130 nfet_01v8   1    0.6 0.3 0.6
+        sky130 pfet_01v8   0.15 1.2 0.1 0
+        sg13g2 sg13_lv_nmos 1   0.4 0.3 0.4
+        sg13g2 sg13_lv_pmos 8   0.8 1.0 0
+    } {
+        set table [::leisize::table::load [::leisize::table::path $kit $device tt 27]]
+        set point [::leisize::table::point $table $l $vgs $vds $vsb]
+        dict for {column value} [::leisize::test::differences $kit $device $l $vgs $vds $vsb] {
+            if {abs([dict get $point $column] / $value - 1) > 1e-3} {
+                lappend result "$kit $device $column [dict get $point $column] against $value"
+            }
+        }
+    }
+    set result
 } -result {}
