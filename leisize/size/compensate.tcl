@@ -70,12 +70,12 @@ proc ::leisize::size::compensate {context design stage} {
     return [list $trial $figures]
 }
 
-# the pairs that bound the margin: those of the phase-margin target and those learned
+# The pairs that bound the margin: the largest cf at the fastest corner of the stage, and
+# those learned
 proc ::leisize::size::binding {context stage} {
     variable binding
-    set targets [dict get $context integrator targets]
     set cfmax [tcl::mathfunc::max {*}[dict get $context integrator cf]]
-    set pairs [lmap name [dict get $targets pmcorner] {list $name $cfmax}]
+    set pairs [list [list [dict get [fastest [cornerlist $context $stage]] name] $cfmax]]
     set key [list [dict get $context kit] [dict get $context first]]
     if {[dict exists $binding $key]} {
         lappend pairs {*}[dict get $binding $key]
@@ -85,6 +85,24 @@ proc ::leisize::size::binding {context stage} {
         if {[lindex $pair 0] ni $names} continue
         set pair
     }]
+}
+
+# The corner of the highest supply and, among those, the lowest temperature, the first of
+# equals. The pairs start from it, because the margin with the largest cf has been least
+# there on both kits.
+proc ::leisize::size::fastest {corners} {
+    set result ""
+    foreach corner $corners {
+        if {$result eq "" || [dict get $corner vdd] > [dict get $result vdd]
+                || ([dict get $corner vdd] == [dict get $result vdd]
+                    && [dict get $corner temp] < [dict get $result temp])} {
+            set result $corner
+        }
+    }
+    if {$result eq ""} {
+        error "no corners to start the phase margin from"
+    }
+    return $result
 }
 
 # Adds the pairs whose margin a full evaluation found short of its bound. Returns 1 when
@@ -212,21 +230,16 @@ proc ::leisize::size::lower {context design pairs high step tolerance fhigh} {
     return $b
 }
 
-# The least phase margin over the pairs, the least relative margin against the bound of
-# each (the target at the target's own pairs, the row elsewhere), and each pair's margin
+# The least phase margin over the pairs, the least relative margin against the row or the
+# target, whichever is higher, and each pair's margin
 proc ::leisize::size::slack {context design pairs} {
-    set targets [dict get $context integrator targets]
     set row [dict get [lsearch -inline -index 1 [dict get $context rows] pm] min]
-    set cfmax [tcl::mathfunc::max {*}[dict get $context integrator cf]]
+    set bound [expr {max($row, [dict get $context integrator targets pm])}]
     set least Inf
     set slack Inf
     set each {}
     foreach pair $pairs {
         lassign $pair name cf
-        set bound $row
-        if {$name in [dict get $targets pmcorner] && $cf == $cfmax} {
-            set bound [expr {max($row, [dict get $targets pm])}]
-        }
         set corner [lsearch -inline -index 1 [dict get $context corners] $name]
         set pm [dict get [margin $context $design $corner $cf] pm]
         set least [expr {min($least, $pm)}]

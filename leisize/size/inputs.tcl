@@ -13,6 +13,7 @@ namespace eval ::leisize::size {
         ibias    {100e-9  1e-3    A}
         cutoff   {1e6     100e6   Hz}
         gain100  {1       10      {}}
+        gain     {30      120     dB}
         pm       {30      90      deg}
         lag      {0.1     45      deg}
         window   {0.001   1       V}
@@ -29,7 +30,7 @@ proc ::leisize::size::integrator {path} {
             error "integrator file $path: missing key '$key'"
         }
     }
-    foreach key {gain100 slow pm pmcorner window lag} {
+    foreach key {gain100 slow gain pm window lag} {
         if {![dict exists $integrator targets $key]} {
             error "integrator file $path: missing key 'targets $key'"
         }
@@ -116,7 +117,7 @@ proc ::leisize::size::context {kit topology integratorpath {folder signoff}} {
             }
         }
     }
-    foreach name [concat [dict get $integrator targets slow] [dict get $integrator targets pmcorner]] {
+    foreach name [dict get $integrator targets slow] {
         if {$name ni [lmap corner $corners {dict get $corner name}]} {
             error "target corner '$name' is not a corner of $path"
         }

@@ -32,7 +32,6 @@ proc ::leisize::size::worst {checks} {
 proc ::leisize::size::checks {context evaluation} {
     set integrator [dict get $context integrator]
     set targets [dict get $integrator targets]
-    set cfmax [cfname [tcl::mathfunc::max {*}[dict get $integrator cf]]]
     set checks [list [check window common [dict get $evaluation window width] min \
         [dict get $targets window]]]
     foreach row [dict get $context rows] {
@@ -69,9 +68,13 @@ proc ::leisize::size::checks {context evaluation} {
         if {$corner in [dict get $targets slow] && [dict exists $values gain100]} {
             lappend checks [check gain100 $corner [dict get $values gain100] min [dict get $targets gain100]]
         }
-        if {$corner in [dict get $targets pmcorner] && [dict exists $values pm_deg $cfmax]} {
-            lappend checks [check pmtarget "$corner cf $cfmax" [dict get $values pm_deg $cfmax] min \
-                [dict get $targets pm]]
+        if {[dict exists $values pm_deg]} {
+            dict for {cf value} [dict get $values pm_deg] {
+                lappend checks [check pmtarget "$corner cf $cf" $value min [dict get $targets pm]]
+            }
+        }
+        if {[dict exists $values gain_db]} {
+            lappend checks [check gaintarget $corner [dict get $values gain_db] min [dict get $targets gain]]
         }
         if {[dict exists $values crossings]} {
             lappend checks [check crossings $corner [dict get $values crossings] max 1]

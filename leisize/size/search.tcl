@@ -70,17 +70,14 @@ proc ::leisize::size::evaluate {context design stage} {
         return $evaluation
     }
 
-    set targets [dict get $context integrator targets]
-    set cfmax [tcl::mathfunc::max {*}[dict get $context integrator cf]]
+    set target [dict get $context integrator targets pm]
     set limit [dict get [lsearch -inline -index 1 [dict get $context rows] pm] min]
     set checks [dict get $evaluation checks]
     foreach pair [dict get $figures pairs] {
         lassign $pair name cf pm
         set where "$name cf [cfname $cf]"
         lappend checks [check pm $where $pm min $limit]
-        if {$name in [dict get $targets pmcorner] && $cf == $cfmax} {
-            lappend checks [check pmtarget $where $pm min [dict get $targets pm]]
-        }
+        lappend checks [check pmtarget $where $pm min $target]
     }
     set cf [cfname [tcl::mathfunc::min {*}[dict get $context integrator cf]]]
     set corners [dict get $evaluation corners]

@@ -13,8 +13,8 @@ set integrator {
     targets {
         gain100     1.1
         slow        {slow_hot slow_cold}
+        gain        61
         pm          63
-        pmcorner    fast_cold
         window      0.060
         lag         15
     }
