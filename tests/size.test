@@ -336,6 +336,12 @@ test size-2.20 {a DC gain under its target ranks below one that meets it, in bot
         [lindex $under 0] [lindex $over 0] $missed
 } -result {1 0 0 1 {{gaintarget slow_hot}}}
 
+test size-2.21 {the search steers to the greater of the gain row and the gain target, in both orders} -body {
+    set context {rows {{name gain min 60}} integrator {targets {gain 61}}}
+    list [::leisize::size::gainlimit $context] \
+        [::leisize::size::gainlimit [dict replace $context rows {{name gain min 62}}]]
+} -result {61 62}
+
 # ==== inputs ================================================================
 
 test size-3.1 {an unknown kit stops the sizing with the known kits} -body {
@@ -739,7 +745,7 @@ test size-7.5 {a sizing for twice rin and half the cf holds its lag target or li
 test size-7.6 {the SG13G2 search ranks its design at least as high as a short-pair case} -body {
     set context [::leisize::test::context sg13g2]
     dict set context first folded
-    set gainlimit [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
+    set gainlimit [::leisize::size::gainlimit $context]
     set keys {}
     set missed {}
     foreach path [list [file join $cases folded_short_pair_sg13g2.tcl] build/designs/miller_sg13g2.tcl] {

@@ -51,7 +51,7 @@ proc ::leisize::size::evaluate {context design stage} {
     # operating points of earlier designs are of no further use
     variable points
     array unset points
-    set gainlimit [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
+    set gainlimit [gainlimit $context]
     set windows {}
     foreach corner [cornerlist $context $stage] {
         dict set windows [dict get $corner name] [window $context $design $corner $gainlimit]
@@ -251,14 +251,20 @@ proc ::leisize::size::order {a b} {
 
 # ==== first stage ===========================================================
 
-# plain when its ceiling holds the gain row at every corner, else folded
+# plain when its ceiling holds the gain at every corner, else folded
 proc ::leisize::size::first {context} {
-    set limit [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
     set ceilings {}
     foreach corner [dict get $context corners] {
         dict set ceilings [dict get $corner name] [plain::ceiling $context $corner]
     }
-    return [list [choose $ceilings $limit] $ceilings]
+    return [list [choose $ceilings [gainlimit $context]] $ceilings]
+}
+
+# The DC gain that the window and the choice of first stage must hold: the gain row or the
+# gain target, whichever is higher
+proc ::leisize::size::gainlimit {context} {
+    set row [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
+    return [expr {max($row, [dict get $context integrator targets gain])}]
 }
 
 # plain when the least ceiling of the corners {name dB} holds the gain limit
