@@ -35,12 +35,15 @@ the sizing file with its margin and printed. Only a tool fault (an unknown kit, 
 or garbled table, an ngspice error, an integrator file outside its ranges) stops the sizing
 with an error.
 
-Ranking by the loop per mA pushes a design against whichever row binds, so the targets of
-the integrator file stand as margins over the rows where the model and the extracted layout
-were measured apart: a gain of 1.1 at 100 MHz into 1 pF at the slow corners, because the
-model read the unity-gain frequency 4.2% above the extracted figure at slow_hot, and a
-phase margin of 63 deg with the largest cf at the pmcorner list, because extraction took
-up to 2.9 deg of phase margin.
+Ranking by the loop per mA pushes a design against every check that nothing guards, so the
+targets of the integrator file stand as guard bands over the rows: a gain of 1.1 at
+100 MHz into 1 pF at the slow corners, because the model read the unity-gain frequency
+4.2% above the extracted figure at slow_hot, a phase margin of 63 deg at every corner and
+both cf, because extraction took up to 2.9 deg of phase margin, and a DC gain of 61 dB
+into 5 kohm and 1 pF at every corner. A design under a target is a miss, as one under a row
+is. With the phase-margin target at fast_cold alone and no gain target, the signed-off
+miller_sky130 of section 6 kept 0.95 dB over the gain row at sf_hot and 1.15 deg over the
+phase-margin row at slow_hot_low_rc with cf of 6.3 pF.
 
 2 Reference integrator
 ======================
@@ -65,20 +68,22 @@ gain100            1.1                  1 to 10               least open-loop ga
                                                               100 MHz into 1 pF at the slow
                                                               corners
 slow               slow_hot, slow_cold                        corners of gain100
-pm                 63 deg               30 deg to 90 deg      least phase margin with the
-                                                              largest cf at pmcorner
-pmcorner           fast_cold                                  corners of the pm target
+gain               61 dB                30 dB to 120 dB       least DC gain into 5 kohm and
+                                                              1 pF at every corner
+pm                 63 deg               30 deg to 90 deg      least phase margin at every
+                                                              corner and both cf
 window             60 mV                1 mV to 1 V           least width of the common
                                                               input window
 lag                15 deg               0.1 deg to 45 deg     greatest phase lag behind an
                                                               ideal integrator at the cutoff
 =================  ===================  ====================  =============================
 
-A value outside its range stops the sizing with an error that names the key, the value and
-the range, and no sizing file is written, so a cf written in bare picofarads (0.5 and 3)
-is an error rather than a design with a beta of 1. An integrator file can also carry its
-own bound for a row (``limits {idd {max 0.1}}``), which replaces the locked bound for that
-sizing. tests/cases/integrator_low_supply.tcl uses it.
+A missing key stops the sizing with an error that names it. A value outside its range
+stops the sizing with an error that names the key, the value and the range, and no sizing
+file is written, so a cf written in bare picofarads (0.5 and 3) is an error rather than a
+design with a beta of 1. An integrator file can also carry its own bound for a row
+(``limits {idd {max 0.1}}``), which replaces the locked bound for that sizing.
+tests/cases/integrator_low_supply.tcl uses it.
 
 3 Model
 =======
@@ -198,33 +203,40 @@ Step  Check                   Method
 1     gain ceiling            best gain into 5 kohm of a plain stage on the tables, the
                               pair at each inversion level of the grid and every table
                               length up to 4 um, load and second stage at 0.5 um, within
-                              the supply row
+                              the supply row, against the gain row or target, whichever
+                              is higher
 2     sizes                   W of pair, load and cascodes from their gm/ID at tt, mirror
                               devices in fingers of the bias device, the second stage at
                               the load's current density
 3     window                  vcm range where the tail (and, folded, the sinks and the
                               output sink) keep their saturation voltage and the gain
-                              holds the gain row; vcm at the centre of the common window
+                              holds the gain row or target, whichever is higher; vcm at
+                              the centre of the common window
 4     compensation            for each Rz of 1.5, 2.5, 3.5 and 4.5 over gm6, the largest
                               Cc that holds gain100 into 1 pF at the slow corners; the
                               Rz with the best phase margin there is kept, and Cc is
                               brought down by regula falsi to the least that holds the
-                              phase margin at the binding pairs of corner and cf
-5     rows                    gain, ugf, pm at both cf, noise, idd, the lag at both cf and
-                              one falling 0 dB crossing of the open-loop gain at every
-                              corner; offset at tt
+                              phase-margin target at the binding pairs of corner and cf
+5     rows and targets        gain, ugf, pm at both cf, noise, idd, the lag at both cf,
+                              the gain and phase-margin targets and one falling 0 dB
+                              crossing of the open-loop gain at every corner; gain100 at
+                              the slow corners; offset at tt
 ====  ======================  ==========================================================
 
 The compensation takes the least Cc that holds the phase margin, because that gives the
 widest loop, and the largest Cc that holds gain100 bounds it from above. When the two
-bounds cross, the side with the smaller relative miss of the two is taken. The phase margin
-is searched at the pairs of corner and cf that bound it: the pm target's own pairs (63 deg
-with the largest cf at pmcorner) and every pair at which a full evaluation of an earlier
-design found the margin short of its row. A full evaluation that finds a new short pair
-compensates once more with it. The nulling zero has no floor. A zero far below the
-crossover peaks the gain, and the phase margin row rejects it (test size-5.2 with an Rz of
-15/gm6 on the hand sizing). A gain that falls through 0 dB more than once is a miss of its
-own, counted in fifths of a decade from 1 kHz to 100 GHz (size-5.1).
+bounds cross, the side with the smaller relative miss of the two is taken. Every pair of
+corner and cf is held to the phase-margin row or target, whichever is higher (63 deg), but
+Cc is searched only at the pairs that bind, because each pair costs one solution of the
+loop at every step of Cc. The pairs start with the largest cf at the corner of the highest
+supply and, among those, the lowest temperature (fast_cold on both kits), where the margin
+has been least. Every pair at which a full evaluation of an earlier design of the same kit
+and first stage found the margin under 63 deg is added, and a full evaluation that finds a
+new short pair compensates again with it, up to three compensations for one design. The
+nulling zero has no floor. A zero far below the crossover peaks the gain, and the phase
+margin row rejects it (test size-5.2 with an Rz of 15/gm6 on the hand sizing). A gain that
+falls through 0 dB more than once is a miss of its own, counted in fifths of a decade from
+1 kHz to 100 GHz (size-5.1).
 
 The grid holds the pair's inversion level and its length (0.5, 1 and 2 um on the plain
 stage, 0.3, 0.45 and 0.6 um on the folded one), two inversion levels of the load, three
@@ -299,6 +311,9 @@ SG13G2  fs_cold     260.3         264.5         -1.6%
 
 6 Results
 =========
+
+The designs of this section were sized before the targets applied at every corner, with
+the phase-margin target at fast_cold alone and no gain target.
 
 The SKY130 sizing keeps the plain first stage and meets every check at all 13 corners in
 its prediction. Its sign-off figures are in the datasheet "miller_sky130 two-stage Miller
