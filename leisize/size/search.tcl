@@ -51,7 +51,7 @@ proc ::leisize::size::evaluate {context design stage} {
     # operating points of earlier designs are of no further use
     variable points
     array unset points
-    set gainlimit [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
+    set gainlimit [gainlimit $context]
     set windows {}
     foreach corner [cornerlist $context $stage] {
         dict set windows [dict get $corner name] [window $context $design $corner $gainlimit]
@@ -70,17 +70,14 @@ proc ::leisize::size::evaluate {context design stage} {
         return $evaluation
     }
 
-    set targets [dict get $context integrator targets]
-    set cfmax [tcl::mathfunc::max {*}[dict get $context integrator cf]]
+    set target [dict get $context integrator targets pm]
     set limit [dict get [lsearch -inline -index 1 [dict get $context rows] pm] min]
     set checks [dict get $evaluation checks]
     foreach pair [dict get $figures pairs] {
         lassign $pair name cf pm
         set where "$name cf [cfname $cf]"
         lappend checks [check pm $where $pm min $limit]
-        if {$name in [dict get $targets pmcorner] && $cf == $cfmax} {
-            lappend checks [check pmtarget $where $pm min [dict get $targets pm]]
-        }
+        lappend checks [check pmtarget $where $pm min $target]
     }
     set cf [cfname [tcl::mathfunc::min {*}[dict get $context integrator cf]]]
     set corners [dict get $evaluation corners]
@@ -254,14 +251,20 @@ proc ::leisize::size::order {a b} {
 
 # ==== first stage ===========================================================
 
-# plain when its ceiling holds the gain row at every corner, else folded
+# plain when its ceiling holds the gain at every corner, else folded
 proc ::leisize::size::first {context} {
-    set limit [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
     set ceilings {}
     foreach corner [dict get $context corners] {
         dict set ceilings [dict get $corner name] [plain::ceiling $context $corner]
     }
-    return [list [choose $ceilings $limit] $ceilings]
+    return [list [choose $ceilings [gainlimit $context]] $ceilings]
+}
+
+# The DC gain that the window and the choice of first stage must hold: the gain row or the
+# gain target, whichever is higher
+proc ::leisize::size::gainlimit {context} {
+    set row [dict get [lsearch -inline -index 1 [dict get $context rows] gain] min]
+    return [expr {max($row, [dict get $context integrator targets gain])}]
 }
 
 # plain when the least ceiling of the corners {name dB} holds the gain limit
