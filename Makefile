@@ -12,7 +12,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 KITS     := sky130 sg13g2
 
-.PHONY: all setup tables size designs netlist cells layout check signoff test clean
+.PHONY: all setup tables size designs netlist cells layout check cost signoff test clean
 
 # ==== main job ==============================================================
 
@@ -27,7 +27,7 @@ setup:
 # gm/ID tables, geometry corrections and Pelgrom fits of every kit, built again when the
 # tool, its decks or the limits files change
 TABLE_SOURCES := $(addprefix leisize/,kit.tcl spice.tcl sweep.tcl table.tcl pelgrom.tcl geometry.tcl) \
-                 $(addprefix leisize/decks/,sweep.spice pelgrom.spice geometry.spice) \
+                 $(addprefix leisize/decks/,sweep_dc.spice sweep_ac.spice sweep_noise.spice pelgrom.spice geometry.spice) \
                  $(wildcard signoff/*.toml)
 
 tables: setup build/tables/stamp
@@ -81,6 +81,11 @@ layout: setup
 	LEISIZE_DESIGN=designs/$(DESIGN).tcl LEISIZE_GDS=build/gds/$(DESIGN).gds \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(TOPOLOGY).tcl </dev/null
 
+# CPU time of the sweep against an operating-point sweep of the same grid, one ngspice
+# process at a time (not in CI)
+cost: setup
+	bin/leisize cost $(KIT) -j 1
+
 # the sizing's predictions against ngspice on its netlist at tt
 check: setup
 	bin/leisize check designs/$(DESIGN).tcl
@@ -92,7 +97,7 @@ signoff: setup
 
 # One run outside CI with parasitics "rc", at the corners where each row of miller_sky130 is
 # worst with "c". One openloop run takes minutes on the 20,000 resistors, so use make -j.
-RC_CORNERS_openloop   := sf_cold,slow_hot,sf_hot_high
+RC_CORNERS_openloop   := sf_hot,fs_hot,sf_hot_high
 RC_CORNERS_integrator := slow_hot_low_rc,slow_hot
 RC_CORNERS_noise      := fs_hot_high
 RC_CORNERS_offset     := tt,sf_cold

@@ -8,21 +8,46 @@ leisize gm/ID tables and Pelgrom coefficients
 ``leisize sweep KIT`` characterises the core devices of a kit for sizing. Each table holds
 one device at one process corner and temperature, over a grid of L, VGS, VDS and VSB, and
 every column comes from the device's terminals: drain currents of DC sweeps, the AC
-admittance at 1 MHz and the input-referred spectrum of .noise. No column reads a model's
-operating-point names, so BSIM4 on SKY130 and PSP 103.6 on SG13G2 go through the same
-decks and the same Tcl code. Where the kits differ (model loading, units, the finger
-parameter, the start-up file), the kit dict in leisize/kit.tcl fills the deck, so one set
-of decks (sweep.spice, geometry.spice and pelgrom.spice in leisize/decks) serves both kits.
+admittances at 1 MHz and the noise of .noise. No column reads a model's operating-point
+names, so BSIM4 on SKY130 and PSP 103.6 on SG13G2 go through the same decks and the same
+Tcl code. Where the kits differ (model loading, units, the finger parameter, the start-up
+file, the DC tolerances), the kit dict in leisize/kit.tcl fills the deck.
 
-One ngspice process with one thread covers one device at one corner and temperature,
-looping over the grid in the control language, and the sweep runs as many processes as
-the machine has cores, each in its own folder under build/runs. The corners and
-temperatures are those of the kit's limits files in signoff/ (tt at 27 C, ss at 85 C and
--40 C, and ff, sf and fs at -40 C), and those that a sign-off configuration of the kit adds
-to them (sf, fs and ff at 85 C in that of miller_sky130). A table is written to
-build/tables/KIT/DEVICE_PROCESS_TEMP.tsv (m40 stands for -40 C), and its header names the
-kit, the device, its model, the model files, the corner, the temperature, the width and
-the grid.
+Three ngspice processes, each with one thread, build one table, and the sweep runs as many
+processes as the machine has cores, each in its own folder under build/runs. Their decks
+are listed in the following table.
+
+=====================  ======================================================================
+Deck                   Circuit and analyses
+=====================  ======================================================================
+sweep_dc.spice         one device for each length in one circuit; for every VDS and VSB,
+                       seven DC sweeps of VGS (the grid, and 5 mV either side in VGS, VDS
+                       and VBS)
+sweep_ac.spice         slots of gate voltages one grid step apart, each holding three copies
+                       of the device driven at gate, drain and source, every terminal current
+                       on its own 0 V source; one AC analysis (10 kHz to 10 MHz, a point a
+                       decade) per group of slots, written by wrdata
+sweep_noise.spice      slots of single devices, every drain into one sensed source; one
+                       .noise per group of slots, with each device's own output noise kept
+                       apart by the summary points
+geometry.spice         drawn shapes beside the table's own shape (section 8)
+pelgrom.spice          mismatch pairs at tt (section 7)
+=====================  ======================================================================
+
+A group holds 5 slots in the AC deck and 16 in the noise deck on SKY130, and 7 and 13 on
+SG13G2. The last group of a grid is moved down to end on its last VGS point. Each deck
+covers one temperature, set by .temp, because BSIM4 keeps the size-dependent parameters of
+the first temperature it evaluates, so a temperature changed inside a run (option temp, or
+after reset) moved the SKY130 pfet current at -40 C by 0.6%. For the same reason the decks
+do without ng_nomodcheck, which the kit's own start-up file sets: it moved that current as
+much.
+
+The corners and temperatures are those of the kit's limits files in signoff/ (tt at 27 C,
+ss at 85 C and -40 C, and ff, sf and fs at -40 C), and those that a sign-off configuration
+of the kit adds to them (sf, fs and ff at 85 C in that of miller_sky130). A table is
+written to build/tables/KIT/DEVICE_PROCESS_TEMP.tsv (m40 stands for -40 C), and its header
+names the kit, the device, its model, the model files, the corner, the temperature, the
+width and the grid.
 
 2 Grid
 ======
@@ -60,16 +85,26 @@ gm                  central difference of id over VGS, 5 mV either side
 gds                 central difference of id over VDS, 5 mV either side
 gmb                 central difference of id over VBS, 5 mV either side
 cgg                 -Im(Ig)/omega at 1 MHz with 1 V on the gate
-cgd                 Im(Ig)/omega at 1 MHz with 1 V on the drain of a twin device
-cdd                 -Im(Id)/omega at 1 MHz with 1 V on the drain of the twin
+cgd                 Im(Ig)/omega at 1 MHz with 1 V on the drain of a second copy
+cdd                 -Im(Id)/omega at 1 MHz with 1 V on the drain of that copy
 cdg                 Im(Id)/omega at 1 MHz with 1 V on the gate, the drain's
                     transcapacitance with the gate-drain overlap
 cbg cbd             Im(Ib)/omega at 1 MHz with 1 V on the gate and on the drain
 cgs cds css         Im(Ig)/omega, Im(Id)/omega and -Im(Is)/omega at 1 MHz with 1 V on
-                    the source of a third twin
-vn10k to vn10meg    gate-referred noise density of .noise at 10 kHz, 100 kHz, 1 MHz and
-                    10 MHz, in V/rtHz
+                    the source of a third copy
+vn10k to vn10meg    the device's own output noise of .noise at 10 kHz, 100 kHz, 1 MHz and
+                    10 MHz over its gate-to-drain admittance at the same frequency (at
+                    least 1e-10 S, as .noise takes it), in V/rtHz
 ==================  ===================================================================
+
+The DC deck of SKY130 runs at a relative tolerance of 1e-7, a current tolerance of 1e-18 A
+and a voltage tolerance of 1e-12 V. At the defaults (1e-3, 1 pA and 1 uV) the internal body
+nodes of the BSIM4 cards settle only to a part in 10^3, which the central differences
+carry: against a run at the tight tolerances, the tables of commit 7804cbc held gm, gds and
+gmb more than 0.1% off at 13%, 18% and 11% of the points of nfet_01v8 at tt, gds up to
+fivefold at a few of them, and id up to 20% where it is a few pA. The tight tolerances cost
+no more time there. PSP on SG13G2 fails to converge at them and settles within 2e-6 at the
+defaults, which its deck keeps.
 
 With the bulk and source charges the model stamps each device's full charge matrix. A
 table swept before the source-driven twin loads without them, and a lookup of one of
@@ -414,22 +449,63 @@ With the corrections the second pole sits within -2.0% to +0.4% of ngspice. The 
 this section come from the tables that ``make tables`` built in the working tree on commit
 9b41c53 on 2026-12-21, and from the study of the same day, which is not kept as a test.
 
-9 Run time
-==========
+9 Agreement with the sweep it replaces
+======================================
 
-``make tables`` built the 30 tables and both fits from an empty build folder in 602 s inside
-.ci/run on a clean clone of commit 1970405, held to two cores by taskset. At commit 999b32c,
-with five VDS points and without the configuration's corners, the 24 tables then took 93 s
-on six cores.
+Test sweep-6.1 holds every new table to the tables of commit 7804cbc at the 648 points of
+tests/fixtures/sweep_7804cbc.tsv (three corners, three lengths, three VDS, two VSB and
+three VGS on every device of both kits, written by tests/cases/sweep_points.tcl from that
+commit's tables). The capacitances and the noise agree within 0.1% at every point. The DC
+columns do not, and test sweep-6.2 lists each of them as a miss with its count: in the run
+of ``make test`` on 2026-12-21, id at 33 of the 648 points (all of them a few pA, where the
+old tables held the default current tolerance), gm at 87, gds at 56 and gmb at 67. On
+SKY130 the old derivatives carried the default tolerances of section 3. On SG13G2, whose
+new deck keeps the defaults, the old gm at L of 0.13 um, VGS of 0.8 V and VDS of 0.1 V at
+tt sits 2.4% below the difference of two single operating points 5 mV either side, which
+the new table matches. Test sweep-6.3 holds gm, gds and gmb of the new tables within 0.1%
+of such central differences at five biases of the four devices.
 
-The geometry decks of both kits take 40 s to 50 s on two cores (45 s in the middle of five
-runs), of which 9 s to 12 s go to reading the logs. ``make tables`` on three cores
-(taskset) took 246 s to 396 s in three runs at commit 9b41c53, and 361 s to 475 s in five
-runs with the source-driven twin and the geometry decks, all on 2026-12-21 on a machine
-shared with other jobs. The user time went from between 422 s and 535 s to between 654 s
-and 796 s.
+10 Run time
+===========
 
-10 Limitations
+``leisize cost KIT`` (``make cost``) measures the sweep against a techsweep-style
+operating-point sweep of the same grid in one run. It first runs leisize/decks/opsweep.spice
+for every table of the kit, one process at a time: a DC sweep of VGS at each length, VDS
+and VSB that keeps the model's own operating-point figures (19 of BSIM4, 20 of PSP, noise
+included) and writes them with wrdata. Only those runs are timed. It then runs the whole
+``leisize sweep`` (tables, geometry corrections and Pelgrom fit), and reads both CPU times,
+with the children's, from /proc. The runs of ``leisize cost KIT -j 1`` on 2026-12-21, at
+the commit that brought the three decks, are listed in the following table.
+
+=======  =======  =============  =============  =================  ======
+Kit      Points   Operating      Sweep          Sweep per point    Ratio
+=======  =======  =============  =============  =================  ======
+SKY130   248346   17.5 s         346.3 s        1394 us            19.8
+SG13G2   166698   19.4 s         216.9 s        1301 us            11.2
+=======  =======  =============  =============  =================  ======
+
+The SG13G2 sweep meets the limit of 12. The SKY130 sweep does not, and its row stays in
+signoff/pending with the figure. A SKY130 device card brings 48 binned models, so one
+instance takes 13 ms to read, and each analysis costs about 0.1 ms for every device and
+12 us for every source in the circuit. A table point needs the three driven copies of the
+AC deck, one noise device and seven DC points. The geometry decks (147 shapes) and the
+Pelgrom decks (400 devices) are mostly reading. Counted without any overhead, that floor is
+about 12 s per table against 0.97 s for the operating-point sweep. The attempts that did not
+hold are the following.
+
+- One device driven at gate and drain a quarter period apart, read at two frequencies,
+  would have saved a third of the AC deck, but the drain column came out up to 4% off at
+  L of 8 um, where the admittance is no longer G + jwC at 10 MHz.
+- Every temperature of a process in one ngspice process, and ng_nomodcheck, saved 10%
+  and changed the SKY130 figures (section 1).
+- All lengths in one AC or noise circuit, and the AC and noise analyses of one circuit in
+  one run, each took longer than the decks above (9.4 s against 5.4 s for the AC deck of
+  one table, and 11.4 s against 9.8 s for AC and noise).
+
+The design review of the leisize plan (section 6, finding 26) gives 851 s of CPU time for
+the SKY130 sweep of commit 7804cbc, about 35 times its operating-point sweep.
+
+11 Limitations
 ==============
 
 - Tables are drawn at one width (10 um in 2 fingers). The geometry corrections of

@@ -10,7 +10,13 @@ package provide leisize::kit 1.0
 # geometry holds the finger widths in um, the finger counts, the VGS and the one VDS at
 # which the geometry decks measure drawn shapes against the table's. extracted is finger
 # where the layout's extraction gives one device for every finger, and device where it
-# gives one for the whole device.
+# gives one for the whole device. In sweep, slots is the number of gate voltages that one
+# AC or noise analysis takes, and tolerances are the DC deck's options. The SKY130 devices
+# carry internal body nodes, which the default relative tolerance leaves a part in 10^3
+# off, while gm, gds and gmb are differences of a part in 10^4. PSP on SG13G2 fails to
+# converge at tighter tolerances than the defaults, and needs none. noisevector is the name of a
+# device's own output noise in a noise analysis, and opsweep the operating-point figures
+# that leisize cost keeps.
 namespace eval ::leisize::kit {
     variable kits [dict create \
         sky130 {
@@ -151,7 +157,7 @@ namespace eval ::leisize::kit {
                 fingers 2
                 delta   0.005
                 slots   {ac 7 noise 13}
-                tolerances {abstol=1e-15}
+                tolerances {}
             }
             geometry {
                 widths  {1 2 4 6 10}

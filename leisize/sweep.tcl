@@ -224,7 +224,8 @@ proc ::leisize::sweep::dcdeck {kit device process temp} {
     }
     set values [dict create \
         MODELS     [::leisize::kit::models $kit $process] \
-        TOLERANCES [dict get $sweep tolerances] \
+        TOLERANCES [expr {[dict get $sweep tolerances] eq "" ? "* none but the defaults"
+                        : ".option [dict get $sweep tolerances]"}] \
         DEVICES   [join $lines \n] \
         SAVES     [join $saves] \
         TEMP      $temp \

@@ -208,7 +208,7 @@ test sweep-4.3 {a run that stops before its last line fails} -body {
 test sweep-4.4 {AC figures missing at one point fail with the table's name} -body {
     ::leisize::test::edited missing_ac ac admittances.txt {apply {lines {
         set index [lsearch -exact $lines "point 27 1 0.9 0 0.75"]
-        lreplace $lines $index [expr {$index + 2}]
+        lreplace $lines $index [expr {$index + 5}]
     }}}
 } -returnCodes error -match glob -result {sweep of sky130, table nfet_01v8_tt_27: no AC or noise figures at temp 27, l 1, vgs 0.75, vds 0.9, vsb 0}
 
@@ -406,7 +406,7 @@ vd     d      0      0
 vg     g      0      0
 vb     b      0      0
 [::leisize::kit::card $kit $device xm d g 0 b $width $l $fingers]
-.option [dict get [::leisize::kit::get $kit sweep] tolerances]
+[expr {[dict get [::leisize::kit::get $kit sweep] tolerances] eq {} ? {} : ".option [dict get [::leisize::kit::get $kit sweep] tolerances]"}]
 .control
 set numdgt = 15
 [join $steps \n]

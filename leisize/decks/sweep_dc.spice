@@ -13,7 +13,7 @@ vb     b      0      0
 .save @SAVES@
 
 * the kit's tolerances for the differences of currents that give gm, gds and gmb
-.option @TOLERANCES@
+@TOLERANCES@
 
 .control
 set num_threads = 1

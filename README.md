@@ -44,9 +44,10 @@ prints.
 
 Both targets sweep the tables and size the op-amps first, and repeat each step only when
 its sources have changed, so `make test` after `make` repeats neither. `make tables` and
-`make size` print their wall time. `leisize sweep --help`, `leisize size --help` and
-`leisize check --help` describe the steps, and the datasheet "leisize gm/ID tables and
-Pelgrom coefficients" lists the grids, the columns and the Pelgrom fits.
+`make size` print their wall time. `leisize sweep --help`, `leisize size --help`,
+`leisize check --help` and `leisize cost --help` describe the steps, and the datasheet
+"leisize gm/ID tables and Pelgrom coefficients" lists the grids, the columns, the Pelgrom
+fits and the sweep's cost.
 
 Other targets are listed in the following table.
 
@@ -60,6 +61,7 @@ Other targets are listed in the following table.
 | cells       | copies that netlist over the committed one in cells/              |
 | layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
 | check       | `leisize check` on the sizing file: predictions against ngspice   |
+| cost        | `leisize cost` on the design's kit: CPU time of the sweep against an operating-point sweep of the same grid (not in CI) |
 | signoff     | `signoff run signoff/DESIGN.toml`                                 |
 | rc          | the rows with wire resistance at their worst corners (not in CI)  |
 
