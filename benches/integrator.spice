@@ -1,7 +1,7 @@
 * integrator.spice  phase margin and lag of the reference integrator
 * ---------------------------------------------------------------------------
 
-.param vcm  = 0.880
+.param vcm  = 0.890
 .param vdd  = 1.8
 .param cf   = 0.9p
 

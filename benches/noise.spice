@@ -1,7 +1,7 @@
 * noise.spice  input-referred noise density at 1 MHz
 * ---------------------------------------------------------------------------
 
-.param vcm  = 0.880
+.param vcm  = 0.890
 .param vdd  = 1.8
 
 * supplies and common-mode reference

@@ -1,7 +1,7 @@
 * offset.spice  input offset voltage in a unity-gain follower
 * ---------------------------------------------------------------------------
 
-.param vcm  = 0.880
+.param vcm  = 0.890
 .param vdd  = 1.8
 
 * supplies and common-mode reference

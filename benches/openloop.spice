@@ -1,7 +1,7 @@
 * openloop.spice  open-loop gain, unity-gain frequency and supply current
 * ---------------------------------------------------------------------------
 
-.param vcm  = 0.880
+.param vcm  = 0.890
 .param vdd  = 1.8
 
 * supplies and common-mode reference

@@ -8,76 +8,76 @@ set design {
     kit       sky130
     topology  miller
     first     plain
-    vcm       0.880
+    vcm       0.890
     ibias     1e-05
     devices {
-        pair   {w 140    l 0.5   nf 28}
-        load   {w 140    l 0.5   nf 14}
-        tail   {w 110    l 1     nf 22}
+        pair   {w 120    l 0.5   nf 24}
+        load   {w 180    l 0.5   nf 18}
+        tail   {w 140    l 1     nf 28}
         bias   {w 5      l 1     nf 1}
-        second {w 450    l 0.4   nf 45}
+        second {w 740    l 0.5   nf 74}
         sink   {w 275    l 1     nf 55}
     }
-    cc  {w 14.060 l 14.060 count 4}
-    rz  {w 2.85 l 3.070}
+    cc  {w 16.840 l 16.840 count 4}
+    rz  {w 2.85 l 2.695}
 
-    choice {pairgmid 20 pairl 0.5 loadgmid 14 loadl 0.5 tailunits 22 secondl 0.4 secondunits 55}
+    choice {pairgmid 19 pairl 0.5 loadgmid 14 loadl 0.5 tailunits 28 secondl 0.5 secondunits 55}
     ceiling_db {{tt 70.92} {slow_hot 70.08} {slow_cold 71.2} {fast_cold 71.05} {sf_cold 70.87} {fs_cold 70.72} {sf_hot 69.73} {fs_hot 69.57} {sf_hot_high 70.36} {fs_hot_high 70.19} {fast_hot 69.23} {slow_hot_low_rc 70.08} {fast_cold_high_rc 71.05}}
     window {
-        tt         {0.814 1.235}
-        slow_hot   {0.821 1.034}
-        slow_cold  {0.836 0.998}
-        fast_cold  {0.801 1.417}
-        sf_cold    {0.795 0.910}
-        fs_cold    {0.845 1.090}
-        sf_hot     {0.770 0.940}
-        fs_hot     {0.831 1.096}
-        sf_hot_high {0.766 1.364}
-        fs_hot_high {0.828 1.501}
-        fast_hot   {0.780 1.013}
-        slow_hot_low_rc {0.821 1.034}
-        fast_cold_high_rc {0.801 1.417}
+        tt         {0.834 1.256}
+        slow_hot   {0.843 1.057}
+        slow_cold  {0.851 1.022}
+        fast_cold  {0.815 1.429}
+        sf_cold    {0.809 0.926}
+        fs_cold    {0.850 1.101}
+        sf_hot     {0.792 0.962}
+        fs_hot     {0.854 1.117}
+        sf_hot_high {0.789 1.381}
+        fs_hot_high {0.850 1.522}
+        fast_hot   {0.803 1.022}
+        slow_hot_low_rc {0.843 1.057}
+        fast_cold_high_rc {0.815 1.429}
     }
     predicted {
-        tt         {gain_db 64.04 ugf_mhz 186.1 gain100 1.795 crossings 1 pm_deg {0.9p 79.45 6.3p 67.79} crossover_mhz {0.9p 124.3 6.3p 162.9} beta {0.9p 0.6943 6.3p 0.9416} lag_deg {0.9p 6.472 6.3p 2.131} error_db {0.9p -0.8281 6.3p -0.1123} noise_nv 10.15 output_nv {resistors 32.03 opamp 27.35 total 42.12} idd_ma 0.7735}
-        slow_hot   {gain_db 61.85 ugf_mhz 154.5 gain100 1.457 crossings 1 pm_deg {0.9p 83.6 6.3p 73.31} crossover_mhz {0.9p 104.1 6.3p 135.3} beta {0.9p 0.7218 6.3p 0.9485} lag_deg {0.9p 7.965 6.3p 2.717} error_db {0.9p -0.8386 6.3p -0.1053} noise_nv 10.96 output_nv {resistors 29.07 opamp 23.8 total 37.57} idd_ma 0.7737}
-        slow_cold  {gain_db 63.19 ugf_mhz 242.6 gain100 1.91 crossings 1 pm_deg {0.9p 85.68 6.3p 72.43} crossover_mhz {0.9p 147.4 6.3p 205.6} beta {0.9p 0.7098 6.3p 0.9452} lag_deg {0.9p 6.255 6.3p 2.115} error_db {0.9p -0.7072 6.3p -0.09524} noise_nv 9.473 output_nv {resistors 24.23 opamp 21.65 total 32.5} idd_ma 0.7659}
-        fast_cold  {gain_db 65.84 ugf_mhz 231.3 gain100 2.303 crossings 1 pm_deg {0.9p 76.41 6.3p 63.2} crossover_mhz {0.9p 151.4 6.3p 202.1} beta {0.9p 0.6595 6.3p 0.9322} lag_deg {0.9p 5.147 6.3p 1.634} error_db {0.9p -0.8411 6.3p -0.1215} noise_nv 9.508 output_nv {resistors 34.69 opamp 33.31 total 48.09} idd_ma 0.7712}
-        sf_cold    {gain_db 61.01 ugf_mhz 231.9 gain100 2.073 crossings 1 pm_deg {0.9p 81.23 6.3p 68.78} crossover_mhz {0.9p 146.5 6.3p 198.9} beta {0.9p 0.6835 6.3p 0.9385} lag_deg {0.9p 5.692 6.3p 1.87} error_db {0.9p -0.7575 6.3p -0.1088} noise_nv 9.294 output_nv {resistors 28.66 opamp 25.7 total 38.5} idd_ma 0.7727}
-        fs_cold    {gain_db 64 ugf_mhz 222.2 gain100 2.02 crossings 1 pm_deg {0.9p 81.35 6.3p 69.19} crossover_mhz {0.9p 142.1 6.3p 192.2} beta {0.9p 0.6861 6.3p 0.9393} lag_deg {0.9p 5.852 6.3p 1.915} error_db {0.9p -0.7766 6.3p -0.1083} noise_nv 9.558 output_nv {resistors 28.66 opamp 26.43 total 38.99} idd_ma 0.7617}
-        sf_hot     {gain_db 60.8 ugf_mhz 159.6 gain100 1.579 crossings 1 pm_deg {0.9p 79.25 6.3p 67.61} crossover_mhz {0.9p 108.2 6.3p 139.9} beta {0.9p 0.6974 6.3p 0.9426} lag_deg {0.9p 7.265 6.3p 2.409} error_db {0.9p -0.9001 6.3p -0.1215} noise_nv 10.84 output_nv {resistors 34.38 opamp 28.37 total 44.57} idd_ma 0.7793}
-        fs_hot     {gain_db 62.17 ugf_mhz 156.5 gain100 1.554 crossings 1 pm_deg {0.9p 79.41 6.3p 67.76} crossover_mhz {0.9p 106.3 6.3p 137.7} beta {0.9p 0.6978 6.3p 0.9428} lag_deg {0.9p 7.388 6.3p 2.444} error_db {0.9p -0.9141 6.3p -0.1218} noise_nv 11.02 output_nv {resistors 34.37 opamp 28.83 total 44.86} idd_ma 0.7723}
-        sf_hot_high {gain_db 63.68 ugf_mhz 162.1 gain100 1.602 crossings 1 pm_deg {0.9p 79.06 6.3p 67.5} crossover_mhz {0.9p 110.2 6.3p 142.3} beta {0.9p 0.6989 6.3p 0.943} lag_deg {0.9p 7.163 6.3p 2.371} error_db {0.9p -0.885 6.3p -0.1171} noise_nv 10.89 output_nv {resistors 34.4 opamp 28.51 total 44.68} idd_ma 0.7794}
-        fs_hot_high {gain_db 64.07 ugf_mhz 158.2 gain100 1.569 crossings 1 pm_deg {0.9p 79.38 6.3p 67.79} crossover_mhz {0.9p 107.6 6.3p 139.3} beta {0.9p 0.6988 6.3p 0.943} lag_deg {0.9p 7.32 6.3p 2.419} error_db {0.9p -0.9045 6.3p -0.1192} noise_nv 11.06 output_nv {resistors 34.39 opamp 28.95 total 44.95} idd_ma 0.7725}
-        fast_hot   {gain_db 61.4 ugf_mhz 165.1 gain100 1.723 crossings 1 pm_deg {0.9p 75.18 6.3p 61.37} crossover_mhz {0.9p 111.8 6.3p 145} beta {0.9p 0.6701 6.3p 0.9358} lag_deg {0.9p 6.712 6.3p 2.151} error_db {0.9p -1.021 6.3p -0.1449} noise_nv 10.89 output_nv {resistors 41.55 opamp 35.98 total 54.97} idd_ma 0.7781}
-        slow_hot_low_rc {gain_db 61.85 ugf_mhz 160.5 gain100 1.683 crossings 1 pm_deg {0.9p 74.86 6.3p 60.8} crossover_mhz {0.9p 109.2 6.3p 141.1} beta {0.9p 0.6717 6.3p 0.9363} lag_deg {0.9p 6.851 6.3p 2.201} error_db {0.9p -1.062 6.3p -0.15} noise_nv 10.95 output_nv {resistors 41.85 opamp 36.67 total 55.65} idd_ma 0.7737}
-        fast_cold_high_rc {gain_db 65.84 ugf_mhz 266.5 gain100 1.99 crossings 1 pm_deg {0.9p 85.8 6.3p 71.35} crossover_mhz {0.9p 158.2 6.3p 223.8} beta {0.9p 0.7096 6.3p 0.9451} lag_deg {0.9p 6.016 6.3p 2.029} error_db {0.9p -0.6673 6.3p -0.08867} noise_nv 9.509 output_nv {resistors 24.06 opamp 21.48 total 32.26} idd_ma 0.7712}
+        tt         {gain_db 65.22 ugf_mhz 172.6 gain100 1.583 crossings 1 pm_deg {0.9p 82.1 6.3p 69.35} crossover_mhz {0.9p 113.6 6.3p 148.6} beta {0.9p 0.7199 6.3p 0.9483} lag_deg {0.9p 7.346 6.3p 2.529} error_db {0.9p -1.004 6.3p -0.1343} noise_nv 10.4 output_nv {resistors 31.95 opamp 27.92 total 42.43} idd_ma 0.8289}
+        slow_hot   {gain_db 63.1 ugf_mhz 146.4 gain100 1.329 crossings 1 pm_deg {0.9p 86.36 6.3p 74.83} crossover_mhz {0.9p 96.37 6.3p 125.5} beta {0.9p 0.7458 6.3p 0.9544} lag_deg {0.9p 8.948 6.3p 3.196} error_db {0.9p -1.016 6.3p -0.1264} noise_nv 11.08 output_nv {resistors 28.99 opamp 23.97 total 37.62} idd_ma 0.8293}
+        slow_cold  {gain_db 64.62 ugf_mhz 248.9 gain100 1.736 crossings 1 pm_deg {0.9p 86.69 6.3p 68.62} crossover_mhz {0.9p 144.2 6.3p 204} beta {0.9p 0.7359 6.3p 0.9517} lag_deg {0.9p 7.079 6.3p 2.508} error_db {0.9p -0.8664 6.3p -0.115} noise_nv 9.773 output_nv {resistors 24.18 opamp 22.27 total 32.87} idd_ma 0.8185}
+        fast_cold  {gain_db 67.07 ugf_mhz 212.8 gain100 1.99 crossings 1 pm_deg {0.9p 79 6.3p 64.77} crossover_mhz {0.9p 138 6.3p 183.4} beta {0.9p 0.6871 6.3p 0.9401} lag_deg {0.9p 5.866 6.3p 1.946} error_db {0.9p -1.017 6.3p -0.1446} noise_nv 9.853 output_nv {resistors 34.59 opamp 34.4 total 48.78} idd_ma 0.8263}
+        sf_cold    {gain_db 62.27 ugf_mhz 223.1 gain100 1.834 crossings 1 pm_deg {0.9p 83.29 6.3p 68.62} crossover_mhz {0.9p 137.3 6.3p 187.5} beta {0.9p 0.7106 6.3p 0.9457} lag_deg {0.9p 6.462 6.3p 2.218} error_db {0.9p -0.9184 6.3p -0.1288} noise_nv 9.574 output_nv {resistors 28.6 opamp 26.38 total 38.91} idd_ma 0.828}
+        fs_cold    {gain_db 65.29 ugf_mhz 213.3 gain100 1.783 crossings 1 pm_deg {0.9p 84.13 6.3p 70.13} crossover_mhz {0.9p 132 6.3p 179.5} beta {0.9p 0.713 6.3p 0.9464} lag_deg {0.9p 6.652 6.3p 2.279} error_db {0.9p -0.946 6.3p -0.1299} noise_nv 9.866 output_nv {resistors 28.59 opamp 27.19 total 39.46} idd_ma 0.8135}
+        sf_hot     {gain_db 62 ugf_mhz 145.6 gain100 1.397 crossings 1 pm_deg {0.9p 81.81 6.3p 69.38} crossover_mhz {0.9p 98.27 6.3p 126.3} beta {0.9p 0.7222 6.3p 0.9492} lag_deg {0.9p 8.203 6.3p 2.841} error_db {0.9p -1.082 6.3p -0.1436} noise_nv 10.95 output_nv {resistors 34.28 opamp 28.55 total 44.61} idd_ma 0.8362}
+        fs_hot     {gain_db 63.32 ugf_mhz 142.8 gain100 1.374 crossings 1 pm_deg {0.9p 82.44 6.3p 70.08} crossover_mhz {0.9p 96.22 6.3p 123.8} beta {0.9p 0.7225 6.3p 0.9493} lag_deg {0.9p 8.348 6.3p 2.889} error_db {0.9p -1.103 6.3p -0.1451} noise_nv 11.15 output_nv {resistors 34.28 opamp 29.06 total 44.94} idd_ma 0.8273}
+        sf_hot_high {gain_db 64.84 ugf_mhz 148.5 gain100 1.42 crossings 1 pm_deg {0.9p 81.58 6.3p 69.2} crossover_mhz {0.9p 100.4 6.3p 128.9} beta {0.9p 0.7236 6.3p 0.9495} lag_deg {0.9p 8.077 6.3p 2.793} error_db {0.9p -1.064 6.3p -0.1391} noise_nv 11.03 output_nv {resistors 34.3 opamp 28.78 total 44.78} idd_ma 0.8365}
+        fs_hot_high {gain_db 65.24 ugf_mhz 144.9 gain100 1.391 crossings 1 pm_deg {0.9p 82.37 6.3p 70.06} crossover_mhz {0.9p 97.73 6.3p 125.7} beta {0.9p 0.7234 6.3p 0.9495} lag_deg {0.9p 8.254 6.3p 2.854} error_db {0.9p -1.09 6.3p -0.1422} noise_nv 11.21 output_nv {resistors 34.29 opamp 29.25 total 45.07} idd_ma 0.8279}
+        fast_hot   {gain_db 62.43 ugf_mhz 146.8 gain100 1.483 crossings 1 pm_deg {0.9p 77.88 6.3p 63.4} crossover_mhz {0.9p 99.75 6.3p 128} beta {0.9p 0.6953 6.3p 0.943} lag_deg {0.9p 7.636 6.3p 2.556} error_db {0.9p -1.227 6.3p -0.1711} noise_nv 11.02 output_nv {resistors 41.42 opamp 36.25 total 55.04} idd_ma 0.8345}
+        slow_hot_low_rc {gain_db 63.1 ugf_mhz 143 gain100 1.45 crossings 1 pm_deg {0.9p 77.77 6.3p 63.05} crossover_mhz {0.9p 97.4 6.3p 124.5} beta {0.9p 0.6964 6.3p 0.9435} lag_deg {0.9p 7.779 6.3p 2.612} error_db {0.9p -1.271 6.3p -0.1771} noise_nv 11.08 output_nv {resistors 41.71 opamp 36.92 total 55.7} idd_ma 0.8293}
+        fast_cold_high_rc {gain_db 67.07 ugf_mhz 274.4 gain100 1.819 crossings 1 pm_deg {0.9p 85.1 6.3p 64.76} crossover_mhz {0.9p 159.6 6.3p 226.2} beta {0.9p 0.7359 6.3p 0.9516} lag_deg {0.9p 6.778 6.3p 2.395} error_db {0.9p -0.8152 6.3p -0.1071} noise_nv 9.854 output_nv {resistors 24.01 opamp 22.19 total 32.7} idd_ma 0.8263}
     }
     schematic {
-        tt         {gain_db 63.88 ugf_mhz 224.3 gain100 2.019 crossings 1 p1_mhz 0.1235 p2_mhz 406.5 pm_deg {0.9p 82.88 6.3p 72.66} crossover_mhz {0.9p 148.6 6.3p 193.2} beta {0.9p 0.6941 6.3p 0.9413} lag_deg {0.9p 5.581 6.3p 1.896} error_db {0.9p -0.7479 6.3p -0.1038} noise_nv 9.915 output_nv {resistors 32.08 opamp 26.73 total 41.76} idd_ma 0.8134}
-        slow_hot   {gain_db 61.55 ugf_mhz 185.2 gain100 1.63 crossings 1 p1_mhz 0.125 p2_mhz 386.8 pm_deg {0.9p 87.18 6.3p 78.18} crossover_mhz {0.9p 123.9 6.3p 159.9} beta {0.9p 0.7215 6.3p 0.9482} lag_deg {0.9p 6.944 6.3p 2.436} error_db {0.9p -0.7631 6.3p -0.09906} noise_nv 10.74 output_nv {resistors 29.1 opamp 23.33 total 37.3} idd_ma 0.8119}
-        slow_cold  {gain_db 62.9 ugf_mhz 339.7 gain100 2.185 crossings 1 p1_mhz 0.1414 p2_mhz 479.1 pm_deg {0.9p 88.43 6.3p 73.37} crossover_mhz {0.9p 192.2 6.3p 273.1} beta {0.9p 0.7092 6.3p 0.9449} lag_deg {0.9p 5.28 6.3p 1.836} error_db {0.9p -0.6203 6.3p -0.08621} noise_nv 9.023 output_nv {resistors 24.27 opamp 20.63 total 31.85} idd_ma 0.8309}
-        fast_cold  {gain_db 65.86 ugf_mhz 280.9 gain100 2.601 crossings 1 p1_mhz 0.1301 p2_mhz 439.6 pm_deg {0.9p 79.69 6.3p 68.07} crossover_mhz {0.9p 182.2 6.3p 241.2} beta {0.9p 0.6597 6.3p 0.932} lag_deg {0.9p 4.377 6.3p 1.44} error_db {0.9p -0.7527 6.3p -0.1104} noise_nv 9.225 output_nv {resistors 34.74 opamp 32.35 total 47.47} idd_ma 0.8154}
-        sf_cold    {gain_db 60.77 ugf_mhz 285.3 gain100 2.304 crossings 1 p1_mhz 0.2001 p2_mhz 458.1 pm_deg {0.9p 84.63 6.3p 73.16} crossover_mhz {0.9p 175.5 6.3p 237.7} beta {0.9p 0.6835 6.3p 0.9384} lag_deg {0.9p 4.93 6.3p 1.673} error_db {0.9p -0.6861 6.3p -0.1009} noise_nv 9.07 output_nv {resistors 28.7 opamp 25.09 total 38.12} idd_ma 0.8082}
-        fs_cold    {gain_db 63.86 ugf_mhz 294.2 gain100 2.352 crossings 1 p1_mhz 0.1431 p2_mhz 470.4 pm_deg {0.9p 84.79 6.3p 73.06} crossover_mhz {0.9p 181.8 6.3p 247.7} beta {0.9p 0.6855 6.3p 0.9389} lag_deg {0.9p 4.852 6.3p 1.637} error_db {0.9p -0.6736 6.3p -0.0964} noise_nv 9.054 output_nv {resistors 28.72 opamp 25.07 total 38.12} idd_ma 0.8366}
-        sf_hot     {gain_db 60.48 ugf_mhz 181.2 gain100 1.726 crossings 1 p1_mhz 0.1571 p2_mhz 355.4 pm_deg {0.9p 82.36 6.3p 72.31} crossover_mhz {0.9p 123.4 6.3p 157.3} beta {0.9p 0.6974 6.3p 0.9424} lag_deg {0.9p 6.466 6.3p 2.214} error_db {0.9p -0.8395 6.3p -0.116} noise_nv 10.8 output_nv {resistors 34.41 opamp 28.26 total 44.53} idd_ma 0.7905}
-        fs_hot     {gain_db 61.95 ugf_mhz 186.3 gain100 1.762 crossings 1 p1_mhz 0.1353 p2_mhz 366.5 pm_deg {0.9p 82.76 6.3p 72.78} crossover_mhz {0.9p 126.7 6.3p 162.3} beta {0.9p 0.6976 6.3p 0.9424} lag_deg {0.9p 6.36 6.3p 2.169} error_db {0.9p -0.8257 6.3p -0.113} noise_nv 10.75 output_nv {resistors 34.43 opamp 28.15 total 44.48} idd_ma 0.8176}
-        sf_hot_high {gain_db 63.43 ugf_mhz 184.3 gain100 1.751 crossings 1 p1_mhz 0.1135 p2_mhz 360.5 pm_deg {0.9p 82.24 6.3p 72.28} crossover_mhz {0.9p 125.9 6.3p 160.1} beta {0.9p 0.6989 6.3p 0.9427} lag_deg {0.9p 6.375 6.3p 2.178} error_db {0.9p -0.8252 6.3p -0.1115} noise_nv 10.86 output_nv {resistors 34.43 opamp 28.43 total 44.65} idd_ma 0.7906}
-        fs_hot_high {gain_db 63.96 ugf_mhz 188.7 gain100 1.78 crossings 1 p1_mhz 0.1083 p2_mhz 371.6 pm_deg {0.9p 82.8 6.3p 72.88} crossover_mhz {0.9p 128.5 6.3p 164.5} beta {0.9p 0.6986 6.3p 0.9426} lag_deg {0.9p 6.299 6.3p 2.146} error_db {0.9p -0.8164 6.3p -0.1103} noise_nv 10.79 output_nv {resistors 34.44 opamp 28.27 total 44.56} idd_ma 0.8178}
-        fast_hot   {gain_db 61.15 ugf_mhz 188.4 gain100 1.907 crossings 1 p1_mhz 0.1665 p2_mhz 310.8 pm_deg {0.9p 78 6.3p 66.03} crossover_mhz {0.9p 128.6 6.3p 164.1} beta {0.9p 0.6704 6.3p 0.9355} lag_deg {0.9p 5.893 6.3p 1.956} error_db {0.9p -0.9455 6.3p -0.1365} noise_nv 10.81 output_nv {resistors 41.61 opamp 35.72 total 54.84} idd_ma 0.7965}
-        slow_hot_low_rc {gain_db 61.55 ugf_mhz 187.5 gain100 1.907 crossings 1 p1_mhz 0.1589 p2_mhz 305.2 pm_deg {0.9p 77.69 6.3p 65.63} crossover_mhz {0.9p 128.7 6.3p 163.7} beta {0.9p 0.6721 6.3p 0.936} lag_deg {0.9p 5.891 6.3p 1.96} error_db {0.9p -0.9652 6.3p -0.139} noise_nv 10.74 output_nv {resistors 41.93 opamp 35.99 total 55.26} idd_ma 0.8119}
-        fast_cold_high_rc {gain_db 65.86 ugf_mhz 362.3 gain100 2.223 crossings 1 p1_mhz 0.1022 p2_mhz 490.5 pm_deg {0.9p 88.58 6.3p 72.57} crossover_mhz {0.9p 200.6 6.3p 287.2} beta {0.9p 0.7093 6.3p 0.9449} lag_deg {0.9p 5.186 6.3p 1.799} error_db {0.9p -0.5966 6.3p -0.08129} noise_nv 9.226 output_nv {resistors 24.09 opamp 20.84 total 31.86} idd_ma 0.8154}
+        tt         {gain_db 65.1 ugf_mhz 212.8 gain100 1.773 crossings 1 p1_mhz 0.08976 p2_mhz 331.9 pm_deg {0.9p 85.53 6.3p 73.91} crossover_mhz {0.9p 137.1 6.3p 179.2} beta {0.9p 0.7203 6.3p 0.9481} lag_deg {0.9p 6.378 6.3p 2.256} error_db {0.9p -0.9105 6.3p -0.1239} noise_nv 10.16 output_nv {resistors 32 opamp 27.3 total 42.07} idd_ma 0.8717}
+        slow_hot   {gain_db 62.84 ugf_mhz 180.9 gain100 1.479 crossings 1 p1_mhz 0.0908 p2_mhz 312.8 pm_deg {0.9p 89.92 6.3p 79.27} crossover_mhz {0.9p 116.2 6.3p 151.8} beta {0.9p 0.746 6.3p 0.9542} lag_deg {0.9p 7.842 6.3p 2.87} error_db {0.9p -0.9272 6.3p -0.1185} noise_nv 10.86 output_nv {resistors 29.04 opamp 23.51 total 37.36} idd_ma 0.8703}
+        slow_cold  {gain_db 64.38 ugf_mhz 357.6 gain100 1.97 crossings 1 p1_mhz 0.09953 p2_mhz 385.6 pm_deg {0.9p 86.38 6.3p 63.99} crossover_mhz {0.9p 199.9 6.3p 282.9} beta {0.9p 0.7358 6.3p 0.9514} lag_deg {0.9p 6.024 6.3p 2.185} error_db {0.9p -0.7635 6.3p -0.1038} noise_nv 9.327 output_nv {resistors 24.22 opamp 21.27 total 32.23} idd_ma 0.8881}
+        fast_cold  {gain_db 67.09 ugf_mhz 263.4 gain100 2.237 crossings 1 p1_mhz 0.09417 p2_mhz 365.5 pm_deg {0.9p 82.32 6.3p 69.4} crossover_mhz {0.9p 167.2 6.3p 221.8} beta {0.9p 0.6878 6.3p 0.9399} lag_deg {0.9p 5.037 6.3p 1.723} error_db {0.9p -0.9151 6.3p -0.1315} noise_nv 9.573 output_nv {resistors 34.66 opamp 33.47 total 48.18} idd_ma 0.8738}
+        sf_cold    {gain_db 62.04 ugf_mhz 284.8 gain100 2.026 crossings 1 p1_mhz 0.1444 p2_mhz 373.9 pm_deg {0.9p 86.44 6.3p 71.83} crossover_mhz {0.9p 167 6.3p 230} beta {0.9p 0.711 6.3p 0.9456} lag_deg {0.9p 5.643 6.3p 1.992} error_db {0.9p -0.8356 6.3p -0.1193} noise_nv 9.347 output_nv {resistors 28.64 opamp 25.78 total 38.53} idd_ma 0.8661}
+        fs_cold    {gain_db 65.21 ugf_mhz 298 gain100 2.064 crossings 1 p1_mhz 0.1019 p2_mhz 383.3 pm_deg {0.9p 87.02 6.3p 71.91} crossover_mhz {0.9p 173.3 6.3p 240.6} beta {0.9p 0.713 6.3p 0.9461} lag_deg {0.9p 5.564 6.3p 1.956} error_db {0.9p -0.8252 6.3p -0.1155} noise_nv 9.367 output_nv {resistors 28.65 opamp 25.86 total 38.59} idd_ma 0.8935}
+        sf_hot     {gain_db 61.69 ugf_mhz 166.6 gain100 1.521 crossings 1 p1_mhz 0.1151 p2_mhz 292.9 pm_deg {0.9p 85.1 6.3p 74.26} crossover_mhz {0.9p 112.3 6.3p 142.7} beta {0.9p 0.7228 6.3p 0.949} lag_deg {0.9p 7.345 6.3p 2.617} error_db {0.9p -1.013 6.3p -0.1368} noise_nv 10.9 output_nv {resistors 34.33 opamp 28.44 total 44.58} idd_ma 0.8481}
+        fs_hot     {gain_db 63.14 ugf_mhz 172.6 gain100 1.554 crossings 1 p1_mhz 0.09909 p2_mhz 301.7 pm_deg {0.9p 85.92 6.3p 75.16} crossover_mhz {0.9p 115.4 6.3p 147.7} beta {0.9p 0.723 6.3p 0.949} lag_deg {0.9p 7.23 6.3p 2.57} error_db {0.9p -1 6.3p -0.1343} noise_nv 10.88 output_nv {resistors 34.34 opamp 28.4 total 44.56} idd_ma 0.8758}
+        sf_hot_high {gain_db 64.61 ugf_mhz 170.3 gain100 1.546 crossings 1 p1_mhz 0.08353 p2_mhz 297.2 pm_deg {0.9p 84.94 6.3p 74.14} crossover_mhz {0.9p 114.9 6.3p 146} beta {0.9p 0.7241 6.3p 0.9493} lag_deg {0.9p 7.23 6.3p 2.571} error_db {0.9p -0.9952 6.3p -0.1322} noise_nv 10.99 output_nv {resistors 34.35 opamp 28.68 total 44.74} idd_ma 0.8484}
+        fs_hot_high {gain_db 65.16 ugf_mhz 175.7 gain100 1.573 crossings 1 p1_mhz 0.07937 p2_mhz 306.1 pm_deg {0.9p 85.92 6.3p 75.17} crossover_mhz {0.9p 117.4 6.3p 150.4} beta {0.9p 0.7239 6.3p 0.9492} lag_deg {0.9p 7.145 6.3p 2.538} error_db {0.9p -0.9878 6.3p -0.1314} noise_nv 10.95 output_nv {resistors 34.35 opamp 28.58 total 44.69} idd_ma 0.8765}
+        fast_hot   {gain_db 62.19 ugf_mhz 168.2 gain100 1.641 crossings 1 p1_mhz 0.1238 p2_mhz 264 pm_deg {0.9p 80.86 6.3p 68.28} crossover_mhz {0.9p 114.7 6.3p 145.2} beta {0.9p 0.6963 6.3p 0.9428} lag_deg {0.9p 6.746 6.3p 2.33} error_db {0.9p -1.14 6.3p -0.1611} noise_nv 10.93 output_nv {resistors 41.49 opamp 35.99 total 54.92} idd_ma 0.8543}
+        slow_hot_low_rc {gain_db 62.84 ugf_mhz 168 gain100 1.644 crossings 1 p1_mhz 0.1148 p2_mhz 260.2 pm_deg {0.9p 80.76 6.3p 68.11} crossover_mhz {0.9p 115 6.3p 145.1} beta {0.9p 0.6978 6.3p 0.9433} lag_deg {0.9p 6.73 6.3p 2.331} error_db {0.9p -1.16 6.3p -0.164} noise_nv 10.86 output_nv {resistors 41.8 opamp 36.25 total 55.33} idd_ma 0.8703}
+        fast_cold_high_rc {gain_db 67.09 ugf_mhz 375.1 gain100 2.014 crossings 1 p1_mhz 0.07438 p2_mhz 394.9 pm_deg {0.9p 84.56 6.3p 61.2} crossover_mhz {0.9p 213.9 6.3p 299.1} beta {0.9p 0.7358 6.3p 0.9514} lag_deg {0.9p 5.892 6.3p 2.132} error_db {0.9p -0.7325 6.3p -0.09812} noise_nv 9.574 output_nv {resistors 24.05 opamp 21.57 total 32.3} idd_ma 0.8738}
     }
     operating {
-        pair    {id 0.0001083 gm 0.002179 gds 2.16e-05}
-        load    {id 0.0001083 gm 0.001502 gds 1.023e-05}
-        tail    {id 0.0002166 gm 0.002974 gds 8.899e-05}
+        pair    {id 0.0001372 gm 0.002599 gds 2.583e-05}
+        load    {id 0.0001373 gm 0.00191 gds 1.298e-05}
+        tail    {id 0.0002744 gm 0.003754 gds 0.0001293}
         bias    {id 1e-05 gm 0.0001373 gds 8.702e-07}
-        second  {id 0.0005868 gm 0.00737 gds 7.986e-05}
-        sink    {id 0.0005868 gm 0.008084 gds 4.191e-05}
+        second  {id 0.0005872 gm 0.008079 gds 5.803e-05}
+        sink    {id 0.0005872 gm 0.008089 gds 4.166e-05}
     }
-    offset_mv 0.909
-    loop      {crossover_mhz 104.1 corner slow_hot cf 0.9p idd_ma 0.7794 mhz_per_ma 133.6}
+    offset_mv 0.911
+    loop      {crossover_mhz 96.22 corner fs_hot cf 0.9p idd_ma 0.8365 mhz_per_ma 115}
     skipped   0
     misses {
     }

@@ -272,6 +272,17 @@ in the datasheet "leisize gm/ID tables and Pelgrom coefficients".
        model's unity-gain frequency; the hand sizing's window at sf_cold moved 33 mV from
        its schematic sweep, a listed miss of size-8.3 (pending row leisize:window)
 
+   * - 6
+     - one deck a table, with the source- and drain-driven twins in every analysis
+     - three decks a table: every length in one DC circuit at tight tolerances on SKY130,
+       and AC and noise analyses that each take a group of gate voltages, the twins in the
+       AC deck alone; the output noise of each device over its own gate-to-drain admittance
+     - the sweep cost 35 times an operating-point sweep per point (finding 26); it now
+       costs 11.2 times on SG13G2 and 19.8 times on SKY130 (``leisize cost``, pending row
+       leisize:sweep_cost). The tight tolerances moved gm, gds and gmb where the old tables
+       carried the default ones; tests/sweep.test (sweep-6.1 to sweep-6.3) and
+       tests/cost.test
+
 6 Changes to the plan in leisize size
 =====================================
 
@@ -453,3 +464,63 @@ the part is not built, the row names the issue that builds it.
      - Release order
      - no release before every block of the specification is built
      - signoff/pending holds a row for every item that is not met or not built
+
+8 Faults measured on the landed sizing
+======================================
+
+The review after the search and ranking landed measured the faults listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 42
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - 25
+     - The ranking sits on every unguarded row
+     - targets of the integrator file: a DC gain of 61 dB into 5 kohm and 1 pF and a phase
+       margin of 63 deg at every corner and both cf, beside the 100 MHz gain at the slow
+       corners; the window and the first-stage choice take the greater of the gain row and
+       target, and every pair of the compensation is held to the greater of the row and
+       the target
+     - tests/size.test: size-2.18 to size-2.21 (62.9 deg away from fast_cold and 60.9 dB
+       rank below designs that meet them, in both orders), size-3.15 and size-3.16 (a
+       missing or ranged-out target names its key), size-5.6 to size-5.8; the sign-off of
+       the regenerated miller_sky130 on its extracted layout: 62.24 dB at sf_hot and
+       63.68 deg at slow_hot_low_rc with cf of 6.3 pF at worst, and of miller_sg13g2 on its
+       schematic: 66.22 dB at slow_hot and 68.50 deg at fast_cold_high_rc with cf of 6.3 pF
+   * - 26
+     - The model's fix tripled the sweep's cost per point
+     - sweep change 6
+     - sweep change 6
+
+The review's fault draw (seed 20261221, six faults of fifteen, schematic netlists of both
+kits at eight corners) left two faults with every row met. Each was run once outside CI
+on the regenerated designs, with a patch of the sizing reader in tests/faults
+(``signoff run --only spec`` in a copy of the working tree on 2026-12-21), and no row is
+added and no design weakened to catch either. The narrower SKY130 tail is now caught by the
+unity-gain frequency. The narrower SG13G2 output sink still meets every row and stays
+listed as a margin case. The runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 33 33
+
+   * - Case
+     - Patch
+     - Review's figures
+     - Sign-off on the regenerated design
+   * - miller_sky130, tail device 25% narrower
+     - narrow_tail.patch
+     - gain 60.89 dB at sf 85 C, noise 11.57 nV/rtHz
+     - caught: ugf 97.8 MHz at slow_hot against 100 MHz, where the design holds 140.5 MHz
+       at worst; gain 62.29 dB at sf_hot, noise 11.70 nV/rtHz at fs_hot_high
+   * - miller_sg13g2, output-stage sink 30% narrower
+     - narrow_output_sink.patch
+     - noise 11.32 nV/rtHz at ss 85 C, unchanged
+     - survives: every row met on the schematic, the closest the noise at 11.33 nV/rtHz
+       at slow_hot (11.32 without the fault), then the phase margin at 67.1 deg (fast_cold,
+       cf 6.3 pF) and the supply current falling to 0.521 mA

@@ -19,10 +19,9 @@ nulling resistor Rz, from the first-stage output to the output.
 ``leisize netlist`` writes cells/sg13g2/miller.spice from them. CI writes both again and
 the sign-off holds the committed files equal to them. The sizing is described in the
 datasheet "leisize sizing of the two-stage Miller op-amp". The design was sized again
-when the sizing came to rank designs by the sum of their misses and, once every row holds,
-by the loop crossover in the integrator per mA, with the pair's length as a knob, Cc and Rz
-searched together, and the geometry of every drawn device in the model. It replaces the
-design of commit 9b41c53, and it meets every row on the schematic at all 14 corners.
+when the sizing came to hold guard bands at every corner (a DC gain of 61 dB into 5 kohm
+and 1 pF, and a phase margin of 63 deg at both cf). It replaces the design of commit
+7804cbc, and it meets every row on the schematic at all 14 corners.
 
 The layout is not drawn yet, so the sign-off holds every row on the schematic, and each
 row stays open in signoff/pending.
@@ -65,18 +64,17 @@ bias      xbr             4         2.0       1     10 uA     10.4
 ========  ==============  ========  ========  ====  ========  =====
 
 The grid point that the search chose is a pair at a gm/ID of 18 and L of 0.3 um, half the
-length of the design it replaces, a tail of 16 bias units with a cascode branch of 4, a
+length of the design of commit 9b41c53, a tail of 16 bias units with a cascode branch of 4, a
 load at a gm/ID of 8, and a second stage at L of 0.25 um with a sink of 35 units. The bias
 network of the tail and the two cascode gates (xbn1, xbp1, xbp2, xbc1, xbc2, xbn2, xbq1
 and xbq2) has fixed sizes, given in the sizing file.
 
-Cc is four cap_cmim units of 15.595 um by 15.595 um, 1.47 pF at tt from the measured
-densities of 1.500 fF/um2 and 0.040 fF/um of edge, 1.6 times the Cc of the replaced design.
-Rz is an rppd of 1 um by 4.180 um, about 1.14 kohm at tt. Among the Rz on the grid, 3.5/gm6
-gave the best phase margin at the largest Cc that holds the gain of 1.1 at 100 MHz at the
-slow corners, and Cc was brought down to the least that holds 63 deg at fast_cold with cf
-of 6.3 pF (63.1 deg in the prediction with the wiring estimate). The common-mode reference
-vcm is 0.345 V.
+Cc is four cap_cmim units of 16.035 um by 16.035 um, 1.55 pF at tt from the measured
+densities of 1.500 fF/um2 and 0.040 fF/um of edge, against 1.47 pF in the design of commit
+7804cbc that this one replaces, whose devices it keeps. Rz is an rppd of 1 um by 4.180 um,
+about 1.14 kohm at tt. Cc is the least that holds the phase-margin target of 63 deg at
+every pair of corner and cf (63.2 deg at fast_cold_high_rc with cf of 6.3 pF in the
+prediction with the wiring estimate). The common-mode reference vcm is 0.345 V.
 
 4 Common-mode window
 ====================
@@ -104,31 +102,32 @@ corners at 85 C set the lower edge, and slow_cold the upper.
 ==============================
 
 The figures below come from ``signoff run signoff/miller_sg13g2.toml`` in the working tree
-of issue 17 on commit a204c63. The run simulated the schematic at every corner, because the
-cell has no layout yet, and ended in SIGNOFF OPEN. The first six corners are those of the
-specification. The others are crossings of its ranges that the project adds: sf and fs at
-85 C at both supply limits, ff at 85 C at both supply limits with best-case passives, and
-each process extreme with the opposite passives. The rows are listed in the following
-table.
+of this design on top of commit dbaa154 on 2026-12-21. The run simulated the schematic at
+every corner, because the cell has no layout yet, and ended in SIGNOFF OPEN. The first six
+corners are those of the specification. The others are crossings of its ranges that the
+project adds: sf and fs at 85 C at both supply limits, ff at 85 C at both supply limits
+with best-case passives, and each process extreme with the opposite passives. The rows are
+listed in the following table.
 
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 Corner               Gain (dB)  UGF (MHz)  PM 0.9p   PM 6.3p   Noise       IDD (mA)  DC (mV)   Vos (mV)
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
-tt                   72.01      195.0      90.3      77.9      9.46        0.617     0.06      -0.06
-slow_hot             66.22      155.0      95.8      85.2      11.32       0.612     0.02      -0.02
-slow_cold            71.38      285.2      89.3      74.5      8.18        0.591     0.05      -0.05
-fast_cold            75.94      235.6      82.9      68.3      7.47        0.621     0.09      -0.09
-sf_cold              72.61      255.8      88.7      74.5      7.87        0.598     0.07      -0.07
-fs_cold              72.07      264.5      89.6      75.6      8.07        0.607     0.05      -0.05
-sf_hot               68.63      150.4      91.9      80.3      10.93       0.618     0.04      -0.04
-fs_hot               67.01      151.3      92.6      81.3      11.18       0.625     0.02      -0.02
-sf_hot_high          71.22      152.8      89.5      77.5      10.61       0.624     0.07      -0.07
-fs_hot_high          71.35      159.0      90.4      78.5      10.82       0.631     0.05      -0.05
-fast_hot             68.80      150.1      88.2      75.2      10.79       0.632     0.04      -0.04
-fast_hot_high        71.05      149.2      85.7      72.5      10.49       0.637     0.08      -0.08
-slow_hot_low_rc      66.22      141.8      89.2      76.3      11.32       0.612     0.02      -0.02
-fast_cold_high_rc    75.94      286.6      82.3      66.8      7.47        0.621     0.09      -0.09
+tt                   72.01      190.9      93.0      80.4      9.46        0.617     0.06      -0.06
+slow_hot             66.22      150.8      98.3      87.7      11.32       0.612     0.02      -0.02
+slow_cold            71.38      283.7      91.6      76.3      8.18        0.591     0.05      -0.05
+fast_cold            75.94      231.8      85.6      70.8      7.47        0.621     0.09      -0.09
+sf_cold              72.61      253.0      91.3      76.7      7.87        0.598     0.07      -0.07
+fs_cold              72.07      261.7      92.2      77.8      8.07        0.607     0.05      -0.05
+sf_hot               68.63      145.8      94.4      82.8      10.93       0.618     0.04      -0.04
+fs_hot               67.01      146.6      95.1      83.8      11.18       0.625     0.02      -0.02
+sf_hot_high          71.22      148.5      92.1      80.0      10.61       0.624     0.07      -0.07
+fs_hot_high          71.35      154.5      93.0      81.0      10.82       0.631     0.05      -0.05
+fast_hot             68.80      145.0      90.8      77.7      10.79       0.632     0.04      -0.04
+fast_hot_high        71.05      144.5      88.3      74.9      10.49       0.637     0.08      -0.08
+slow_hot_low_rc      66.22      136.6      91.8      78.8      11.32       0.612     0.02      -0.02
+fast_cold_high_rc    75.94      285.4      84.4      68.5      7.47        0.621     0.09      -0.09
 Limit                60 min     100 min    60 min    60 min    12 max      1.0 max   50 max    +-1.0
+Guard band           61 min                63 min    63 min
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 
 Noise is the input-referred density at 1 MHz in nV/rtHz. DC is the distance of the
@@ -136,8 +135,10 @@ integrator's output from vcm, and Vos the offset of the unity-gain follower with
 mismatch, held to +-1 mV by the project's own row sys_offset. The offset is 0.767 mV sigma
 over 30 mismatch samples at tt, against a limit of 2.0 mV.
 
-Every row holds at every corner on the schematic. The noise at slow_hot and
-slow_hot_low_rc (11.32 nV/rtHz) is the closest to its limit, 5.7% under it.
+Every row holds at every corner on the schematic, and so do the guard bands of the sizing,
+with 5.2 dB of gain (slow_hot) and 5.5 deg of phase margin (fast_cold_high_rc, cf of
+6.3 pF) over them at worst. The noise at slow_hot and slow_hot_low_rc (11.32 nV/rtHz) is
+the closest to its limit, 5.7% under it.
 
 The integrator bench also drives the closed integrator through rin and compares its
 response with that of an ideal integrator built from copies of the same resistor and
@@ -150,51 +151,50 @@ run are listed in the following table.
 Corner               Lag 0.9p    Lag 6.3p    Error 0.9p   Loop 0.9p   Loop 6.3p
                      (deg)       (deg)       (dB)         (MHz)       (MHz)
 ===================  ==========  ==========  ===========  ==========  ==========
-tt                   7.3         2.84        -1.20        125.1       157.9
-slow_hot             9.0         3.68        -1.31        99.2        123.4
-slow_cold            6.9         2.78        -1.05        177.4       223.2
-fast_cold            5.8         2.14        -1.10        154.5       196.1
-sf_cold              6.4         2.49        -1.08        160.6       205.1
-fs_cold              6.3         2.49        -1.09        165.9       211.6
-sf_hot               8.3         3.30        -1.36        99.2        123.3
-fs_hot               8.3         3.31        -1.37        100.1       124.0
-sf_hot_high          8.2         3.18        -1.31        101.2       125.8
-fs_hot_high          8.0         3.16        -1.30        104.8       130.4
-fast_hot             7.7         2.96        -1.45        101.0       125.5
-fast_hot_high        7.6         2.87        -1.40        101.2       125.4
-slow_hot_low_rc      7.9         3.11        -1.52        96.8        119.1
-fast_cold_high_rc    6.5         2.53        -0.95        186.1       229.7
+tt                   7.6         2.99        -1.27        120.3       153.6
+slow_hot             9.4         3.87        -1.39        95.0        119.3
+slow_cold            7.2         2.93        -1.11        173.6       220.8
+fast_cold            6.0         2.25        -1.16        149.4       191.9
+sf_cold              6.7         2.62        -1.15        155.8       201.5
+fs_cold              6.6         2.62        -1.15        161.0       207.9
+sf_hot               8.7         3.47        -1.44        94.9        118.9
+fs_hot               8.6         3.48        -1.45        95.7        119.5
+sf_hot_high          8.5         3.35        -1.39        97.0        121.7
+fs_hot_high          8.4         3.33        -1.38        100.4       126.0
+fast_hot             8.0         3.11        -1.53        96.5        120.8
+fast_hot_high        7.9         3.02        -1.48        96.9        121.0
+slow_hot_low_rc      8.3         3.27        -1.61        92.3        114.3
+fast_cold_high_rc    6.8         2.66        -1.01        183.2       228.1
 Limit                15 max      15 max
 ===================  ==========  ==========  ===========  ==========  ==========
 
-The lag is largest at slow_hot with cf of 0.9 pF (9.01 deg). The loop crossover is lowest
-at slow_hot_low_rc (96.1 MHz), so the design gives 151 MHz of loop crossover per mA of its
-largest supply current (0.637 mA) on the schematic, against 137 MHz per mA in the
+The lag is largest at slow_hot with cf of 0.9 pF (9.36 deg). The loop crossover is lowest
+at slow_hot_low_rc (92.3 MHz), so the design gives 145 MHz of loop crossover per mA of its
+largest supply current (0.637 mA) on the schematic, against 130.6 MHz per mA in the
 prediction with the wiring estimate.
 
 The worst figure of each row is listed in the following table beside the prediction of the
-sizing file without the wiring estimate (its schematic set) and with it (its predicted
-set, which is meant for the extracted layout).
+sizing file without the wiring estimate (its schematic set), and beside the worst figure of
+the design of commit 7804cbc that this one replaces, on its schematic.
 
-==========  ===========================  =========  =========  =========  =========
-Row         Corner                       Schematic  Model      Model      Limit
-                                                    schematic  wiring
-==========  ===========================  =========  =========  =========  =========
-gain        slow_hot                     66.22      64.94      64.94      60 min
-ugf         slow_hot_low_rc              141.8      139.6      128.5      100 min
-pm          fast_cold_high_rc, cf 6.3 p  66.8       67.6       61.4       60 min
-noise       slow_hot                     11.32      11.54      11.54      12 max
-idd         fast_hot_high                0.637      0.637      0.637      1.0 max
-offset      tt, sigma of 30 samples      0.767      0.745      0.745      2.0 max
-int_lag     slow_hot, cf 0.9 pF          9.01       9.08       9.79       15 max
-==========  ===========================  =========  =========  =========  =========
+==========  ===========================  =========  =========  ===========  =========
+Row         Corner                       Schematic  Model      Replaced     Limit
+                                                    schematic
+==========  ===========================  =========  =========  ===========  =========
+gain        slow_hot                     66.22      64.94      66.22        60 min
+ugf         slow_hot_low_rc              136.6      134.5      141.8        100 min
+pm          fast_cold_high_rc, cf 6.3 p  68.5       69.3       66.8         60 min
+noise       slow_hot                     11.32      11.54      11.32        12 max
+idd         fast_hot_high                0.637      0.637      0.637        1.0 max
+offset      tt, sigma of 30 samples      0.767      0.745      0.767        2.0 max
+int_lag     slow_hot, cf 0.9 pF          9.36       9.43       9.01         15 max
+==========  ===========================  =========  =========  ===========  =========
 
-The design of commit 9b41c53 that this one replaces drew 0.650 mA at worst and missed the
-noise row at every corner at 85 C (15.34 nV/rtHz at slow_hot) in its schematic sign-off of
-issue 16. The new design draws 0.637 mA and meets the noise row with its pair of 104 um by
-0.3 um against 56 um by 0.6 um, at the same tail current. The phase margin at fast_cold
-with cf of 6.3 pF is 68.3 deg on the schematic against 60.9 deg, because Cc is 1.6 times
-larger, and the unity-gain frequency at slow_hot is 155.0 MHz against 123.2 MHz.
+The replaced design had the same devices and a Cc 6% smaller. It missed the phase-margin
+target of 63 deg only in the prediction with the wiring estimate (61.4 deg at
+fast_cold_high_rc with cf of 6.3 pF), and the larger Cc costs 4% of loop crossover: 92.3 MHz
+against 96.1 MHz at slow_hot_low_rc with cf of 0.9 pF, at the same supply current, so
+145 MHz per mA against 151 MHz per mA on the schematic.
 
 6 Predictions against ngspice
 =============================

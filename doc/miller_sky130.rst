@@ -17,9 +17,9 @@ netlist writer and the layout script both read, and CI writes them again and hol
 committed file equal to them. The sizing is described in the datasheet "leisize sizing of
 the two-stage Miller op-amp". Its gain-ceiling check keeps the plain first stage, whose
 best gain into 5 kohm on the SKY130 tables is 69.2 dB to 71.2 dB over the corners. The
-design was sized again when the sizing came to rank designs that meet every row by the loop
-crossover in the integrator per mA, with the pair's length as a knob and Cc and Rz searched
-together, and it replaces the design of commit 9b41c53.
+design was sized again when the sizing came to hold guard bands at every corner (a DC gain
+of 61 dB into 5 kohm and 1 pF, and a phase margin of 63 deg at both cf), and it replaces
+the design of commit 7804cbc.
 
 2 Pins
 ======
@@ -47,37 +47,31 @@ schematic.
 ========  ========  =========  ========  ====  ========  =====
 Role      Instance  W (um)     L (um)    nf    Current   gm/ID
 ========  ========  =========  ========  ====  ========  =====
-pair      xm1 xm2   140        0.5       28    108 uA    20.1
-load      xm3 xm4   140        0.5       14    108 uA    13.9
-tail      xm5       110        1.0       22    217 uA    13.7
+pair      xm1 xm2   120        0.5       24    137 uA    18.9
+load      xm3 xm4   180        0.5       18    137 uA    13.9
+tail      xm5       140        1.0       28    274 uA    13.7
 bias      xm8       5          1.0       1     10 uA     13.7
-second    xm6       450        0.4       45    587 uA    12.6
+second    xm6       740        0.5       74    587 uA    13.8
 sink      xm7       275        1.0       55    587 uA    13.8
 ========  ========  =========  ========  ====  ========  =====
 
-Cc is four cap_mim_m3_1 units of 14.060 um by 14.060 um (1.62 pF at tt, 1.42 pF to
-1.83 pF over the corners). Rz is a res_high_po_2p85 of 3.070 um length (493 ohm at tt,
-415 ohm to 572 ohm over the corners). The common-mode reference vcm is 0.880 V.
+Cc is four cap_mim_m3_1 units of 16.840 um by 16.840 um, and Rz is a res_high_po_2p85 of
+2.695 um length. The common-mode reference vcm is 0.890 V.
 
 4 Sizing
 ========
 
-The grid point that leisize chose is a pair at a gm/ID of 20 and L of 0.5 um, the shortest
-pair length that the SKY130 lookups hold, sized at tt, a load at a gm/ID of 14 and L of
-0.5 um, a tail of 22 bias units (220 uA nominal), and a second stage at L of 0.4 um with a
-sink of 55 units. The second stage is drawn at the load's current density, so x2 sits where
-x1 does and the systematic offset stays near zero. Of the Rz on the grid, 3.5/gm6 (gm6 is
-7.1 mS at tt) gave the best phase margin at the largest Cc that holds an open-loop gain of
-1.1 at 100 MHz at the slow corners, and Cc was then brought down to the least that holds
-63 deg at fast_cold with cf of 6.3 pF. The nulling zero sits at 280 MHz at tt.
+The grid point that leisize chose is a pair at a gm/ID of 19 and L of 0.5 um, a load at a
+gm/ID of 14 and L of 0.5 um, a tail of 28 bias units (280 uA nominal), and a second stage
+at L of 0.5 um with a sink of 55 units. Cc and Rz come from the compensation search, which
+holds every pair of corner and cf to the phase-margin target of 63 deg.
 
 Among the designs that meet every row and target, this one has the widest loop crossover in
-the integrator per mA: 104.1 MHz at slow_hot with cf of 0.9 pF over a largest supply
-current of 0.779 mA, 133.6 MHz per mA in the prediction. Its smallest margins in the
-prediction are the phase margin with cf of 6.3 pF at slow_hot_low_rc (60.8 deg, 1.3%), the
-phase-margin target at fast_cold (63.2 deg) and the gain at sf_cold (61.0 dB, 1.7%). The
-gain at 100 MHz is 1.46 at slow_hot, so the unity-gain frequency has room, and the
-predicted lag is 8.0 deg at slow_hot with cf of 0.9 pF, against the target of 15 deg. The
+the integrator per mA: 96.2 MHz at fs_hot with cf of 0.9 pF over a largest supply current
+of 0.837 mA, 115.0 MHz per mA in the prediction. Its smallest margins in the prediction
+are the phase margin with cf of 6.3 pF at slow_hot_low_rc (63.05 deg, against the target
+of 63 deg) and the gain at sf_hot (62.0 dB, against the target of 61 dB). The predicted
+lag is 8.9 deg at slow_hot with cf of 0.9 pF, against the target of 15 deg. The
 predictions of every corner are written into the sizing file and held against the sign-off
 in section 6.
 
@@ -91,54 +85,56 @@ windows of the locked corners, from the sizing file, are listed in the following
 ==========  =========  =========
 Corner      Low (V)    High (V)
 ==========  =========  =========
-tt          0.814      1.235
-slow_hot    0.821      1.034
-slow_cold   0.836      0.998
-fast_cold   0.801      1.417
-sf_cold     0.795      0.910
-fs_cold     0.845      1.090
+tt          0.834      1.256
+slow_hot    0.843      1.057
+slow_cold   0.851      1.022
+fast_cold   0.815      1.429
+sf_cold     0.809      0.926
+fs_cold     0.850      1.101
 ==========  =========  =========
 
-Over all 13 corners of the sign-off the common window is 0.845 V to 0.910 V, 64 mV wide,
-and vcm is placed at its centre, 0.880 V. The sf_cold corner (fast nfet, slow pfet) sets the
-upper edge, and fs_cold (fast pfet, slow nfet at -40 C) the lower.
+Over all 13 corners of the sign-off the common window is 0.854 V to 0.926 V, 73 mV wide,
+and vcm is placed at its centre, 0.890 V. The sf_cold corner (fast nfet, slow pfet) sets the
+upper edge, and fs_hot the lower.
 
 6 Performance
 =============
 
 The figures below come from ``signoff run signoff/miller_sky130.toml`` on the extracted
-layout of the working tree of issue 17 on top of commit a204c63, which ended in SIGNOFF
-PASS on four cores. The first six corners are those of the specification. The others are
-crossings of the specification's ranges that the project adds to its own configuration: sf
-and fs at 85 C and both supply limits, ff at 85 C and 1.62 V with low passives, and each
-process extreme with the opposite passives. The binding rows are listed in the following
-table, with the phase margin at cf of 0.9 pF and 6.3 pF, the largest DC distance of the
-integrator's output from vcm, and the systematic offset.
+layout of the working tree of this design on top of commit dbaa154, which ended in SIGNOFF
+PASS on eight cores on 2026-12-21. The first six corners are those of the specification.
+The others are crossings of the specification's ranges that the project adds to its own
+configuration: sf and fs at 85 C and both supply limits, ff at 85 C and 1.62 V with low
+passives, and each process extreme with the opposite passives. The binding rows are listed
+in the following table, with the phase margin at cf of 0.9 pF and 6.3 pF, the largest DC
+distance of the integrator's output from vcm, and the systematic offset.
 
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 Corner               Gain (dB)  UGF (MHz)  PM 0.9p   PM 6.3p   Noise       IDD (mA)  DC (mV)   Vos (mV)
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
-tt                   64.03      182.7      79.8      68.4      10.09       0.774     0.10      -0.10
-slow_hot             62.29      152.8      83.1      73.0      10.89       0.774     0.15      -0.15
-slow_cold            63.43      231.8      85.2      72.1      9.28        0.766     0.21      -0.21
-fast_cold            65.20      224.9      77.5      64.6      9.42        0.772     0.06      -0.06
-sf_cold              61.07      227.5      81.7      69.7      9.22        0.773     0.29      -0.29
-fs_cold              63.99      216.0      81.4      69.4      9.36        0.763     0.12      -0.12
-sf_hot               60.95      158.7      79.6      68.2      10.83       0.780     0.19      -0.19
-fs_hot               62.23      153.6      79.2      67.8      10.94       0.773     0.08      -0.08
-sf_hot_high          63.68      160.9      79.5      68.3      10.91       0.780     0.09      -0.09
-fs_hot_high          63.89      155.2      79.3      68.0      10.99       0.773     0.01      -0.01
-fast_hot             61.09      162.8      76.0      62.5      10.89       0.779     0.10      -0.10
-slow_hot_low_rc      62.29      157.9      75.1      61.2      10.89       0.774     0.15      -0.15
-fast_cold_high_rc    65.20      255.6      86.0      72.3      9.42        0.772     0.06      -0.06
+tt                   65.33      169.9      82.6      70.1      10.33       0.829     0.05      -0.05
+slow_hot             63.52      144.2      86.0      74.6      11.02       0.830     0.07      -0.07
+slow_cold            64.92      239.0      86.2      68.4      9.56        0.819     0.12      -0.12
+fast_cold            66.70      207.8      80.2      66.3      9.75        0.827     0.05      -0.05
+sf_cold              62.69      219.6      83.9      69.6      9.49        0.829     0.13      -0.13
+fs_cold              65.45      208.6      84.3      70.3      9.66        0.816     0.11      -0.11
+sf_hot               62.24      144.7      82.3      70.2      10.96       0.837     0.07      -0.07
+fs_hot               63.47      140.5      82.5      70.3      11.07       0.828     0.07      -0.07
+sf_hot_high          64.92      147.2      82.3      70.2      11.06       0.837     0.02      -0.02
+fs_hot_high          65.13      142.3      82.6      70.5      11.14       0.828     0.02      -0.02
+fast_hot             62.36      145.5      79.0      64.7      11.02       0.835     0.07      -0.07
+slow_hot_low_rc      63.52      140.9      78.3      63.7      11.02       0.830     0.07      -0.07
+fast_cold_high_rc    66.70      266.3      85.6      65.9      9.75        0.827     0.05      -0.05
 Limit                60 min     100 min    60 min    60 min    12 max      1.0 max   50 max    +-1.0
+Guard band           61 min                63 min    63 min
 ===================  =========  =========  ========  ========  ==========  ========  ========  ========
 
 Noise is the input-referred density at 1 MHz in nV/rtHz. Vos is the distance of the output
 from vcm in the unity-gain follower of the offset bench, without mismatch, and is held to
 +-1 mV by the project's own row sys_offset. In the transmitter it reaches the mixer as
-carrier leakage. The offset is 0.847 mV sigma over 30 mismatch samples at tt, against a
-limit of 2.0 mV.
+carrier leakage. The offset is 1.056 mV sigma over 30 mismatch samples at tt, against a
+limit of 2.0 mV. Every corner holds the guard bands of the sizing, with 1.24 dB of gain
+(sf_hot) and 0.68 deg of phase margin (slow_hot_low_rc, cf of 6.3 pF) over them at worst.
 
 The integrator bench also drives the closed integrator through rin and compares its
 response with an ideal integrator built from copies of the same resistor and capacitor. Its
@@ -151,67 +147,55 @@ the following table.
 Corner               Lag 0.9p    Lag 6.3p    Error 0.9p   Loop 0.9p   Loop 6.3p
                      (deg)       (deg)       (dB)         (MHz)       (MHz)
 ===================  ==========  ==========  ===========  ==========  ==========
-tt                   6.5         2.14        -0.82        124.8       163.6
-slow_hot             7.9         2.69        -0.81        105.9       137.3
-slow_cold            6.2         2.12        -0.69        147.8       205.5
-fast_cold            5.2         1.66        -0.86        149.4       200.2
-sf_cold              5.7         1.88        -0.75        147.0       199.4
-fs_cold              5.8         1.92        -0.77        142.9       193.6
-sf_hot               7.2         2.40        -0.89        109.3       141.1
-fs_hot               7.4         2.44        -0.90        107.0       138.5
-sf_hot_high          7.1         2.37        -0.88        111.0       143.3
-fs_hot_high          7.3         2.42        -0.90        108.3       140.1
-fast_hot             6.7         2.16        -1.03        111.7       145.2
-slow_hot_low_rc      6.8         2.20        -1.06        109.6       142.0
-fast_cold_high_rc    6.0         2.04        -0.66        157.6       221.9
+tt                   7.3         2.54        -1.00        113.9       149.1
+slow_hot             8.9         3.18        -0.99        97.5        126.7
+slow_cold            7.1         2.51        -0.85        144.8       204.4
+fast_cold            5.9         1.98        -1.04        136.3       181.9
+sf_cold              6.5         2.23        -0.92        137.6       188.2
+fs_cold              6.6         2.28        -0.94        133.1       181.6
+sf_hot               8.2         2.84        -1.08        98.8        127.0
+fs_hot               8.3         2.89        -1.10        96.7        124.4
+sf_hot_high          8.1         2.80        -1.06        100.6       129.2
+fs_hot_high          8.3         2.87        -1.09        97.9        126.1
+fast_hot             7.6         2.57        -1.24        99.7        128.3
+slow_hot_low_rc      7.8         2.63        -1.28        97.3        124.8
+fast_cold_high_rc    6.8         2.41        -0.81        158.7       225.2
 Limit                15 max      15 max
 ===================  ==========  ==========  ===========  ==========  ==========
 
 The worst figure of each row is listed in the following table beside the prediction that
 leisize wrote into the sizing file (at the same corner), and beside the worst figure of the
-design of commit 9b41c53 that this one replaces, as the sign-off of issue 16 measured it.
+design of commit 7804cbc that this one replaces, as the sign-off of issue 17 measured it.
+The least margin of each row over its limit follows in the last column.
 
-==========  ===========================  =========  =========  ===========  =========
-Row         Corner                       Sign-off   leisize    Replaced     Limit
-==========  ===========================  =========  =========  ===========  =========
-gain        sf_hot (dB)                  60.95      60.80      63.17        60 min
-ugf         slow_hot (MHz)               152.8      154.5      107.4        100 min
-pm          slow_hot_low_rc, cf 6.3 pF   61.2       60.8       67.4         60 min
-noise       fs_hot_high (nV/rtHz)        10.99      11.06      9.52         12 max
-idd         sf_hot_high (mA)             0.780      0.779      0.882        1.0 max
-offset      tt, sigma of 30 samples      0.847      0.909      0.656        2.0 max
-int_lag     slow_hot, cf 0.9 pF          7.87       7.97       13.4         15 max
-==========  ===========================  =========  =========  ===========  =========
+==========  ===========================  =========  =========  ===========  =========  =========
+Row         Corner                       Sign-off   leisize    Replaced     Limit      Margin
+==========  ===========================  =========  =========  ===========  =========  =========
+gain        sf_hot (dB)                  62.24      62.00      60.95        60 min     3.7%
+ugf         fs_hot (MHz)                 140.5      142.8      152.8        100 min    41%
+pm          slow_hot_low_rc, cf 6.3 pF   63.7       63.05      61.2         60 min     6.1%
+noise       fs_hot_high (nV/rtHz)        11.14      11.21      10.99        12 max     7.1%
+idd         sf_hot_high (mA)             0.837      0.837      0.780        1.0 max    16%
+offset      tt, sigma of 30 samples      1.056      0.911      0.847        2.0 max    47%
+int_lag     slow_hot, cf 0.9 pF          8.89       8.95       7.87         15 max     41%
+==========  ===========================  =========  =========  ===========  =========  =========
 
-The loop crossover in the integrator with cf of 0.9 pF is 105.9 MHz at its worst corner
-(slow_hot), against 57.1 MHz for the replaced design at the same corner, and the largest
-supply current is 0.780 mA against 0.882 mA, so the design gives 135.8 MHz of loop
-crossover per mA against 64.7 MHz. The supply current and the unity-gain frequency at
-slow_hot are listed in the following table beside those of the replaced design and of the
-hand sizing of commit 8152fd1, whose sign-off at commit 9f19dd2 measured 131.9 MHz at
-slow_hot and 0.778 mA at sf_hot and sf_hot_high.
-
-==================  ==================  ==================  ==================
-Design              Largest IDD (mA)    UGF slow_hot (MHz)  Loop per mA (MHz)
-==================  ==================  ==================  ==================
-this design         0.780               152.8               135.8
-replaced (9b41c53)  0.882               107.4               64.7
-hand sizing         0.778               131.9               not measured
-==================  ==================  ==================  ==================
-
-The design spends the margins that the ranking does not value. The phase margin at
-slow_hot_low_rc (1.2 deg over the row), the phase margin at fast_cold (64.6 deg over the
-target of 63 deg) and the gain at sf_hot (0.95 dB) are where it binds. The model held each
-binding row within 1.4 deg and 0.3 dB of the extracted figure, on the conservative side
-for the phase margin.
+The replaced design's figures are its own worst ones, at the corners that the datasheet of
+commit 7804cbc gives (ugf at slow_hot). It kept 0.95 dB of gain and 1.2 deg of phase
+margin over the rows. This design keeps 2.24 dB and 3.7 deg, and pays for them in loop
+bandwidth per mA: its loop crossover in the integrator with cf of 0.9 pF is 96.7 MHz at its
+worst corner (fs_hot) over a largest supply current of 0.837 mA, 116 MHz per mA, against
+105.9 MHz over 0.780 mA (135.8 MHz per mA) for the replaced design, both as signed off.
 
 7 Wire resistance
 =================
 
 CI extracts capacitance only (parasitics "c"), because with wire resistance the extracted
 cell holds about 20,000 resistors and one run of the openloop bench takes minutes. The rows
-were therefore run once with parasitics "rc" by ``make -j4 rc RC_JOBS=1`` on the design of
-section 3, which took 7 min 11 s on four cores. The target copies the sign-off
+of the design of commit 7804cbc, which this one replaces, were run once with parasitics
+"rc" by ``make -j4 rc RC_JOBS=1``, which took 7 min 11 s on four cores. The present design
+has not been run with wire resistance, and the Makefile's openloop corners now follow its
+worst ones (sf_hot, fs_hot, sf_hot_high). The target copies the sign-off
 configuration to build/rc with parasitics "rc" and runs ``signoff sim`` on each bench at the
 corners that the Makefile names (the openloop bench at sf_cold, slow_hot and sf_hot_high,
 the integrator bench at slow_hot_low_rc and slow_hot, the noise bench at fs_hot_high), and
