@@ -505,6 +505,24 @@ hold are the following.
 The design review of the leisize plan (section 6, finding 26) gives 851 s of CPU time for
 the SKY130 sweep of commit 7804cbc, about 35 times its operating-point sweep.
 
+``.ci/run`` on a clean clone of commit 0546c9b, held to two cores by taskset and run with an
+empty HOME, ended green in 1197 s (20 min) on 2026-12-21. Its stages, from the run's
+printed times and its files' times, are listed in the following table beside the run of
+commit 7804cbc in the same conditions.
+
+===========================================  =========  ==========
+Stage                                        0546c9b    7804cbc
+===========================================  =========  ==========
+``make tables`` (both kits)                  310 s      567 s
+``make -j2 size``                            307 s      245 s
+``make test``                                308 s      not given
+netlists and the SKY130 layout               5 s        not given
+both sign-offs side by side                  263 s      not given
+whole run                                    1197 s     1296 s
+===========================================  =========  ==========
+
+The sizing takes longer because every corner's phase margin now binds the compensation.
+
 11 Limitations
 ==============
 

@@ -543,6 +543,27 @@ proc ::leisize::sweep::rows {kit temp dcname acname noisename} {
     return $rows
 }
 
+# Writes the table of one device and corner from its three runs, folders mapping dc, ac and
+# noise to each run's folder, and returns its path. A failure names the table.
+proc ::leisize::sweep::tables {kit device process temp folders} {
+    set table [::leisize::table::path $kit $device $process $temp]
+    if {[catch {
+        foreach kind {dc ac noise} {
+            if {![dict exists $folders $kind]} {
+                error "no $kind run"
+            }
+        }
+        currents $kit [dict get $folders dc] dc
+        admittances $kit $device [dict get $folders ac] ac
+        noises $kit $device [dict get $folders noise] noise
+        ::leisize::table::write $table [header $kit $device $process $temp] \
+            [rows $kit $temp dc ac noise] "leisize sweep $kit"
+    } message]} {
+        error "sweep of $kit, table [file rootname [file tail $table]]: $message"
+    }
+    return $table
+}
+
 proc ::leisize::sweep::header {kit device process temp} {
     set sweep [::leisize::kit::get $kit sweep]
     set grid [grid $kit]
@@ -772,27 +793,6 @@ proc ::leisize::sweep::progress {label total line} {
         puts "sweep: $label: [expr {$count * 100 / $total}]%"
         flush stdout
     }
-}
-
-# Writes the table of one device and corner from its three runs, folders mapping dc, ac and
-# noise to each run's folder, and returns its path. A failure names the table.
-proc ::leisize::sweep::tables {kit device process temp folders} {
-    set table [::leisize::table::path $kit $device $process $temp]
-    if {[catch {
-        foreach kind {dc ac noise} {
-            if {![dict exists $folders $kind]} {
-                error "no $kind run"
-            }
-        }
-        currents $kit [dict get $folders dc] dc
-        admittances $kit $device [dict get $folders ac] ac
-        noises $kit $device [dict get $folders noise] noise
-        ::leisize::table::write $table [header $kit $device $process $temp] \
-            [rows $kit $temp dc ac noise] "leisize sweep $kit"
-    } message]} {
-        error "sweep of $kit, table [file rootname [file tail $table]]: $message"
-    }
-    return $table
 }
 
 # ==== command ===============================================================
