@@ -474,8 +474,8 @@ for every table of the kit, one process at a time: a DC sweep of VGS at each len
 and VSB that keeps the model's own operating-point figures (19 of BSIM4, 20 of PSP, noise
 included) and writes them with wrdata. Only those runs are timed. It then runs the whole
 ``leisize sweep`` (tables, geometry corrections and Pelgrom fit), and reads both CPU times,
-with the children's, from /proc. The runs of ``leisize cost KIT -j 1`` on 2026-12-21, at
-the commit that brought the three decks, are listed in the following table.
+with the children's, from /proc. The runs of ``leisize cost KIT -j 1`` on 2026-12-21, with
+the decks of commit 0c8809b, are listed in the following table.
 
 =======  =======  =============  =============  =================  ======
 Kit      Points   Operating      Sweep          Sweep per point    Ratio
