@@ -50,29 +50,17 @@ proc ::leisize::cost::cpu {} {
 # grid, keeping the model's own operating-point figures, as a techsweep-style tool does
 proc ::leisize::cost::deck {kit device process temp} {
     set sweep [::leisize::kit::get $kit sweep]
-    set grid [::leisize::sweep::grid $kit]
     set sign [::leisize::kit::sign $kit $device]
-    set model [::leisize::kit::model $kit $device]
-    set lengths [lmap l [dict get $grid l] {::leisize::kit::length $kit $l}]
-    set path [string map [list MODEL $model] [::leisize::kit::get $kit opvalue]]
+    set path [string map [list MODEL [::leisize::kit::model $kit $device]] \
+        [::leisize::kit::get $kit opvalue]]
     set saves [lmap quantity [::leisize::kit::get $kit opsweep] {
         string map [list QUANTITY $quantity] $path
     }]
-    set values [dict create \
-        MODELS  [::leisize::kit::models $kit $process] \
-        TEMP    $temp \
-        LMIN    [lindex $lengths 0] \
-        MODEL   $model \
-        WIDTH   [::leisize::kit::length $kit [dict get $sweep width]] \
-        FINGERS "[::leisize::kit::get $kit fingers]=[dict get $sweep fingers]" \
+    set values [dict merge [::leisize::sweep::tokens $kit $device $process $temp] [dict create \
         SAVES   [join $saves] \
-        LENGTHS $lengths \
-        VSB     [dict get $grid vsb] \
-        VDS     [dict get $grid vds] \
-        SIGN    $sign \
         START   0 \
-        STOP    [expr {$sign * [lindex [dict get $grid vgs] end]}] \
-        STEP    [expr {$sign * [dict get $sweep step]}]]
+        STOP    [expr {$sign * [lindex [dict get [::leisize::sweep::grid $kit] vgs] end]}] \
+        STEP    [expr {$sign * [dict get $sweep step]}]]]
     return [::leisize::spice::fill [::leisize::spice::template opsweep.spice] $values]
 }
 

@@ -33,10 +33,10 @@ Not built yet: filter.}
     variable sweepusage {usage: leisize sweep KIT [-j N]
 
 Runs the kit's devices at every process corner and temperature of the kit's limits files
-in signoff/ and writes build/tables/KIT/DEVICE_PROCESS_TEMP.tsv. Each device and process
-corner takes three ngspice processes, which cover every temperature of that corner:
-leisize/decks/sweep_dc.spice (drain current, gm, gds, gmb), sweep_ac.spice (the
-capacitances at 1 MHz) and sweep_noise.spice (the gate-referred noise). At the same
+in signoff/ and writes build/tables/KIT/DEVICE_PROCESS_TEMP.tsv. Each table takes three
+ngspice processes: leisize/decks/sweep_dc.spice (drain current, gm, gds, gmb),
+sweep_ac.spice (the capacitances at 1 MHz and the gate-to-drain admittance from 10 kHz to
+10 MHz) and sweep_noise.spice (each device's own output noise). At the same
 corners, leisize/decks/geometry.spice runs a grid of drawn finger widths and counts beside
 the tables' own shape, and the corrections go to build/tables/KIT/geometry.tsv. It then
 runs leisize/decks/pelgrom.spice on pairs at three areas at tt, 27 C, and writes the
@@ -107,7 +107,7 @@ proc ::leisize::main {argv} {
             puts [join [::leisize::kit::names] \n]
         }
         sweep {
-            sweepcommand {*}$args
+            sweepcommand sweep {*}$args
         }
         size {
             sizecommand {*}$args
@@ -116,7 +116,7 @@ proc ::leisize::main {argv} {
             checkcommand {*}$args
         }
         cost {
-            sweepcommand {*}$args -cost
+            sweepcommand cost {*}$args
         }
         filter {
             error "leisize $command is not built yet"
@@ -198,16 +198,11 @@ proc ::leisize::checkcommand {args} {
     }
 }
 
-# leisize sweep, and leisize cost when the last word is -cost
-proc ::leisize::sweepcommand {args} {
+# leisize sweep, and leisize cost, which takes the same arguments
+proc ::leisize::sweepcommand {command args} {
     variable sweepusage
     variable costusage
-    set cost [expr {[lindex $args end] eq "-cost"}]
-    set usage $sweepusage
-    if {$cost} {
-        set args [lrange $args 0 end-1]
-        set usage $costusage
-    }
+    set usage [expr {$command eq "cost" ? $costusage : $sweepusage}]
     set kit ""
     set workers 0
     while {[llength $args] > 0} {
@@ -234,7 +229,7 @@ proc ::leisize::sweepcommand {args} {
     if {$kit eq ""} {
         error $usage
     }
-    if {$cost} {
+    if {$command eq "cost"} {
         ::leisize::cost::run $kit $workers
         return
     }

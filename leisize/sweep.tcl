@@ -206,10 +206,8 @@ proc ::leisize::sweep::dcdeck {kit device process temp} {
     foreach l [dict get [grid $kit] l] {
         set written [::leisize::kit::length $kit $l]
         lappend lines [format "%-6s %-6s %-6s 0" vs$index d$index d] \
-            [format "%-6s %-6s %-6s %-6s %-6s %s w=%s l=%s %s=%d" xm$index d$index g 0 b \
-                [::leisize::kit::model $kit $device] \
-                [::leisize::kit::length $kit [dict get $sweep width]] $written \
-                [::leisize::kit::get $kit fingers] [dict get $sweep fingers]]
+            [::leisize::kit::card $kit $device xm$index d$index g 0 b [dict get $sweep width] \
+                $l [dict get $sweep fingers]]
         lappend saves vs$index#branch
         set current "i(vs$index)"
         dict lappend records ID "    let id$index = [expr {-$sign}] * $current" \
@@ -222,16 +220,11 @@ proc ::leisize::sweep::dcdeck {kit device process temp} {
         }
         incr index
     }
-    set values [dict create \
-        MODELS     [::leisize::kit::models $kit $process] \
+    set values [dict merge [tokens $kit $device $process $temp] [dict create \
         TOLERANCES [expr {[dict get $sweep tolerances] eq "" ? "* none but the defaults"
                         : ".option [dict get $sweep tolerances]"}] \
         DEVICES   [join $lines \n] \
         SAVES     [join $saves] \
-        TEMP      $temp \
-        VSB       [dict get [grid $kit] vsb] \
-        VDS       [dict get [grid $kit] vds] \
-        SIGN      $sign \
         DELTA     $delta \
         START     0 \
         STOP      [expr {$sign * $top}] \
@@ -239,11 +232,24 @@ proc ::leisize::sweep::dcdeck {kit device process temp} {
         UPSTART   [expr {$sign * $delta}] \
         UPSTOP    [expr {$sign * ($top + $delta)}] \
         DOWNSTART [expr {-$sign * $delta}] \
-        DOWNSTOP  [expr {$sign * ($top - $delta)}]]
+        DOWNSTOP  [expr {$sign * ($top - $delta)}]]]
     dict for {token text} $records {
         dict set values $token [join $text \n]
     }
     return [::leisize::spice::fill [::leisize::spice::template sweep_dc.spice] $values]
+}
+
+# the number of slots in a group of the AC or the noise deck
+proc ::leisize::sweep::slots {kit kind} {
+    set points [llength [dict get [grid $kit] vgs]]
+    return [lindex [groups $points [dict get [::leisize::kit::get $kit sweep] slots $kind]] 0]
+}
+
+# the source that sets a slot's gate one VGS step per slot above the group's base
+proc ::leisize::sweep::gatesource {kit device slot} {
+    set offset [expr {[::leisize::kit::sign $kit $device] * $slot \
+        * [dict get [::leisize::kit::get $kit sweep] step]}]
+    return [format "%-6s %-6s %-6s dc %s" vo$slot gate$slot base [format %.6g $offset]]
 }
 
 # the gate voltage of each group's first slot, signed as the device's
@@ -258,15 +264,11 @@ proc ::leisize::sweep::bases {kit device count} {
 # currents of gate, drain and bulk), at the drain (d e f) and at the source (h k n for
 # gate, drain and source)
 proc ::leisize::sweep::acdeck {kit device process temp} {
-    set sweep [::leisize::kit::get $kit sweep]
-    set sign [::leisize::kit::sign $kit $device]
-    lassign [groups [llength [dict get [grid $kit] vgs]] [dict get $sweep slots ac]] count
+    set count [slots $kit ac]
     set lines {}
     set saves {}
     for {set slot 0} {$slot < $count} {incr slot} {
-        set offset [format %.6g [expr {$sign * $slot * [dict get $sweep step]}]]
-        lappend lines \
-            [format "%-6s %-6s %-6s dc %s" vo$slot gate$slot base $offset] \
+        lappend lines [gatesource $kit $device $slot] \
             [format "%-6s %-6s %-6s dc 0 ac 1" va$slot ga$slot gate$slot] \
             [format "%-6s %-6s %-6s 0" vb$slot da$slot drain] \
             [format "%-6s %-6s %-6s 0" vc$slot ba$slot bulk] \
@@ -307,14 +309,11 @@ proc ::leisize::sweep::noisevector {kit device slot} {
 
 # The noise deck: one device a slot, every drain into the one sense
 proc ::leisize::sweep::noisedeck {kit device process temp} {
-    set sweep [::leisize::kit::get $kit sweep]
-    set sign [::leisize::kit::sign $kit $device]
-    lassign [groups [llength [dict get [grid $kit] vgs]] [dict get $sweep slots noise]] count
+    set count [slots $kit noise]
     set lines {}
     set saves {}
     for {set slot 0} {$slot < $count} {incr slot} {
-        set offset [format %.6g [expr {$sign * $slot * [dict get $sweep step]}]]
-        lappend lines [format "%-6s %-6s %-6s dc %s" vo$slot gate$slot base $offset] \
+        lappend lines [gatesource $kit $device $slot] \
             [slotcard $kit $device xm$slot drain gate$slot 0 bulk]
         lappend saves [noisevector $kit $device $slot]
     }
@@ -430,8 +429,7 @@ proc ::leisize::sweep::columns {block vectors folder} {
 # imaginary parts
 proc ::leisize::sweep::admittances {kit device folder found} {
     upvar $found result
-    lassign [groups [llength [dict get [grid $kit] vgs]] \
-        [dict get [::leisize::kit::get $kit sweep] slots ac]] count
+    set count [slots $kit ac]
     set vectors {}
     for {set slot 0} {$slot < $count} {incr slot} {
         foreach letter {a b c d e f h k n} {
@@ -476,8 +474,7 @@ proc ::leisize::sweep::admittances {kit device folder found} {
 # length, VDS, VSB and VGS index (joined by commas), at 10 kHz, 100 kHz, 1 MHz and 10 MHz
 proc ::leisize::sweep::noises {kit device folder found} {
     upvar $found result
-    lassign [groups [llength [dict get [grid $kit] vgs]] \
-        [dict get [::leisize::kit::get $kit sweep] slots noise]] count
+    set count [slots $kit noise]
     set vectors {}
     for {set slot 0} {$slot < $count} {incr slot} {
         lappend vectors [noisevector $kit $device $slot]

@@ -5,6 +5,16 @@
 package require tcltest 2
 namespace import -force ::tcltest::*
 
+# ==== command ===============================================================
+
+test cost-0.1 {an unknown kit stops the command before any run} -body {
+    ::leisize::main {cost nokit}
+} -returnCodes error -result {unknown kit 'nokit'; known kits: sg13g2, sky130}
+
+test cost-0.2 {the command explains itself} -body {
+    ::leisize::main {cost --help}
+} -match glob -output {usage: leisize cost KIT*-j N*}
+
 # ==== CPU time ==============================================================
 
 test cost-1.1 {CPU seconds are the own and the children's user and system ticks} -body {
@@ -27,12 +37,15 @@ test cost-1.5 {a clock tick rate of zero fails} -body {
     ::leisize::cost::seconds "4711 (tclsh) R 1 4711 4711 0 -1 0 0 0 0 0 7 3 0 0 20 0" 0
 } -returnCodes error -result {'0' is not a clock tick rate}
 
+# A busy process takes no more CPU time than the time it took, and on a machine that runs
+# little else nearly all of it, so a tick rate read wrong by a factor of 2 or more fails.
 test cost-1.6 {the CPU time of a busy loop follows the time it took} -body {
     set start [::leisize::cost::cpu]
     set begin [clock milliseconds]
     while {[clock milliseconds] - $begin < 400} {}
+    set took [expr {([clock milliseconds] - $begin) / 1000.0}]
     set used [expr {[::leisize::cost::cpu] - $start}]
-    expr {$used > 0.3 && $used < 0.5}
+    expr {$used > 0.5 * $took && $used < 1.05 * $took + 0.02}
 } -result 1
 
 # ==== ratio =================================================================
