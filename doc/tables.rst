@@ -485,13 +485,36 @@ SG13G2   166698   19.4 s         216.9 s        1301 us            11.2
 =======  =======  =============  =============  =================  ======
 
 The SG13G2 sweep meets the limit of 12. The SKY130 sweep does not, and its row stays in
-signoff/pending with the figure. A SKY130 device card brings 48 binned models, so one
-instance takes 13 ms to read, and each analysis costs about 0.1 ms for every device and
-12 us for every source in the circuit. A table point needs the three driven copies of the
-AC deck, one noise device and seven DC points. The geometry decks (147 shapes) and the
-Pelgrom decks (400 devices) are mostly reading. Counted without any overhead, that floor is
-about 12 s per table against 0.97 s for the operating-point sweep. The attempts that did not
-hold are the following.
+signoff/pending with the figure. A SKY130 device card brings 48 binned models, and each
+instance carries its own copies of them. A table point needs the three driven copies of the
+AC deck, one noise device and seven DC points. The decks of nfet_01v8 at tt and 27 C, written
+by commit 8983371, were run one at a time under /usr/bin/time on 2026-12-21, with ngspice's
+``rusage`` in copies of the AC deck (scratch runs, not kept). Their CPU times per table are listed in the following
+table beside the operating-point sweep of the same table.
+
+=========================================  =======
+Run                                        CPU
+=========================================  =======
+DC deck                                    1.41 s
+AC deck                                    5.23 s
+noise deck                                 2.58 s
+geometry deck (one per table)              2.37 s
+Pelgrom decks (six, an 18th share)         1.37 s
+reading the three runs and writing (Tcl)   1.71 s
+operating-point sweep                      0.97 s
+=========================================  =======
+
+Of the AC deck's 5.23 s, 0.95 s is reading the circuit eight times (the first load and
+seven resets, one per length) and the loop's commands, measured with the analyses taken
+out; 2.65 s is the 2835 operating points, 12677 Newton iterations over 15 devices (4.5
+for each point); and 1.1 s is the AC analyses and wrdata. One instance more costs 7 to
+10 ms to read (the deck with and without its 15 devices). Without any overhead the floor of
+this method is then about 535 instance readings per table (the 255 of the table's three
+decks, the 147 of its geometry deck and its share of the Pelgrom decks), or 4.3 s, and the
+operating points of the three AC copies, 2.65 s: together 7 times the operating-point sweep
+before the DC and noise analyses, the AC solutions and the reading of the results, which
+bring the sum of the table above to 14.7 s, or 15 times. The attempts that did not hold are
+the following.
 
 - One device driven at gate and drain a quarter period apart, read at two frequencies,
   would have saved a third of the AC deck, but the drain column came out up to 4% off at
@@ -501,6 +524,14 @@ hold are the following.
 - All lengths in one AC or noise circuit, and the AC and noise analyses of one circuit in
   one run, each took longer than the decks above (9.4 s against 5.4 s for the AC deck of
   one table, and 11.4 s against 9.8 s for AC and noise).
+
+Skipping the first reset of the AC and noise decks (the circuit is already loaded at the
+first length) would save about 0.4 s a table, and a faster reader of the AC data file
+perhaps 0.8 s: together about 1.2 s of 19, which leaves the ratio near 18. The row is
+therefore held as unmet at 19.8 with this analysis; the ratio falls under 12 only with
+fewer instance readings (fewer corners of the geometry grid or fewer Pelgrom devices, each
+a change of the figures that the tables give) or with the models' own capacitances in
+place of the AC copies, which section 5 shows 0.3% from the terminal admittances.
 
 The design review of the leisize plan (section 6, finding 26) gives 851 s of CPU time for
 the SKY130 sweep of commit 7804cbc, about 35 times its operating-point sweep.
