@@ -9,6 +9,7 @@ package require leisize::sweep
 package require leisize::size
 package require leisize::check
 package require leisize::cost
+package require leisize::filter
 package provide leisize 1.0
 
 namespace eval ::leisize {
@@ -26,9 +27,27 @@ namespace eval ::leisize {
                          on its netlist at tt (report: build/check/DESIGN.txt)
   cost KIT [-j N]        CPU time of the sweep against an operating-point sweep
                          (report: build/cost/KIT.txt)
-  kits                   list the known kits
+  filter FILTER [-o FOLDER]
+                         the leapfrog filter of a filter file around its op-amp
+                         (default FOLDER: ., writing cells/KIT/filter.spice and
+                         designs/filter_KIT.tcl)
+  kits                   list the known kits}
 
-Not built yet: filter.}
+    variable filterusage {usage: leisize filter FILTER [-o FOLDER]
+
+Computes the element values of the filter file's doubly terminated Chebyshev I ladder from
+the Chebyshev formulas, maps them onto a single-ended leapfrog of four inverting
+integrators and two unity-gain inverters on the op-amp of the filter file's sizing file,
+and fits the excess-phase corrections over the op-amp at the corners of its locked limits:
+a resistor in series with each integrator capacitor and a scaled capacitor, which centre
+the phase and gain of each integrator at the ripple-band edge, and a capacitor across each
+resistor of each inverter, which hold its loop's phase margin to the filter file's target
+and centre its phase. It writes the schematic (FOLDER/cells/KIT/filter.spice: the op-amps
+as instances, the kit's poly resistors and MIM capacitors) and FOLDER/designs/filter_KIT.tcl
+with the components and the predicted ripple, cutoff, phase margin of each op-amp loop and
+output noise at 1 MHz at every corner, and prints them.
+
+  -o FOLDER   folder to write under}
 
     variable sweepusage {usage: leisize sweep KIT [-j N]
 
@@ -119,7 +138,7 @@ proc ::leisize::main {argv} {
             sweepcommand cost {*}$args
         }
         filter {
-            error "leisize $command is not built yet"
+            filtercommand {*}$args
         }
         help - --help - -h - "" {
             puts $usage
@@ -236,4 +255,19 @@ proc ::leisize::sweepcommand {command args} {
     foreach path [::leisize::sweep::run $kit $workers] {
         puts "leisize: wrote $path"
     }
+}
+
+proc ::leisize::filtercommand {args} {
+    variable filterusage
+    set parsed [arguments $args $filterusage {-o .}]
+    if {$parsed eq ""} {
+        return
+    }
+    lassign $parsed words options
+    if {[llength $words] != 1} {
+        error $filterusage
+    }
+    lassign [::leisize::filter::run [lindex $words 0] [dict get $options -o]] netlist record predicted
+    puts [::leisize::filter::summary $predicted]
+    puts "leisize: wrote $netlist and $record"
 }

@@ -289,9 +289,15 @@ proc ::leisize::model::closed {topology ops compensation parts far {source ref}}
 proc ::leisize::model::loop {voltage current frequency} {
     lassign [::leisize::circuit::solvemany $voltage $frequency \
         [list [dict get $voltage b] [dict get $current b]]] a b
-    set tv [::leisize::circuit::divide [::leisize::circuit::node $a x] [::leisize::circuit::node $a y]]
+    return [probe $a $b x y 0]
+}
+
+# The loop gain from the solutions of the voltage run a and the current run b of a probe
+# whose source (the index-th voltage source) runs from y to the amplifier's output x
+proc ::leisize::model::probe {a b x y index} {
+    set tv [::leisize::circuit::divide [::leisize::circuit::node $a $x] [::leisize::circuit::node $a $y]]
     set tv [list [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}]]
-    lassign [dict get $b i(0)] ir ii
+    lassign [dict get $b i($index)] ir ii
     set ix [list [expr {-$ir}] [expr {-$ii}]]
     set ti [::leisize::circuit::divide [list [expr {-[lindex $ix 0]}] [expr {-[lindex $ix 1]}]] \
         [list [expr {[lindex $ix 0] + 1.0}] [lindex $ix 1]]]
@@ -300,11 +306,16 @@ proc ::leisize::model::loop {voltage current frequency} {
     return [::leisize::circuit::divide $top $bottom]
 }
 
-# Phase margin and loop crossover at the last falling 0 dB crossing, with the phase unwrapped
-# from 10 Hz up as the bench's cph does
+# Phase margin and loop crossover of the reference integrator
 proc ::leisize::model::margin {topology ops compensation parts} {
     set voltage [::leisize::circuit::build [integrator $topology $ops $compensation $parts 1]]
     set current [::leisize::circuit::build [integrator $topology $ops $compensation $parts 2]]
+    return [marginof [list ::leisize::model::loop $voltage $current]]
+}
+
+# Phase margin and loop crossover at the last falling 0 dB crossing of the loop gain that a
+# command gives at a frequency, with the phase unwrapped from 10 Hz up as the bench's cph does
+proc ::leisize::model::marginof {command} {
     # decades up to 100 kHz and quarter decades above, as the unwrap needs less than 180 deg
     # between points
     set frequencies {}
@@ -319,7 +330,7 @@ proc ::leisize::model::margin {topology ops compensation parts} {
     set last ""
     set offset 0.0
     foreach f $frequencies {
-        set t [loop $voltage $current $f]
+        set t [{*}$command $f]
         set phase [::leisize::circuit::phase $t]
         if {$last ne ""} {
             while {$phase + $offset - $last > 180.0} {
@@ -344,11 +355,10 @@ proc ::leisize::model::margin {topology ops compensation parts} {
     }
     set low [lindex $frequencies $found]
     set high [lindex $frequencies $found+1]
-    set command [list ::leisize::model::loopmagnitude $voltage $current]
-    set f [crossing $command $low $high 1.0]
+    set f [crossing [list ::leisize::model::magnitudeof $command] $low $high 1.0]
 
     # phase at the crossing, moved onto the unwrapped branch of the scan
-    set phase [::leisize::circuit::phase [loop $voltage $current $f]]
+    set phase [::leisize::circuit::phase [{*}$command $f]]
     set reference [lindex $phases $found]
     while {$phase - $reference > 180.0} {
         set phase [expr {$phase - 360.0}]
@@ -357,6 +367,10 @@ proc ::leisize::model::margin {topology ops compensation parts} {
         set phase [expr {$phase + 360.0}]
     }
     return [dict create pm [expr {180.0 + $phase}] frequency $f]
+}
+
+proc ::leisize::model::magnitudeof {command frequency} {
+    return [::leisize::circuit::magnitude [{*}$command $frequency]]
 }
 
 # The closed integrator driven through rin against the ideal -1/(s rin cf) at a frequency:
@@ -371,10 +385,6 @@ proc ::leisize::model::response {topology ops compensation parts frequency} {
     set ratio [list [expr {$im * $scale}] [expr {-$re * $scale}]]
     return [dict create lag [expr {-[::leisize::circuit::phase $ratio]}] \
         error [expr {20.0 * log10([::leisize::circuit::magnitude $ratio])}]]
-}
-
-proc ::leisize::model::loopmagnitude {voltage current frequency} {
-    return [::leisize::circuit::magnitude [loop $voltage $current $frequency]]
 }
 
 # |beta| at a frequency: the share of the output that reaches inn through cf, against rin,
