@@ -12,11 +12,11 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 KITS     := sky130 sg13g2
 
-.PHONY: all setup tables size designs netlist cells layout check cost signoff test clean
+.PHONY: all setup tables size designs filter filters netlist cells layout check cost signoff test clean
 
 # ==== main job ==============================================================
 
-all: tables size netlist layout signoff
+all: tables size netlist filter layout signoff
 
 # installs the Debian packages that are missing, or names them and stops
 setup:
@@ -65,6 +65,26 @@ build/tests/sizing/miller_sky130_high_r.tcl: build/tables/stamp tests/cases/inte
 # the committed sizing files, copied from the ones just written
 designs: size
 	cp $(SIZED) designs/
+
+# ==== filter ================================================================
+
+# The leapfrog filter around the committed SKY130 op-amp, written to build; sign-off holds
+# the committed schematic and record equal to these.
+FILTER_SOURCES := designs/filter.tcl designs/integrator.tcl designs/miller_sky130.tcl \
+                  leisize/filter.tcl $(wildcard leisize/filter/*.tcl) leisize/model.tcl \
+                  leisize/circuit.tcl leisize/passives.tcl leisize/decks/passives.spice
+
+filter: setup tables build/designs/filter_sky130.tcl
+
+build/designs/filter_sky130.tcl: build/tables/stamp $(FILTER_SOURCES) $(wildcard signoff/*.toml)
+	@start=$$(date +%s); \
+	bin/leisize filter designs/filter.tcl -o build || exit 1; \
+	echo "filter: filter_sky130 in $$(( $$(date +%s) - start )) s"
+
+# the committed filter schematic and record, copied from the ones just written
+filters: filter
+	cp build/cells/sky130/filter.spice cells/sky130/filter.spice
+	cp build/designs/filter_sky130.tcl designs/filter_sky130.tcl
 
 # ==== views =================================================================
 
