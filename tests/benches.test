@@ -52,13 +52,14 @@ proc ::leisize::test::simulate {folder kit} {
 
 # A bench runs with the macromodel in place of the op-amp, at tt and 27 C. The parameters
 # follow the bench's own as well, because the last .param of a name is the one that holds.
-proc ::leisize::test::bench {bench tag params {kit 0}} {
+# Map is applied to the bench's text, for example to point an include at a test netlist.
+proc ::leisize::test::bench {bench tag params {kit 0} {map {}}} {
     variable root
     set folder [file join $root build tests $bench-$tag]
     file mkdir $folder
 
     set handle [open [file join $root benches $bench.spice]]
-    set body [join [lrange [split [read $handle] \n] 1 end] \n]
+    set body [string map $map [join [lrange [split [read $handle] \n] 1 end] \n]]
     close $handle
 
     set handle [open [file join $folder deck.spice] w]
@@ -307,4 +308,183 @@ test bench-6.5 {the SG13G2 bench's lag and gain error at both ends of cf against
     set large [::leisize::test::lag sg13g2/integrator integrator_parts_sg13g2 large \
         1000 1e5 0.9e-12 6.3e-12 6e6 sg13g2]
     concat [::leisize::test::matches $small] [::leisize::test::matches $large]
+} -result {1 1 1 1}
+
+# ==== filter ================================================================
+
+# The filter bench on the ideal test netlist. Op-amp stage, when given, runs on a copy of
+# the macromodel whose own parameters are the overrides.
+proc ::leisize::test::filter {tag params {stage 0} {overrides {}}} {
+    variable root
+    set folder [file join $root build tests filter-$tag]
+    file mkdir $folder
+    set text [readfile [file join $root tests cases filter_ideal.spice]]
+
+    # one op-amp on its own model
+    if {$stage} {
+        if {![regsub -line "^(xamp$stage\\s.*\\s)miller\\s*$" $text {\1variant} text]} {
+            error "no op-amp $stage in filter_ideal.spice"
+        }
+        set model [readfile [file join $root tests cases macromodel.spice]]
+        if {![regexp {\.subckt miller (.*?)\n(.*?)\.ends miller} $model -> ports body]} {
+            error "no miller subckt in macromodel.spice"
+        }
+        append text "\n.subckt variant $ports $overrides\n$body.ends variant\n"
+    }
+
+    set netlist [file join $folder filter.spice]
+    set handle [open $netlist w]
+    puts -nonewline $handle $text
+    close $handle
+    bench filter $tag $params 0 [list {$ROOT/cells/sky130/filter.spice} $netlist]
+}
+
+# a SPICE number with its scale suffix, such as 2.6584p or 19.841k
+proc ::leisize::test::spicevalue {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)$} $text -> mantissa suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scales {{} 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    expr {$mantissa * [dict get $scales [string tolower $suffix]]}
+}
+
+# prototype values g1 .. g(n+1) of a Chebyshev I low-pass with its ripple in dB
+proc ::leisize::test::chebyshev {order ripple} {
+    set pi [expr {acos(-1)}]
+    set beta [expr {log(1 / tanh($ripple * log(10) / 40))}]
+    set gamma [expr {sinh($beta / (2 * $order))}]
+    set values {}
+    for {set k 1} {$k <= $order} {incr k} {
+        set a($k) [expr {sin((2 * $k - 1) * $pi / (2 * $order))}]
+        set b($k) [expr {$gamma ** 2 + sin($k * $pi / $order) ** 2}]
+        if {$k == 1} {
+            set g [expr {2 * $a(1) / $gamma}]
+        } else {
+            set j [expr {$k - 1}]
+            set g [expr {4 * $a($j) * $a($k) / ($b($j) * $g)}]
+        }
+        lappend values $g
+    }
+    if {$order % 2} {
+        lappend values 1.0
+    } else {
+        lappend values [expr {1 / tanh($beta / 4) ** 2}]
+    }
+    return $values
+}
+
+# real and imaginary parts of the upper poles, normalised to the ripple-band edge
+proc ::leisize::test::poles {order ripple} {
+    set pi [expr {acos(-1)}]
+    set epsilon [expr {sqrt(10 ** ($ripple / 10.0) - 1)}]
+    set x [expr {1.0 / $epsilon}]
+    set phi [expr {log($x + sqrt($x ** 2 + 1)) / $order}]
+    set poles {}
+    for {set k 1} {2 * $k <= $order} {incr k} {
+        set theta [expr {(2 * $k - 1) * $pi / (2 * $order)}]
+        lappend poles [expr {-sinh($phi) * sin($theta)}] [expr {cosh($phi) * cos($theta)}]
+    }
+    return $poles
+}
+
+# |H| of the even-order filter at w, normalised to the ripple-band edge, from its poles and
+# its DC gain g(n+1)/(1 + g(n+1))
+proc ::leisize::test::response {order ripple w} {
+    set load [lindex [chebyshev $order $ripple] end]
+    set gain [expr {$load / (1 + $load)}]
+    foreach {real imag} [poles $order $ripple] {
+        set square [expr {$real ** 2 + $imag ** 2}]
+        set gain [expr {$gain * $square / hypot($square - $w ** 2, 2 * $real * $w)}]
+    }
+    return $gain
+}
+
+# the op-amp with the smallest margin, and whether filter_pm_deg is that margin
+proc ::leisize::test::slowest {figures} {
+    set stage 0
+    foreach k {1 2 3 4 5 6} {
+        set margin [dict get $figures pm${k}_deg]
+        if {!$stage || $margin < $smallest} {
+            set stage $k
+            set smallest $margin
+        }
+    }
+    list $stage [expr {[dict get $figures filter_pm_deg] == $smallest}]
+}
+
+test bench-7.1 {the ideal netlist holds the 0.5 dB Chebyshev prototype at 10 kohm and 10 MHz} -body {
+    lassign [::leisize::test::chebyshev 4 0.5] g1 g2 g3 g4 g5
+    set r 10e3
+    set wc [expr {2 * acos(-1) * 10e6}]
+    set expected [dict create \
+        rin1 $r rfb1 $r rdamp1 $r c1 [expr {$g1 / ($r * $wc)}] \
+        rin2 $r rfb2 $r c2 [expr {$g2 / ($r * $wc)}] \
+        rin3 $r rfb3 $r c3 [expr {$g3 / ($r * $wc)}] \
+        rin4 $r rdamp4 [expr {$g5 * $r}] c4 [expr {$g4 / ($r * $wc)}] \
+        rin5 $r rfb5 $r rin6 $r rfb6 $r]
+
+    # names of elements that are missing or more than 0.02% off
+    set text [::leisize::test::readfile [file join $::leisize::test::root tests cases filter_ideal.spice]]
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([rc]\w+)\s+\S+\s+\S+\s+(\S+)} $line -> name value]} {
+            dict set found $name [::leisize::test::spicevalue $value]
+        }
+    }
+    set wrong {}
+    dict for {name value} $expected {
+        if {![dict exists $found $name] || abs([dict get $found $name] / $value - 1) > 2e-4} {
+            lappend wrong $name
+        }
+    }
+    list $wrong [lsort [dict keys $found]]
+} -result {{} {c1 c2 c3 c4 rdamp1 rdamp4 rfb1 rfb2 rfb3 rfb5 rfb6 rin1 rin2 rin3 rin4 rin5 rin6}}
+
+test bench-7.2 {ripple, cutoff and DC gain on ideal op-amps against the Chebyshev formulas} -body {
+    set figures [::leisize::test::filter ideal {a0=1e8 f1=1meg f2=1e14}]
+    set g5 [lindex [::leisize::test::chebyshev 4 0.5] end]
+    list [::leisize::test::near [dict get $figures ripple_db] 0.5 0.005] \
+         [::leisize::test::near [dict get $figures cutoff_mhz] 10.0 0.005] \
+         [::leisize::test::near [dict get $figures dc_gain_db] [expr {20 * log10($g5 / (1 + $g5))}] 0.005]
+} -result {1 1 1}
+
+test bench-7.3 {output noise of the input resistor alone against its transfer to y4 at 1 MHz} -body {
+    set figures [::leisize::test::filter rin1 {a0=1e8 f1=1meg f2=1e14 rnoise=1m quiet=1}]
+    set source [expr {sqrt(4 * 1.380649e-23 * 300.15 * 10e3)}]
+    set expected [expr {$source * [::leisize::test::response 4 0.5 0.1] * 1e9}]
+    ::leisize::test::near [dict get $figures noise_out_nv] $expected [expr {0.03 * $expected}]
+} -result 1
+
+test bench-7.4 {the smallest of unequal margins points at the slow op-amp, in both orders} -body {
+    set common {a0=1e4 f1=100k f2=5g}
+    set two [::leisize::test::filter slow2 $common 2 {f2=500meg}]
+    set five [::leisize::test::filter slow5 $common 5 {f2=500meg}]
+    concat [::leisize::test::slowest $two] [::leisize::test::slowest $five]
+} -result {2 1 5 1}
+
+# The loop gain of op-amp 6 starts at -179.9 deg at 10 Hz with six equal op-amps, and at
+# +179.995 deg when op-amp 6 has a 3 kohm output resistance, where cph reads the margin a
+# turn high. The 4 kohm load and the feedback factor of 1/2 scale a0 by 4/7 * 1/2 in the
+# two-pole calculation.
+test bench-7.5 {a loop gain that starts at 180 deg is read as a lag, not a turn ahead} -body {
+    set figures [::leisize::test::filter turn {a0=1e4 f1=100k f2=5g} 6 {rout=3k}]
+    lassign [::leisize::test::twopole [expr {1e4 * 4 / 7.0 / 2}] 100e3 5e9] ugf pm
+    ::leisize::test::near [dict get $figures pm6_deg] $pm 1.0
+} -result 1
+
+# Finding 6 in section 2 of the leisize design review findings. Without its corrections the
+# leapfrog on a 60 dB, 100 MHz op-amp with a second pole at 135 MHz peaks and grows at start-up.
+test bench-7.6 {the uncorrected filter on a 100 MHz op-amp fails ripple, margin and start-up} -body {
+    set figures [::leisize::test::filter finding6 {a0=1000 f1=100k f2=135meg}]
+    list [expr {[dict get $figures ripple_db] > 0.6}] \
+         [expr {[dict get $figures filter_pm_deg] < 60}] \
+         [expr {[dict get $figures startup_mv] > 50}]
+} -result {1 1 1}
+
+test bench-7.7 {an output railed at DC voids the margins, and one 40 mV off keeps them} -body {
+    set common {a0=1e4 f1=100k f2=5g}
+    set railed [::leisize::test::filter railed $common 1 {vos=60m}]
+    set inside [::leisize::test::filter inside $common 1 {vos=20m}]
+    list [expr {[dict get $railed dc_error_mv] > 50}] [expr {[dict get $railed filter_pm_deg] < 60}] \
+         [expr {[dict get $inside dc_error_mv] < 50}] [expr {[dict get $inside filter_pm_deg] > 60}]
 } -result {1 1 1 1}
