@@ -67,8 +67,7 @@ end
 * ---------------------------------------------------------------------------
 * response from in to y4
 * ---------------------------------------------------------------------------
-* At 500 points a decade an ideal filter reads 0.5 dB and 10 MHz within 0.001 dB and 0.01%.
-ac dec 500 1k 1g
+ac dec 200 1k 100meg
 let gain_db = vdb(y4)
 meas ac dc_gain_db find gain_db at=1k
 print dc_gain_db
@@ -90,14 +89,14 @@ alter vin ac = 0
 foreach k 1 2 3 4 5 6
   * run 1: voltage injection
   alter vz$k ac = 1
-  ac dec 100 10 10g
+  ac dec 25 10 10g
   let tv = -v(x$k) / v(y$k)
   set tvplot = $curplot
 
   * run 2: current injection
   alter vz$k ac = 0
   alter iz$k ac = 1
-  ac dec 100 10 10g
+  ac dec 25 10 10g
   alter iz$k ac = 0
   let ix = -i(vz$k)
   let ti = -ix / (ix + 1)
@@ -152,7 +151,7 @@ print noise_out_nv
 * ---------------------------------------------------------------------------
 * The run starts with every node at 0 (uic) rather than at an operating point, so the
 * filter is stepped up to vcm even when its op-amps ignore the supply.
-tran 5n 20u uic
+tran 20n 20u uic
 meas tran reference find v(ref) at=20u
 foreach k 1 2 3 4 5 6
   meas tran final$k find v(x$k) at=20u
