@@ -21,27 +21,27 @@ set filter {
     components {
         r1a   {r in  n1  w 1.41 l 42.25 count 1}
         r1b   {r y5  n1  w 1.41 l 42.25 count 1}
-        c1    {c n1  m1  side 23.97 count 2}
-        r1s   {r m1  y1  w 2.85 l 3.84 count 1}
+        c1    {c n1  m1  side 23.970 count 2}
+        r1s   {r m1  y1  w 2.85 l 3.840 count 1}
         r1d   {r n1  y1  w 1.41 l 42.25 count 1}
         r2a   {r y1  n2  w 1.41 l 42.25 count 1}
         r2b   {r y6  n2  w 1.41 l 42.25 count 1}
-        c2    {c n2  m2  side 28.82 count 1}
-        r2s   {r m2  y2  w 2.85 l 5.9 count 1}
+        c2    {c n2  m2  side 28.820 count 1}
+        r2s   {r m2  y2  w 2.85 l 5.900 count 1}
         r3a   {r y2  n3  w 1.41 l 42.25 count 1}
         r3b   {r y4  n3  w 1.41 l 42.25 count 1}
-        c3    {c n3  m3  side 29.685000000000002 count 2}
+        c3    {c n3  m3  side 29.685 count 2}
         r3s   {r m3  y3  w 2.85 l 1.845 count 1}
         r4a   {r y6  n4  w 1.41 l 42.25 count 1}
-        c4    {c n4  m4  side 24.11 count 1}
-        r4s   {r m4  y4  w 2.85 l 9.33 count 1}
+        c4    {c n4  m4  side 24.110 count 1}
+        r4s   {r m4  y4  w 2.85 l 9.330 count 1}
         r4d   {r n4  y4  w 2.85 l 172.935 count 1}
         r5a   {r y2  n5  w 1.41 l 42.25 count 1}
-        c5i   {c y2  n5  side 16.455000000000002 count 1}
+        c5i   {c y2  n5  side 16.455 count 1}
         r5f   {r n5  y5  w 1.41 l 42.25 count 1}
         c5f   {c n5  y5  side 12.095 count 1}
         r6a   {r y3  n6  w 1.41 l 42.25 count 1}
-        c6i   {c y3  n6  side 16.55 count 1}
+        c6i   {c y3  n6  side 16.550 count 1}
         r6f   {r n6  y6  w 1.41 l 42.25 count 1}
         c6f   {c n6  y6  side 12.095 count 1}
     }

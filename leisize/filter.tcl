@@ -167,7 +167,7 @@ proc ::leisize::filter::resistor {kit figures value unit} {
     }
     set length [::leisize::passives::length $figures [expr {$value * $count}]]
     return [dict create w [::leisize::kit::get $kit passives rz] \
-        l [expr {round($length / $grid) * $grid}] count $count]
+        l [ongrid $length $grid] count $count]
 }
 
 # a MIM capacitor as drawn: count squares, none larger than the largest square
@@ -176,7 +176,13 @@ proc ::leisize::filter::capacitor {kit figures value} {
     set grid [::leisize::kit::get $kit grid]
     set count [expr {max(1, int(ceil($value / [::leisize::passives::mim $figures $square 1])))}]
     set side [::leisize::passives::side $figures $value $count]
-    return [dict create side [expr {round($side / $grid) * $grid}] count $count]
+    return [dict create side [ongrid $side $grid] count $count]
+}
+
+# a size on the layout grid, written without the rounding residue of binary fractions
+proc ::leisize::filter::ongrid {size grid} {
+    set digits [expr {max(0, -int(floor(log10($grid))))}]
+    return [format %.${digits}f [expr {round($size / $grid) * $grid}]]
 }
 
 # The values of drawn components at a corner's passives figures, and the body capacitance of
@@ -534,4 +540,87 @@ proc ::leisize::filter::judge {figures specs} {
         }
     }
     return $misses
+}
+
+# ==== check =================================================================
+
+namespace eval ::leisize::filter {
+    # figure        kind and tolerance
+    variable tolerances {
+        ripple_db    {absolute 0.1}
+        cutoff_mhz   {relative 0.03}
+        noise_out_nv {relative 0.15}
+    }
+}
+
+# The filter bench at tt on the schematic op-amp of a filter record and the committed filter
+# schematic, against the record's predictions for the schematic: the rows of the comparison
+# as {figure predicted measured error bound pass}, and the report's text
+proc ::leisize::filter::check {path} {
+    variable tolerances
+    set record [::leisize::sizing::readdict $path filter "filter record"]
+    foreach key {kit opamp {schematic tt}} {
+        if {![dict exists $record {*}$key]} {
+            error "filter record $path: no '$key'"
+        }
+    }
+    set predicted [dict get $record schematic tt]
+    set source [dict get $record opamp]
+    set design [::leisize::sizing::load $source]
+    set kit [dict get $record kit]
+    set name [file rootname [file tail $path]]
+    set folder [file join build check $name]
+
+    set handle [open [file join benches filter.spice] r]
+    set bench [lrange [split [read $handle] \n] 1 end]
+    close $handle
+    set text [join [list "* filter bench at tt for leisize check on $path" \
+        [::leisize::check::models $kit tt nominal] ".temp 27" \
+        ".include \"[file normalize [file join $folder miller.spice]]\"" \
+        [string map [list \$ROOT [pwd]] [join $bench \n]]] \n]
+    ::leisize::spice::folder $kit $folder $text
+    ::leisize::netlist::write $design $source [file join $folder miller.spice]
+    ::leisize::check::outcome [::leisize::spice::runall [list [dict create folder $folder kit $kit]] 1]
+    if {[file size [file join $folder run.err]] > 0} {
+        set handle [open [file join $folder run.err] r]
+        set errors [read $handle]
+        close $handle
+        if {[regexp -nocase {\m(error|fatal)\M} $errors]} {
+            error "filter check run $folder: [string trim $errors]"
+        }
+    }
+    set measured [readbench [file join $folder run.log]]
+    set rows [compare $predicted $measured]
+    set lines [list "leisize check $path: filter bench at tt against the schematic predictions"]
+    foreach row $rows {
+        lassign $row figure value bench error bound pass
+        lappend lines [format "%-13s predicted %9.4g  bench %9.4g  error %8.3g  bound %6s  %s" \
+            $figure $value $bench $error $bound [expr {$pass ? "pass" : "FAIL"}]]
+    }
+    set text [join $lines \n]
+    set handle [open [file join build check $name.txt] w]
+    puts $handle $text
+    close $handle
+    return [list $rows $text]
+}
+
+# each predicted figure against the bench's within its tolerance
+proc ::leisize::filter::compare {predicted measured} {
+    variable tolerances
+    set rows {}
+    dict for {figure tolerance} $tolerances {
+        lassign $tolerance kind bound
+        set value [dict get $predicted $figure]
+        if {$figure eq "noise_out_nv"} {
+            set value [dict get $value total]
+        }
+        set bench [dict get $measured $figure]
+        if {$kind eq "relative"} {
+            set error [expr {$bench == 0 ? Inf : ($value - $bench) / abs($bench)}]
+        } else {
+            set error [expr {$value - $bench}]
+        }
+        lappend rows [list $figure $value $bench $error $bound [expr {abs($error) <= $bound}]]
+    }
+    return $rows
 }

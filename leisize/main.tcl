@@ -77,6 +77,11 @@ time per grid point of the operating-point sweep.
 
     variable checkusage {usage: leisize check DESIGN [-i INTEGRATOR]
 
+On a filter record (designs/filter_KIT.tcl) it runs benches/filter.spice at tt on the
+schematic op-amp and the committed filter schematic instead, and compares the ripple within
+0.1 dB, the cutoff within 3% and the output noise at 1 MHz within 15% (report:
+build/check/filter_KIT.txt).
+
 Writes the netlist of the sizing file DESIGN, runs it in ngspice at tt in the reference
 integrator (default designs/integrator.tcl) and compares each prediction that leisize size
 made without the wiring estimate: gm of each device within 5%, gds within 20%, the first
@@ -209,9 +214,16 @@ proc ::leisize::checkcommand {args} {
     if {[llength $words] != 1 || $integrator eq ""} {
         error $checkusage
     }
-    lassign [::leisize::check::run [lindex $words 0] $integrator] rows text
-    puts $text
-    set failed [::leisize::check::failures $rows]
+    set path [lindex $words 0]
+    if {[string match filter_* [file tail $path]]} {
+        lassign [::leisize::filter::check $path] rows text
+        puts $text
+        set failed [lsearch -all -inline -index end $rows 0]
+    } else {
+        lassign [::leisize::check::run $path $integrator] rows text
+        puts $text
+        set failed [::leisize::check::failures $rows]
+    }
     if {[llength $failed] > 0} {
         error "leisize check: [llength $failed] predictions outside their tolerance"
     }

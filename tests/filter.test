@@ -187,3 +187,41 @@ test filter-4.4 {a missing log, a missing figure, a garbled figure and a wrong l
     lappend messages [catch {::leisize::filter::readbench [::leisize::test::benchlog wrong [dict merge $goodlog {filter_pm_deg 70.2}]]}]
     lappend messages [catch {::leisize::filter::readbench [::leisize::test::benchlog good $goodlog]}]
 } -result {1 1 1 1 1 0}
+
+# ==== check =================================================================
+
+test filter-5.1 {leisize check holds the committed filter's predictions against the bench at tt} -body {
+    set here [pwd]
+    cd $::leisize::test::root
+    set failed [catch {::leisize::filter::check designs/filter_sky130.tcl} result]
+    cd $here
+    if {$failed} {
+        error $result
+    }
+    lmap row [lindex $result 0] {lindex $row end}
+} -result {1 1 1}
+
+test filter-5.2 {a prediction just past each tolerance fails, in both senses} -body {
+    set measured {ripple_db 0.40 cutoff_mhz 10.0 noise_out_nv 40.0}
+    set outside {ripple_db 0.501 cutoff_mhz 10.31 noise_out_nv {total 46.1}}
+    set below {ripple_db 0.299 cutoff_mhz 9.69 noise_out_nv {total 33.9}}
+    set inside {ripple_db 0.499 cutoff_mhz 10.29 noise_out_nv {total 45.9}}
+    lmap predicted [list $outside $below $inside] {
+        lmap row [::leisize::filter::compare $predicted $measured] {lindex $row end}
+    }
+} -result {{0 0 0} {0 0 0} {1 1 1}}
+
+test filter-3.3 {an inverter with its input capacitor alone falls under 60 deg, the fitted pair holds it} -body {
+    # the review's op-amp with 1.1 pF at its inverting input
+    set opamp {::leisize::filter::macromodel 1e3 1e5 135e6 10 1.1e-12}
+    set prototype $::leisize::test::prototype
+    set figures {area 2e-15 perimeter 0 r0 0 r1 100 rin 10e3 cin 0}
+    set alone [::leisize::filter::centre sky130 $prototype $figures {rc {} inverter {}} [list $opamp] 5 \
+        [list ::leisize::filter::setci 5 0.0] 0.0 3e-12]
+    set values [::leisize::filter::values sky130 $figures [::leisize::filter::components sky130 \
+        $figures $prototype [dict create inverter [dict create 5 [list 0.0 $alone]]]]]
+    set before [dict get [::leisize::filter::stagemargin $values $opamp 5] pm]
+    lassign [::leisize::filter::fit sky130 $prototype $figures [list $opamp]] corrections report
+    list [expr {$before < 60}] [expr {[dict get $report 5 least] >= 63}] \
+        [expr {[lindex [dict get $corrections inverter 5] 0] > 0}]
+} -result {1 1 1}

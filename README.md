@@ -22,10 +22,18 @@ first stage, and its sign-off holds every row on the schematic until its layout 
 of each sizing file against ngspice on its netlist at tt, and `make test` runs it on both
 kits.
 
+The filter step (`leisize filter designs/filter.tcl`) builds the fourth-order Chebyshev I
+leapfrog filter around the SKY130 op-amp: element values from the Chebyshev formulas, four
+inverting integrators and two unity-gain inverters, and excess-phase corrections fitted
+over the op-amp's corners. It writes the filter's schematic (cells/sky130/filter.spice) and
+its record with the predicted response (designs/filter_sky130.tcl), and the sign-off of
+miller_sky130 runs benches/filter.spice on the extracted op-amp at every corner. Its
+datasheet is "filter_sky130 leapfrog filter".
+
 ## Use
 
 The main job sweeps the gm/ID tables of both kits, sizes the op-amp on both, writes the
-netlist, draws the layout and signs the default design off:
+netlist and the filter, draws the layout and signs the default design off:
 
     make
 
@@ -57,6 +65,8 @@ Other targets are listed in the following table.
 | tables      | `leisize sweep` on every kit: gm/ID tables, geometry corrections and Pelgrom fits |
 | size        | `leisize size` on every kit, writing build/designs/miller_KIT.tcl, and the sizing for the tests' own integrator in build/tests/sizing |
 | designs     | copies those sizing files over the committed ones in designs/     |
+| filter      | `leisize filter designs/filter.tcl -o build`: the filter's schematic and record in build/ |
+| filters     | copies those over the committed cells/sky130/filter.spice and designs/filter_sky130.tcl |
 | netlist     | writes build/cells/KIT/TOPOLOGY.spice from the sizing file        |
 | cells       | copies that netlist over the committed one in cells/              |
 | layout      | runs layout/TOPOLOGY.tcl in Magic, writing build/gds/DESIGN.gds   |
