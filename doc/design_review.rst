@@ -85,7 +85,15 @@ The findings of the first review are listed in the following table, in order of 
      - leapfrog with two inverters peaks by 14.5 dB and its step grows
      - high
      - excess-phase compensation fitted over the GBW spread
-     - not built yet (leisize filter); pending row leisize:filter
+     - leisize filter fits a series resistor and a scaled capacitor for each integrator
+       and a capacitor pair for each inverter over the op-amp at the locked corners;
+       tests/filter.test filter-3.1 (the uncorrected model on the review's op-amp peaks by
+       more than 3 dB) and filter-3.2 (the fitted corrections on that op-amp give a ripple
+       within 0.15 dB of 0.5 dB and a cutoff within 3% of 10 MHz); tests/benches.test
+       bench-7.6 runs the uncorrected ideal netlist on that op-amp in the filter bench
+       (ripple 20.6 dB, least margin under 60 deg, start-up distance growing), kept as a
+       test of the bench; the own rows filter_pm and filter_startup of miller_sky130 at
+       every corner on the extracted op-amp
    * - 7
      - Planted faults edit a generated file
      - patches against a generated sizing file stop applying when a number moves
@@ -105,7 +113,11 @@ The findings of the first review are listed in the following table, in order of 
      - filter inverter at 42 to 44 deg, PGA at -21 dB at 12 to 34 deg
      - medium
      - inverter loops checked in the filter bench, a lead capacitor across Rf
-     - not built yet (filter and PGA); pending rows filter_sky130 and pga_sky130
+     - filter: every loop's margin printed by the filter bench and the own row filter_pm
+       (at least 60 deg) at every corner of miller_sky130, least 63.5 deg (inverter 6 at
+       slow_hot_low_rc); tests/filter.test filter-3.3 (an inverter with its input capacitor
+       alone on the review's op-amp with 1.1 pF at inn falls under 60 deg, the fitted pair
+       holds 63 deg); PGA not built yet, pending row pga_sky130
    * - 10
      - Switches at vcm are off at slow_cold
      - a 10/0.15 um transmission gate has 78 kohm at 0.87 V
@@ -157,10 +169,13 @@ the plan and the specification without simulation.
        the end codes.
    * - 3
      - The inverter's input-resistor capacitor leaves its loop under 40 deg
-     - not built yet; the filter does not exist
-     - The pending row leisize:filter carries the rule: a capacitor across the inverter's
-       feedback resistor too, both fitted together, and each inverter's phase margin held to
-       60 deg at every corner.
+     - The case holds on a model of the review's op-amp with 1.1 pF at its inverting input
+       (tests/filter.test, filter-3.3). On miller_sky130 the fit takes 0.30 pF across each
+       inverter's feedback resistor and 0.55 pF across its input resistor, and the filter
+       bench reads 63.5 deg to 78.2 deg on the inverter loops over the 13 corners.
+     - leisize filter tries feedback capacitors from 0 to 2 pF, centres the input
+       capacitor's lead for each, and keeps the smallest whose loop holds the target of
+       designs/filter.tcl (63 deg) at every locked corner; filter_pm holds 60 deg in CI.
    * - 4
      - The CI budget covers two configurations where the brief needs four or more
      - The case does not hold at the measured rate. With the kit's models loaded through
@@ -524,3 +539,47 @@ listed as a margin case. The runs are listed in the following table.
      - survives: every row met on the schematic, the closest the noise at 11.33 nV/rtHz
        at slow_hot (11.32 without the fault), then the phase margin at 67.1 deg (fast_cold,
        cf 6.3 pF) and the supply current falling to 0.521 mA
+
+9 Changes to the plan in leisize filter
+=======================================
+
+The filter step departs from the plan in the points listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Change
+     - Reason
+     - Covered by
+   * - 1
+     - The load termination g5 of the fourth-order prototype is taken as a conductance, so
+       the damping resistor of integrator 4 is g5 times the unit resistor (19.84 kohm) and
+       every other resistor is the unit 10 kohm. The filter's output y4 is the ladder's
+       current in L4 times the unit resistor, with a DC gain of -3.545 dB.
+     - The prototype ends in a series inductor. Taken as a resistance, g5 gives a response
+       without the 0.5 dB ripple.
+     - tests/filter.test filter-1.4 and filter-1.5 (the model with an ideal op-amp against
+       the poles), tests/benches.test bench-7.1 to bench-7.3 (the bench on the ideal
+       netlist)
+   * - 2
+     - Each integrator's capacitor is scaled as well as given a series resistor. The
+       resistor centres the integrator's phase error over the locked corners at the
+       ripple-band edge, and the scale centres its gain error there.
+     - An op-amp of finite GBW adds about the stage's input conductances over its GBW to
+       the integrator capacitor, which lowers every pole of the leapfrog. With the series
+       resistors alone, a scratch run of the model (not kept) on the review's 100 MHz op-amp
+       put the gain 1 dB under the ideal response near 9 MHz.
+     - filter-3.2
+   * - 3
+     - The filter's subcircuit brings each op-amp's output (xK) and the net that it drives
+       (yK) out as separate ports, which the bench joins through its loop probe.
+     - The probe needs a source between them, and the schematic holds no ideal element.
+     - bench-7.4 and bench-7.5
+   * - 4
+     - The bench moves a loop phase that starts above 90 deg at 10 Hz down by 360 deg, and
+       the model takes each margin into -180 to 180 deg.
+     - With one loop open, the rest of the leapfrog can leave a pole near DC, and the
+       phase starts near 180 deg on either branch. The model read 429 deg for inverter 6.
+     - bench-7.5, filter-4.2

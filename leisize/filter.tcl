@@ -401,18 +401,28 @@ proc ::leisize::filter::figureline {figures} {
     return [numbers $figures]
 }
 
-# The predicted figures of every corner as a table: cutoff, ripple, the least loop margin
-# and its op-amp, and the output noise at 1 MHz with the resistors' share
+# The predicted figures of every corner as a table: cutoff, ripple, the margin of each loop
+# and the output noise at 1 MHz with the resistors' and the op-amps' shares, then each
+# resistor's own density at the first corner
 proc ::leisize::filter::summary {predicted} {
-    set lines [list [format "%-18s %8s %8s %8s %4s %9s %9s %9s" corner cutoff ripple pm loop \
-        noise resistors opamps] [format "%-18s %8s %8s %8s %4s %9s %9s %9s" "" MHz dB deg "" \
-        nV/rtHz nV/rtHz nV/rtHz]]
+    set format "%-18s %7s %6s %5s %5s %5s %5s %5s %5s %8s %8s %8s"
+    set lines [list [format $format corner cutoff ripple pm1 pm2 pm3 pm4 pm5 pm6 noise \
+        resist opamps] [format $format "" MHz dB deg deg deg deg deg deg nV/rtHz nV/rtHz nV/rtHz]]
     dict for {corner figures} $predicted {
-        lassign [least [dict get $figures pm_deg]] loop pm
-        lappend lines [format "%-18s %8.3f %8.3f %8.2f %4s %9.2f %9.2f %9.2f" $corner \
-            [dict get $figures cutoff_mhz] [dict get $figures ripple_db] $pm $loop \
-            [dict get $figures noise_out_nv total] [dict get $figures noise_out_nv resistors] \
-            [dict get $figures noise_out_nv opamps]]
+        set words [list $corner [format %.3f [dict get $figures cutoff_mhz]] \
+            [format %.3f [dict get $figures ripple_db]]]
+        dict for {k pm} [dict get $figures pm_deg] {
+            lappend words [format %.1f $pm]
+        }
+        foreach part {total resistors opamps} {
+            lappend words [format %.2f [dict get $figures noise_out_nv $part]]
+        }
+        lappend lines [format $format {*}$words]
+    }
+    set first [lindex [dict keys $predicted] 0]
+    lappend lines "" "resistor noise at the output at 1 MHz, $first (nV/rtHz):"
+    dict for {name value} [dict get $predicted $first resistors_nv] {
+        lappend lines [format "  %-5s %6.2f" $name $value]
     }
     return [join $lines \n]
 }

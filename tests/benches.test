@@ -472,7 +472,7 @@ test bench-7.5 {a loop gain that starts at 180 deg is read as a lag, not a turn 
     ::leisize::test::near [dict get $figures pm6_deg] $pm 1.0
 } -result 1
 
-# Finding 6 in section 2 of the leisize design review findings. Without its corrections the
+# Finding 6 of "Design review of the leisize plan" (section 2): without its corrections the
 # leapfrog on a 60 dB, 100 MHz op-amp with a second pole at 135 MHz peaks and grows at start-up.
 test bench-7.6 {the uncorrected filter on a 100 MHz op-amp fails ripple, margin and start-up} -body {
     set figures [::leisize::test::filter finding6 {a0=1000 f1=100k f2=135meg}]
