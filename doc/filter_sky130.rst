@@ -84,9 +84,10 @@ the input capacitor centring its phase (2.2 deg either way).
 3 Rows per corner
 =================
 
-The figures of the sign-off run of miller_sky130 at commit 2dcd49d on 2026-12-21 (filter
-bench on the extracted op-amp, 13 corners), beside the model's predictions with the wiring
-estimate from designs/filter_sky130.tcl, are listed in the following table. The own rows
+The figures of the sign-off of miller_sky130 in ``.ci/run`` on a clean clone of commit
+87e3086 on 2026-12-21 (filter bench on the extracted op-amp, 13 corners, SIGNOFF PASS),
+beside the model's predictions with the wiring estimate from designs/filter_sky130.tcl, are
+listed in the following table. The own rows
 are filter_pm (least loop margin at least 60 deg) and filter_startup (at most 50 mV from vcm
 20 us after the supply ramps from 0 in 1 us). Ripple (0.4 dB to 0.6 dB) and cutoff (9.5 MHz to
 10.5 MHz) are stretch rows.
@@ -125,7 +126,7 @@ cutoffs miss their stretch rows, and the pending row filter_sky130 holds them un
 4 Noise
 =======
 
-The output noise density at 1 MHz at tt is 44.1 nV/rtHz on the bench (sign-off run above)
+The output noise density at 1 MHz at tt is 44.1 nV/rtHz on the bench (the run above)
 against 44.2 nV/rtHz in the model: 28.3 nV/rtHz from the resistors' 4kTR, each through its
 own gain to y4, and 34.0 nV/rtHz from the six op-amps' input-referred noise (10.4 nV/rtHz
 each at tt). The resistors' own densities at tt (model, schematic op-amp) are listed in the

@@ -536,23 +536,29 @@ place of the AC copies, which section 5 shows 0.3% from the terminal admittances
 The design review of the leisize plan (section 6, finding 26) gives 851 s of CPU time for
 the SKY130 sweep of commit 7804cbc, about 35 times its operating-point sweep.
 
-``.ci/run`` on a clean clone of commit 0546c9b, held to two cores by taskset and run with an
-empty HOME, ended green in 1197 s (20 min) on 2026-12-21. Its stages, from the run's
-printed times and its files' times, are listed in the following table beside the run of
-commit 7804cbc in the same conditions.
+``.ci/run`` on clean clones, held to two cores by taskset and run with an empty HOME, ended
+green in 1197 s for commit 0546c9b and in 2535 s for commit 87e3086, which adds the filter
+step and the filter bench at every corner of miller_sky130, both on 2026-12-21. Their
+stages, from the runs' printed times and their files' times, are listed in the following
+table beside the run of commit 7804cbc in the same conditions.
 
-===========================================  =========  ==========
-Stage                                        0546c9b    7804cbc
-===========================================  =========  ==========
-``make tables`` (both kits)                  310 s      567 s
-``make -j2 size``                            307 s      245 s
-``make test``                                308 s      not given
-netlists and the SKY130 layout               5 s        not given
-both sign-offs side by side                  263 s      not given
-whole run                                    1197 s     1296 s
-===========================================  =========  ==========
+===========================================  =========  =========  ==========
+Stage                                        87e3086    0546c9b    7804cbc
+===========================================  =========  =========  ==========
+``make tables`` (both kits)                  363 s      310 s      567 s
+``make -j2 size``                            359 s      307 s      245 s
+``make filter``                              55 s       none       none
+``make test``                                372 s      308 s      not given
+netlists and the SKY130 layout               3 s        5 s        not given
+both sign-offs side by side                  1378 s     263 s      not given
+whole run                                    2535 s     1197 s     1296 s
+===========================================  =========  =========  ==========
 
-The sizing takes longer because every corner's phase margin now binds the compensation.
+The sign-off of miller_sky130 spends most of its time in the filter bench: one run reads six
+extracted op-amps of 266 devices each, and ngspice's subcircuit expansion of those takes
+about 67 s of the run's 100 s at tt, against 3.5 s for one op-amp and 17 s for three (runs
+of the bench's deck cut after loading, not kept). The sizing of 0546c9b took longer than that
+of 7804cbc because every corner's phase margin binds the compensation.
 
 11 Limitations
 ==============

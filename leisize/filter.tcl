@@ -65,20 +65,15 @@ proc ::leisize::filter::prototype {order ripple} {
 proc ::leisize::filter::poles {order ripple} {
     set pi [expr {acos(-1)}]
     set epsilon [expr {sqrt(10.0 ** ($ripple / 10.0) - 1.0)}]
-    set a [expr {asinh(1.0 / $epsilon) / $order}]
+    # asinh(1 / epsilon) / order
+    set x [expr {1.0 / $epsilon}]
+    set a [expr {log($x + sqrt($x * $x + 1.0)) / $order}]
     set result {}
     for {set k 1} {$k <= ($order + 1) / 2} {incr k} {
         set theta [expr {(2 * $k - 1) * $pi / (2.0 * $order)}]
         lappend result [list [expr {-sinh($a) * sin($theta)}] [expr {cosh($a) * cos($theta)}]]
     }
     return $result
-}
-
-proc ::leisize::filter::asinh {x} {
-    return [expr {log($x + sqrt($x * $x + 1.0))}]
-}
-namespace eval ::tcl::mathfunc {
-    proc asinh {x} {::leisize::filter::asinh $x}
 }
 
 # ==== filter file ===========================================================
