@@ -71,8 +71,8 @@ designs: size
 # The leapfrog filter around the committed SKY130 op-amp, written to build; sign-off holds
 # the committed schematic and record equal to these.
 FILTER_SOURCES := designs/filter.tcl designs/integrator.tcl designs/miller_sky130.tcl \
-                  leisize/filter.tcl $(wildcard leisize/filter/*.tcl) leisize/model.tcl \
-                  leisize/circuit.tcl leisize/passives.tcl leisize/decks/passives.spice
+                  $(wildcard leisize/*.tcl leisize/size/*.tcl leisize/filter/*.tcl) \
+                  leisize/decks/passives.spice
 
 filter: setup tables build/designs/filter_sky130.tcl
 

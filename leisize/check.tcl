@@ -23,6 +23,9 @@ namespace eval ::leisize::check {
         output_nv {relative 0.15}
         pm_deg    {absolute 5.0}
         offset_mv {relative 0.25}
+        ripple_db    {absolute 0.1}
+        cutoff_mhz   {relative 0.03}
+        noise_out_nv {relative 0.15}
     }
 
     # the typical corner, and the mismatch run of the offset

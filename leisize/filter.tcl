@@ -7,6 +7,7 @@ package require leisize::kit
 package require leisize::sizing
 package require leisize::passives
 package require leisize::size
+package require leisize::check
 
 namespace eval ::leisize::filter {
     # The single-ended leapfrog of order 4. Stages 1 to 4 are the integrators of the ladder's
@@ -392,10 +393,6 @@ proc ::leisize::filter::numbers {value} {
     return $value
 }
 
-proc ::leisize::filter::figureline {figures} {
-    return [numbers $figures]
-}
-
 # The predicted figures of every corner as a table: cutoff, ripple, the margin of each loop
 # and the output noise at 1 MHz with the resistors' and the op-amps' shares, then each
 # resistor's own density at the first corner
@@ -455,7 +452,7 @@ proc ::leisize::filter::record {filter path kit corrections report components pr
         "    inverter    {[dict map {k v} [dict get $corrections inverter] {lmap x $v {number $x}}]}" \
         "    fit \{"]
     dict for {k entry} $report {
-        lappend lines [format "        %-4s {%s}" $k [figureline $entry]]
+        lappend lines [format "        %-4s {%s}" $k [numbers $entry]]
     }
     lappend lines "    \}" "    components \{"
     foreach component $components {
@@ -464,168 +461,17 @@ proc ::leisize::filter::record {filter path kit corrections report components pr
     }
     lappend lines "    \}" "    predicted \{"
     dict for {corner figures} $predicted {
-        lappend lines [format "        %-17s {%s}" $corner [figureline [dict remove $figures resistors_nv]]]
+        lappend lines [format "        %-17s {%s}" $corner [numbers [dict remove $figures resistors_nv]]]
     }
     lappend lines "    \}" "    schematic \{"
     dict for {corner figures} $schematic {
-        lappend lines [format "        %-17s {%s}" $corner [figureline $figures]]
+        lappend lines [format "        %-17s {%s}" $corner [numbers $figures]]
     }
     lappend lines "    \}" "\}"
     return [join $lines \n]\n
 }
 
-foreach part {model fit} {
+foreach part {model fit bench} {
     source [file join [file dirname [info script]] filter $part.tcl]
 }
 unset part
-
-# ==== bench =================================================================
-
-namespace eval ::leisize::filter {
-    variable benchfigures {dc_gain_db ripple_db cutoff_mhz pm1_deg pm2_deg pm3_deg pm4_deg
-                           pm5_deg pm6_deg filter_pm_deg startup_mv noise_out_nv}
-}
-
-# The figures that the filter bench printed in a log as 'name = number'. A missing log or
-# figure, a figure printed as anything but a number, and a least margin that is not the
-# least of the six loops each fail.
-proc ::leisize::filter::readbench {log} {
-    variable benchfigures
-    if {![file readable $log]} {
-        error "filter bench log $log: cannot be read"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $benchfigures} {
-            continue
-        }
-        if {![string is double -strict $value] || $value != $value} {
-            error "filter bench log $log: $name is '$value', not a number"
-        }
-        dict set found $name $value
-    }
-    foreach name $benchfigures {
-        if {![dict exists $found $name]} {
-            error "filter bench log $log: no $name"
-        }
-    }
-    set margins [dict create]
-    for {set k 1} {$k <= 6} {incr k} {
-        dict set margins $k [dict get $found pm${k}_deg]
-    }
-    lassign [least $margins] loop value
-    if {abs([dict get $found filter_pm_deg] - $value) > 1e-3} {
-        error "filter bench log $log: filter_pm_deg [dict get $found filter_pm_deg] is not the\
-            least loop margin, $value of loop $loop"
-    }
-    return $found
-}
-
-# The rows of a configuration's specs on the filter bench that the figures miss, each as
-# {name value bound} with bound 'min X' or 'max X'; stretch rows are judged as well
-proc ::leisize::filter::judge {figures specs} {
-    set misses {}
-    foreach spec $specs {
-        if {![string match filter.* [dict get $spec figure]]} {
-            continue
-        }
-        set figure [string range [dict get $spec figure] 7 end]
-        if {![dict exists $figures $figure]} {
-            error "row [dict get $spec name]: the bench printed no $figure"
-        }
-        set value [dict get $figures $figure]
-        if {[dict exists $spec min] && $value < [dict get $spec min]} {
-            lappend misses [list [dict get $spec name] $value "min [dict get $spec min]"]
-        }
-        if {[dict exists $spec max] && $value > [dict get $spec max]} {
-            lappend misses [list [dict get $spec name] $value "max [dict get $spec max]"]
-        }
-    }
-    return $misses
-}
-
-# ==== check =================================================================
-
-namespace eval ::leisize::filter {
-    # figure        kind and tolerance
-    variable tolerances {
-        ripple_db    {absolute 0.1}
-        cutoff_mhz   {relative 0.03}
-        noise_out_nv {relative 0.15}
-    }
-}
-
-# The filter bench at tt on the schematic op-amp of a filter record and the committed filter
-# schematic, against the record's predictions for the schematic: the rows of the comparison
-# as {figure predicted measured error bound pass}, and the report's text
-proc ::leisize::filter::check {path} {
-    variable tolerances
-    set record [::leisize::sizing::readdict $path filter "filter record"]
-    foreach key {kit opamp {schematic tt}} {
-        if {![dict exists $record {*}$key]} {
-            error "filter record $path: no '$key'"
-        }
-    }
-    set predicted [dict get $record schematic tt]
-    set source [dict get $record opamp]
-    set design [::leisize::sizing::load $source]
-    set kit [dict get $record kit]
-    set name [file rootname [file tail $path]]
-    set folder [file join build check $name]
-
-    set handle [open [file join benches filter.spice] r]
-    set bench [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set text [join [list "* filter bench at tt for leisize check on $path" \
-        [::leisize::check::models $kit tt nominal] ".temp 27" \
-        ".include \"[file normalize [file join $folder miller.spice]]\"" \
-        [string map [list \$ROOT [pwd]] [join $bench \n]]] \n]
-    ::leisize::spice::folder $kit $folder $text
-    ::leisize::netlist::write $design $source [file join $folder miller.spice]
-    ::leisize::check::outcome [::leisize::spice::runall [list [dict create folder $folder kit $kit]] 1]
-    if {[file size [file join $folder run.err]] > 0} {
-        set handle [open [file join $folder run.err] r]
-        set errors [read $handle]
-        close $handle
-        if {[regexp -nocase {\m(error|fatal)\M} $errors]} {
-            error "filter check run $folder: [string trim $errors]"
-        }
-    }
-    set measured [readbench [file join $folder run.log]]
-    set rows [compare $predicted $measured]
-    set lines [list "leisize check $path: filter bench at tt against the schematic predictions"]
-    foreach row $rows {
-        lassign $row figure value bench error bound pass
-        lappend lines [format "%-13s predicted %9.4g  bench %9.4g  error %8.3g  bound %6s  %s" \
-            $figure $value $bench $error $bound [expr {$pass ? "pass" : "FAIL"}]]
-    }
-    set text [join $lines \n]
-    set handle [open [file join build check $name.txt] w]
-    puts $handle $text
-    close $handle
-    return [list $rows $text]
-}
-
-# each predicted figure against the bench's within its tolerance
-proc ::leisize::filter::compare {predicted measured} {
-    variable tolerances
-    set rows {}
-    dict for {figure tolerance} $tolerances {
-        lassign $tolerance kind bound
-        set value [dict get $predicted $figure]
-        if {$figure eq "noise_out_nv"} {
-            set value [dict get $value total]
-        }
-        set bench [dict get $measured $figure]
-        if {$kind eq "relative"} {
-            set error [expr {$bench == 0 ? Inf : ($value - $bench) / abs($bench)}]
-        } else {
-            set error [expr {$value - $bench}]
-        }
-        lappend rows [list $figure $value $bench $error $bound [expr {abs($error) <= $bound}]]
-    }
-    return $rows
-}

@@ -217,13 +217,11 @@ proc ::leisize::checkcommand {args} {
     set path [lindex $words 0]
     if {[string match filter_* [file tail $path]]} {
         lassign [::leisize::filter::check $path] rows text
-        puts $text
-        set failed [lsearch -all -inline -index end $rows 0]
     } else {
         lassign [::leisize::check::run $path $integrator] rows text
-        puts $text
-        set failed [::leisize::check::failures $rows]
     }
+    puts $text
+    set failed [::leisize::check::failures $rows]
     if {[llength $failed] > 0} {
         error "leisize check: [llength $failed] predictions outside their tolerance"
     }

@@ -159,8 +159,8 @@ proc ::leisize::spice::collect {pipe log job} {
 # ==== logs ==================================================================
 
 # The text of a finished run, its log and its error output. A missing log, an error line
-# from ngspice or a run that stopped before its last line fails.
-proc ::leisize::spice::log {folder} {
+# from ngspice or, unless finished is 0, a run that stopped before its done line fails.
+proc ::leisize::spice::log {folder {finished 1}} {
     set log [file join $folder run.log]
     if {![file readable $log]} {
         error "ngspice log $log is missing"
@@ -181,7 +181,7 @@ proc ::leisize::spice::log {folder} {
         set line [string range $text [expr {$first + 1}] [expr {$last < 0 ? "end" : $last - 1}]]
         error "ngspice error in $log: [string trim $line]"
     }
-    if {![regexp -line {^done\s*$} $text]} {
+    if {$finished && ![regexp -line {^done\s*$} $text]} {
         error "ngspice stopped before the end of the deck; see $log"
     }
     return $text

@@ -198,16 +198,16 @@ test filter-5.1 {leisize check holds the committed filter's predictions against 
     if {$failed} {
         error $result
     }
-    lmap row [lindex $result 0] {lindex $row end}
+    lmap row [lindex $result 0] {dict get $row within}
 } -result {1 1 1}
 
 test filter-5.2 {a prediction just past each tolerance fails, in both senses} -body {
     set measured {ripple_db 0.40 cutoff_mhz 10.0 noise_out_nv 40.0}
-    set outside {ripple_db 0.501 cutoff_mhz 10.31 noise_out_nv {total 46.1}}
-    set below {ripple_db 0.299 cutoff_mhz 9.69 noise_out_nv {total 33.9}}
-    set inside {ripple_db 0.499 cutoff_mhz 10.29 noise_out_nv {total 45.9}}
+    set outside {ripple_db 0.501 cutoff_mhz 10.31 noise_out_nv 46.1}
+    set below {ripple_db 0.299 cutoff_mhz 9.69 noise_out_nv 33.9}
+    set inside {ripple_db 0.499 cutoff_mhz 10.29 noise_out_nv 45.9}
     lmap predicted [list $outside $below $inside] {
-        lmap row [::leisize::filter::compare $predicted $measured] {lindex $row end}
+        lmap row [::leisize::check::compare $predicted $measured] {dict get $row within}
     }
 } -result {{0 0 0} {0 0 0} {1 1 1}}
 

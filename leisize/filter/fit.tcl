@@ -118,7 +118,7 @@ proc ::leisize::filter::fit {kit filter figures opamps} {
         foreach cf $feedbacks {
             set ci [centre $kit $filter $figures $corrections $opamps $k \
                 [list ::leisize::filter::setci $k $cf] $cf [expr {$cf + 6.0 / ($omega * $r)}]]
-            set trial [dict set corrections inverter $k [list $cf $ci]]
+            set trial [setci $k $cf $corrections $ci]
             set values [values $kit $figures [components $kit $figures $filter $trial]]
             set least Inf
             foreach opamp $opamps {
