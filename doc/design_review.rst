@@ -294,9 +294,10 @@ in the datasheet "leisize gm/ID tables and Pelgrom coefficients".
        AC deck alone; the output noise of each device over its own gate-to-drain admittance
      - the sweep cost 35 times an operating-point sweep per point (finding 26); it now
        costs 11.2 times on SG13G2 and 19.8 times on SKY130 (``leisize cost``, pending row
-       leisize:sweep_cost). The tight tolerances moved gm, gds and gmb where the old tables
-       carried the default ones; tests/sweep.test (sweep-6.1 to sweep-6.3) and
-       tests/cost.test
+       leisize:sweep_cost, whose per-deck analysis is in the tables datasheet, section 10).
+       The tight tolerances moved gm, gds and gmb where the old tables carried the default
+       ones, so the DC columns miss the fixture's 0.1% (pending row leisize:sweep_equality);
+       tests/sweep.test (sweep-6.1 to sweep-6.3) and tests/cost.test
 
 6 Changes to the plan in leisize size
 =====================================
