@@ -78,7 +78,7 @@ meas ac cutoff_hz when relative_db=0 fall=last
 let cutoff_mhz = cutoff_hz / 1e6
 print cutoff_mhz
 
-* ripple below the cutoff
+* peak over the dc gain below the cutoff
 meas ac ripple_db max relative_db from=1k to=cutoff_hz
 print ripple_db
 alter vin ac = 0

@@ -22,16 +22,16 @@ with the passives.
 The stages are listed in the following table. Each integrator capacitor Ck is gk/(R wc)
 before its scale, with R of 10 kohm and wc of 2 pi 10 MHz.
 
-=====  ===========  ======================  ==============================  ==========
-Stage  Kind         Inputs (10 kohm each)   Feedback                        Output
-=====  ===========  ======================  ==============================  ==========
-1      integrator   in, y5                  C1 with Rc1, 10 kohm damping    y1 = -V1
-2      integrator   y1, y6                  C2 with Rc2                     y2 = R I2
-3      integrator   y2, y4                  C3 with Rc3                     y3 = -V3
-4      integrator   y6                      C4 with Rc4, 19.84 kohm damping y4 = -R I4
-5      inverter     y2                      10 kohm                         y5 = -y2
-6      inverter     y3                      10 kohm                         y6 = -y3
-=====  ===========  ======================  ==============================  ==========
+=====  ===========  ======================  ===============================  ==========
+Stage  Kind         Inputs (10 kohm each)   Feedback                         Output
+=====  ===========  ======================  ===============================  ==========
+1      integrator   in, y5                  C1 with Rc1, 10 kohm damping     y1 = -V1
+2      integrator   y1, y6                  C2 with Rc2                      y2 = R I2
+3      integrator   y2, y4                  C3 with Rc3                      y3 = -V3
+4      integrator   y6                      C4 with Rc4, 19.84 kohm damping  y4 = -R I4
+5      inverter     y2                      10 kohm                          y5 = -y2
+6      inverter     y3                      10 kohm                          y6 = -y3
+=====  ===========  ======================  ===============================  ==========
 
 The DC gain from in to y4 is -g5/(1 + g5), or -3.545 dB, and as the order is even it sits at
 the bottom of the ripple. The ports of the subcircuit ``filter`` are listed in the following
@@ -41,7 +41,8 @@ table.
 Port                Use
 ==================  ==================================================================
 vdd, vss            supply
-ref                 common-mode reference (vcm), the op-amps' non-inverting inputs
+ref                 common-mode reference for the op-amps' non-inverting inputs, at vcm
+                    from the start of the supply ramp
 in                  input
 ibias1 to ibias6    10 uA bias reference of each op-amp, from vdd
 x1 to x6            output of each op-amp
@@ -84,44 +85,49 @@ the input capacitor centring its phase (2.2 deg either way).
 3 Rows per corner
 =================
 
-The figures of the sign-off of miller_sky130 in ``.ci/run`` on a clean clone of commit
-87e3086 on 2026-12-21 (filter bench on the extracted op-amp, 13 corners, SIGNOFF PASS),
-beside the model's predictions with the wiring estimate from designs/filter_sky130.tcl, are
-listed in the following table. The own rows
-are filter_pm (least loop margin at least 60 deg) and filter_startup (at most 50 mV from vcm
-20 us after the supply ramps from 0 in 1 us). Ripple (0.4 dB to 0.6 dB) and cutoff (9.5 MHz to
-10.5 MHz) are stretch rows.
+The own rows of the filter are filter_pm (least loop margin at least 60 deg) and
+filter_startup (at most 50 mV from vcm 20 us after the supply ramps from 0 in 1 us). Ripple
+(0.4 dB to 0.6 dB) and cutoff (9.5 MHz to 10.5 MHz) are stretch rows. The bench reads the
+ripple row as the peak of the gain below the cutoff over its DC value. That figure does not
+count a dip of the passband below the DC gain, which the passband ripple (the peak less the
+lowest gain in the passband) does. The figures of the sign-off of miller_sky130 in
+``.ci/run`` on a clean clone of commit 87e3086 on 2026-12-21 (filter bench on the extracted
+op-amp, 13 corners, SIGNOFF PASS), beside the model's predictions with the wiring estimate
+from designs/filter_sky130.tcl, are listed in the following table.
 
-=================  ================  ===============  ============  ========  ==========
-Corner             Cutoff MHz        Ripple dB        Least pm deg  Start-up  Noise
-                   bench / model     bench / model    bench / model mV        nV/rtHz
-=================  ================  ===============  ============  ========  ==========
-tt                 10.13 / 10.09     0.422 / 0.419    69.1 / 69.0   0.091     44.1
-slow_hot           4.40 / 4.41       0.398 / 0.400    72.2 / 72.4   0.121     49.8
-slow_cold          4.24 / 4.24       0.310 / 0.310    76.0 / 76.3   0.195     41.1
-fast_cold          14.34 / 14.23     0.687 / 0.553    65.9 / 65.7   0.082     38.8
-sf_cold            5.72 / 5.71       0.360 / 0.357    71.0 / 70.9   0.215     39.5
-fs_cold            5.81 / 5.81       0.375 / 0.374    70.8 / 70.8   0.189     40.0
-sf_hot             10.30 / 10.30     0.844 / 0.838    68.1 / 68.0   0.117     47.7
-fs_hot             10.38 / 10.37     1.016 / 1.000    67.9 / 68.0   0.120     48.0
-sf_hot_high        10.25 / 10.23     0.735 / 0.709    68.2 / 68.1   0.025     48.0
-fs_hot_high        10.35 / 10.33     0.936 / 0.900    68.1 / 68.1   0.040     48.2
-fast_hot           14.31 / 14.31     3.090 / 2.996    63.9 / 63.5   0.109     46.0
-slow_hot_low_rc    14.62 / 14.61     3.707 / 3.588    63.5 / 63.4   0.121     45.9
-fast_cold_high_rc  4.06 / 4.05       0.281 / 0.279    77.1 / 77.3   0.082     41.7
-=================  ================  ===============  ============  ========  ==========
+=================  ================  ===============  =============  ========  ==========
+Corner             Cutoff MHz        Peak over DC     Least pm deg   Start-up  Noise
+                                     gain dB
+                   bench / model     bench / model    bench / model  mV        nV/rtHz
+=================  ================  ===============  =============  ========  ==========
+tt                 10.13 / 10.09     0.422 / 0.419    69.1 / 69.0    0.091     44.1
+slow_hot           4.40 / 4.41       0.398 / 0.400    72.2 / 72.4    0.121     49.8
+slow_cold          4.24 / 4.24       0.310 / 0.310    76.0 / 76.3    0.195     41.1
+fast_cold          14.34 / 14.23     0.687 / 0.553    65.9 / 65.7    0.082     38.8
+sf_cold            5.72 / 5.71       0.360 / 0.357    71.0 / 70.9    0.215     39.5
+fs_cold            5.81 / 5.81       0.375 / 0.374    70.8 / 70.8    0.189     40.0
+sf_hot             10.30 / 10.30     0.844 / 0.838    68.1 / 68.0    0.117     47.7
+fs_hot             10.38 / 10.37     1.016 / 1.000    67.9 / 68.0    0.120     48.0
+sf_hot_high        10.25 / 10.23     0.735 / 0.709    68.2 / 68.1    0.025     48.0
+fs_hot_high        10.35 / 10.33     0.936 / 0.900    68.1 / 68.1    0.040     48.2
+fast_hot           14.31 / 14.31     3.090 / 2.996    63.9 / 63.5    0.109     46.0
+slow_hot_low_rc    14.62 / 14.61     3.707 / 3.588    63.5 / 63.4    0.121     45.9
+fast_cold_high_rc  4.06 / 4.05       0.281 / 0.279    77.1 / 77.3    0.082     41.7
+=================  ================  ===============  =============  ========  ==========
 
 Both own rows are met at every corner, the least margin 63.5 deg on inverter 6 at
 slow_hot_low_rc (margin 3.5 deg) and the largest start-up distance 0.215 mV at sf_cold. The
 least margin of the inverters is the filter's least at every corner, and the integrators'
-loops hold 73 deg to 88 deg. At tt the stretch rows are met (10.13 MHz, 0.42 dB). Without
-the trim, the passives move the cutoff with RC (31% slower at slow_hot, 26% faster at
-fast_cold), and the fixed corrections then over- or under-correct the op-amp's excess phase.
-At slow passives the upper ripple peak sinks below the DC gain, so the cutoff as defined (the
-highest frequency at which the gain falls through its DC value) reads the bottom of the first
-trough (4.2 MHz to 5.8 MHz). At fast passives with a slow op-amp (fast_hot, slow_hot_low_rc)
-the filter peaks by 3.1 dB to 3.7 dB. Twelve of the 13 ripple figures and eight of the 13
-cutoffs miss their stretch rows, and the pending row filter_sky130 holds them until the trim.
+loops hold 73 deg to 88 deg. At tt the cutoff row is met (10.13 MHz). The ripple row is
+missed, because the passband dips below the DC gain between the two peaks, which the third
+column does not count. Without the trim, the passives move the cutoff with RC (31% slower at
+slow_hot, 26% faster at fast_cold), and the fixed corrections then over- or under-correct
+the op-amp's excess phase. At slow passives the upper ripple peak sinks below the DC gain,
+so the cutoff as defined (the highest frequency at which the gain falls through its DC
+value) reads the bottom of the first trough (4.2 MHz to 5.8 MHz). At fast passives with a
+slow op-amp (fast_hot, slow_hot_low_rc) the filter peaks by 3.1 dB to 3.7 dB. The ripple row
+is missed at every corner, and eight of the 13 cutoffs miss theirs. The pending row
+filter_sky130 holds both.
 
 4 Noise
 =======
@@ -150,11 +156,11 @@ Rc1 to Rc4                             0.23 to 0.36
 
 ``leisize check designs/filter_sky130.tcl`` runs the filter bench at tt on the schematic
 op-amp and compares the schematic predictions of the record. On 2026-12-21 at commit
-6dc4aa7 it gave a ripple of 0.354 dB against 0.355 dB predicted (bound 0.1 dB), a cutoff
-of 5.514 MHz against 5.521 MHz (bound 3%) and a noise of 43.57 nV/rtHz against 43.61 nV/rtHz
-(bound 15%). The schematic op-amp is faster than the extracted one, so its corrections over-
-correct and the cutoff reads the first trough, on the bench as in the model. Test filter-5.1
-runs this check in ``make test``.
+6dc4aa7 it gave a peak over the DC gain of 0.354 dB against 0.355 dB predicted (bound
+0.1 dB), a cutoff of 5.514 MHz against 5.521 MHz (bound 3%) and a noise of 43.57 nV/rtHz
+against 43.61 nV/rtHz (bound 15%). The schematic op-amp is faster than the extracted one,
+so its corrections over-correct and the cutoff reads the first trough, on the bench as in
+the model. Test filter-5.1 runs this check in ``make test``.
 
 The tests of tests/filter.test hold the element values and poles against the formulas
 (filter-1.1 to filter-1.3), the model with an ideal op-amp at 0.50 dB and 10.0 MHz
@@ -173,5 +179,7 @@ of tests/benches.test hold the bench itself on an ideal netlist and a macromodel
   trim branch will need its own series resistor.
 - The model refers each op-amp's noise to its non-inverting input at the open-loop
   operating point.
-- The start-up run starts every node at 0 with the supply and bias ramp, and was read at
-  20 us only.
+- The filter starts up with ref at vcm from the start of the supply ramp, as in the start-up
+  row, which starts every node at 0 and reads the outputs at 20 us only. With ref rising in
+  proportion to the supply, a supply ramp much slower than the row's 1 us leaves the filter
+  in a sustained rail-to-rail oscillation at 1.8 V and 1.98 V.
