@@ -585,8 +585,7 @@ The filter step departs from the plan in the points listed in the following tabl
        phase starts near 180 deg on either branch. The model read 429 deg for inverter 6.
      - bench-7.5, filter-4.2
    * - 5
-     - The ripple figure is named the peak over the DC gain, and ref is at vcm from
-       power-up.
+     - The ripple figure is named the peak over DC gain, and ref is at vcm from power-up.
      - The passband dips below DC gain, and ref following a slow supply lets the filter
        oscillate.
-     - pending row filter_sky130
+     - pending row filter_sky130, none for ref

@@ -119,15 +119,14 @@ Both own rows are met at every corner, the least margin 63.5 deg on inverter 6 a
 slow_hot_low_rc (margin 3.5 deg) and the largest start-up distance 0.215 mV at sf_cold. The
 least margin of the inverters is the filter's least at every corner, and the integrators'
 loops hold 73 deg to 88 deg. At tt the cutoff row is met (10.13 MHz). The ripple row is
-missed, because the passband dips below the DC gain between the two peaks, which the third
-column does not count. Without the trim, the passives move the cutoff with RC (31% slower at
-slow_hot, 26% faster at fast_cold), and the fixed corrections then over- or under-correct
-the op-amp's excess phase. At slow passives the upper ripple peak sinks below the DC gain,
-so the cutoff as defined (the highest frequency at which the gain falls through its DC
-value) reads the bottom of the first trough (4.2 MHz to 5.8 MHz). At fast passives with a
-slow op-amp (fast_hot, slow_hot_low_rc) the filter peaks by 3.1 dB to 3.7 dB. The ripple row
-is missed at every corner, and eight of the 13 cutoffs miss theirs. The pending row
-filter_sky130 holds both.
+missed there, because the passband dips below the DC gain between the two peaks, and at
+every other corner as well. Without the trim, the passives move the cutoff with RC (31%
+slower at slow_hot, 26% faster at fast_cold), and the fixed corrections then over- or
+under-correct the op-amp's excess phase. At slow passives the upper ripple peak sinks below
+the DC gain, so the cutoff as defined (the highest frequency at which the gain falls through
+its DC value) reads the bottom of the first trough (4.2 MHz to 5.8 MHz). At fast passives
+with a slow op-amp (fast_hot, slow_hot_low_rc) the filter peaks by 3.1 dB to 3.7 dB. Eight
+of the 13 cutoffs miss their row. The pending row filter_sky130 holds both stretch rows.
 
 4 Noise
 =======
